@@ -1,0 +1,79 @@
+Design review findings
+======================
+
+The plan was reviewed before design work began, for faults in ordinary operation, at limits and mode changes, and against the CI budget. Each finding is listed with the fix that the design carries and the test or run that covers it. "Not built yet" means that the part which would cover it does not exist, and the finding stays open until it does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - At ss_cold (1.62 V, −40 C) the regular devices' thresholds add up to more than the supply, the metastable point carries about 1 uA a side, τ grows tenfold and the reset leaves the outputs 124 mV apart, so the latch repeats its last decision.
+     - high
+     - M3 to M7 are nfet_01v8_lvt and pfet_01v8_lvt. M7 has six fingers, so that the sources of M5 and M6 start charging together in reset.
+     - The decision bench at ss_cold, whose small inputs each follow a cycle decided the other way (sign-off rows tau and td_1mv). The device tables do not cover the low-threshold devices yet.
+   * - 2
+     - A 0.01 fF imbalance at the outputs moves the trip point by 100 to 300 uV, which flattens a τ fit down to 10 uV or makes the smallest inputs decide the wrong way, and the default tolerances are coarser than the 15 uV start of regeneration.
+     - high
+     - The trip point is found first to 0.1 uV, the fit runs over both signs at 1 mV, 100 uV and 10 uV around it with a residual bound, the deck runs at reltol 1e-5 and vntol 1 nV, and a second τ is taken from the growth of the output difference.
+     - The decision bench, tests/test_decision.py and the planted-offset test in tests/test_benches.py.
+   * - 3
+     - The error-detection flip-flops flag a cycle at an output difference of about 0.2 V and sample 50 ps late, so the counted over predicted error ratio is 0.11 to 0.22 or above 4 with a perfect τ.
+     - high
+     - The detector is calibrated in the same deck at a longer delay and the prediction is extrapolated by exp(−ΔT/τ), with a second detector for τ.
+     - Not built yet (the ber bench).
+   * - 4
+     - A device held at one gm/ID over corners falls off the table at 125 C and overstates gm by 23 % at ss_hot.
+     - high
+     - Mirrored devices keep their ID/W, the latch is solved at its metastable point, and a lookup outside the table refuses the grid point.
+     - Not built yet (device tables and sizer).
+   * - 5
+     - One Pelgrom line over 0.15 to 20 um2 predicts 7 mV for a 4/0.5 um nfet pair that the kit puts at 4 mV, so model_offset_sigma fails.
+     - high
+     - The mismatch law has small-width and short-length terms, fitted over the sizer's grid. The first cut's offset estimate in doc/first_cut.rst applies the kit's own geometry factor finger by finger.
+     - Not built yet (mismatch fit and its tests).
+   * - 6
+     - reset and alterparam reload the kit libraries, and a transistor-level error loop with one fault a core would take CI to 63 to 126 minutes on two cores.
+     - high
+     - Searches run inside one transient or with alter, and the budget is kept with measured figures in doc/budget.rst.
+     - doc/budget.rst, from runs of the decision and current benches at one core and a timed .ci/run on two cores.
+   * - 7
+     - An offset search that ends at its range edge prints a normal-looking offset and a shift of 0, and with M5 at half width every sample pins, so both half-width faults error instead of failing.
+     - high
+     - The search decides at both range ends first and prints no value where they agree.
+     - Not built yet (offset bench).
+   * - 8
+     - A supply step moves the preamplifier output common mode and, through the latch pair's mismatch, the trip point by several mV against a ±1 mV row.
+     - medium
+     - The model predicts the shift and the sizer holds it as a constraint.
+     - Not built yet (offset bench and sizer).
+   * - 9
+     - Forty samples put the measured sigma within 0.78 to 1.22 of the true one, and trnoise differs from run to run.
+     - medium
+     - The offset is aimed at 3.7 mV, checked once with 300 samples, and the noise sources are trrandom.
+     - Not built yet (offset and noise benches).
+   * - 10
+     - A fault added while its target row is still pending is reported as failing without the fault too, and its item can't be listed.
+     - medium
+     - The locked pending list holds a row for each fault, kept only while the fault exists and its target does not yet pass.
+     - signoff's faults and lock checks. tail_clock_contact_open is the first fault built.
+   * - 11
+     - A cell with no layout can never pass a binding row, so the SG13G2 comparator stays open until it is laid out.
+     - medium
+     - The first release waits for an empty pending list, the SG13G2 layout included.
+     - signoff/pending.
+   * - 12
+     - The sizer reruns with extracted wiring that is not among its inputs, so the resize test can't reproduce the committed design.
+     - medium
+     - designs/KIT/wiring.json is a committed input of the sizer, held within 20 % a node to the fresh extraction.
+     - Not built yet (sizer and wiring test).
+   * - 13
+     - Where M1 and M2 stay saturated at the metastable point, the capacitance at the sources of M5 and M6 slows the NMOS pair and τ comes out 1.6 times Cout/gm,eff.
+     - medium
+     - The model adds that node's pole.
+     - Not built yet (sizer model and model_tau). In the first cut M1 is in triode at the metastable point, and the hand τ is still 1.33 times short of the simulated one.
