@@ -19,9 +19,15 @@ build/layout/sky130/comparator.gds: layout/sky130/comparator.tcl designs/sky130/
 
 benches: $(BENCHES:%=build/benches/sky130/%.spice)
 
+# xschem needs a ~/.xschem folder, so it runs with a HOME of its own where the real one has none
+XSCHEM_HOME := $(if $(and $(HOME),$(wildcard $(HOME)/.xschem)),$(HOME),$(CURDIR)/build/xschem-home)
+
+# xschem finds the comparator symbol from the bench's folder, and exits 0 even when a symbol is missing
 build/benches/sky130/%.spice: benches/sky130/%.sch designs/sky130/comparator.sym
-	mkdir -p build/benches/sky130
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/benches/sky130 --netlist_filename $*.spice $<
+	mkdir -p build/benches/sky130 $(XSCHEM_HOME)/.xschem
+	cd benches/sky130 && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+		-o $(CURDIR)/build/benches/sky130 --netlist_filename $*.spice $*.sch
+	if grep -n 'IS MISSING' $@; then rm -f $@; exit 1; fi
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,107 @@
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+STEPS = {"p1mv": 1e-3, "m1mv": -1e-3, "p100uv": 1e-4, "m100uv": -1e-4, "p10uv": 1e-5, "m10uv": -1e-5}
+STRAY = 0.1
+LINE = re.compile(r"\s*(?:const\.)?(bracket|trip_uv|trip_fresh_uv|(?:td|end|growth)_\w+)\s*=\s*(\S+)\s*$")
+
+
+class LogError(Exception):
+    pass
+
+
+def read(text):
+    values = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        if name in values:
+            raise LogError(f"{name} is printed twice")
+        try:
+            values[name] = float(word)
+        except ValueError:
+            raise LogError(f"{name} is {word!r}, not a number") from None
+        if not math.isfinite(values[name]):
+            raise LogError(f"{name} is {word}")
+    if "bracket" not in values:
+        raise LogError("no decision run: the search range was never tried")
+    if values["bracket"] and "trip_uv" not in values:
+        raise LogError("the run ends before the trip point was found")
+    return values
+
+
+def decided(values, name, step):
+    return f"td_{name}" in values and values.get(f"end_{name}", 0) * step > 0
+
+
+def fit(points):
+    """Least squares of decision time against ln|step|: (tau, time at 1 V, largest distance from the line)."""
+    xs = [math.log(abs(step)) for step, _ in points]
+    ys = [time for _, time in points]
+    mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
+    intercept = mean_y - slope * mean_x
+    stray = max(abs(y - intercept - slope * x) for x, y in zip(xs, ys))
+    return -slope, intercept, stray
+
+
+def figures(values):
+    found = {}
+    if not values["bracket"]:
+        return found
+    good = {name: step for name, step in STEPS.items() if decided(values, name, step)}
+
+    if {"p1mv", "m1mv"} <= good.keys():
+        found["td_1mv_ns"] = max(values["td_p1mv"], values["td_m1mv"]) * 1e9
+        if "growth_p1mv" in values and "growth_m1mv" in values:
+            found["tau_growth_ps"] = max(values["growth_p1mv"], values["growth_m1mv"]) / math.log(10) * 1e12
+
+    if len(good) < len(STEPS):
+        return found
+    tau, intercept, stray = fit([(step, values[f"td_{name}"]) for name, step in STEPS.items()])
+    if tau <= 0:
+        return found
+    found["tau_stray_pct"] = stray / tau * 100
+    if stray <= STRAY * tau:
+        found["tau_ps"] = tau * 1e12
+
+    # the trip point error that the 10 uV pair still sees, and the pull of the previous decision,
+    # positive where the latch repeats it
+    skew = values["td_p10uv"] - values["td_m10uv"]
+    found["trip_error_uv"] = 10 * math.tanh(skew / (2 * tau))
+    if all(f"td_{name}" in values and values.get(f"end_{name}") for name in ("after_low", "after_high")):
+        pulls = [math.copysign(math.exp((intercept - values[f"td_{name}"]) / tau), sign * values[f"end_{name}"])
+                 for name, sign in (("after_low", -1), ("after_high", 1))]
+        found["memory_uv"] = sum(pulls) / 2 * 1e6
+    return found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        path = Path(argv[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"], "run.log")
+    else:
+        print("usage: python3 -m celregen.decision [LOG], or with SIGNOFF_DIR set", file=sys.stderr)
+        return 2
+    try:
+        values = read(path.read_text(errors="replace"))
+    except OSError as error:
+        print(f"celregen.decision: {error}", file=sys.stderr)
+        return 2
+    except LogError as error:
+        print(f"celregen.decision: {path}: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures(values).items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

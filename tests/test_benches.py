@@ -1,0 +1,120 @@
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from celregen import decision
+from celregen.design import design_path, load
+
+ROOT = Path(__file__).parents[1]
+DECK = Path("build/benches/sky130/decision.spice")
+NETLIST = ROOT / "designs/sky130/comparator.spice"
+PLANTED_VOLTS = 200e-6
+INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+
+pytestmark = pytest.mark.bench
+
+
+def simulate(folder, body):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    (folder / "run.sp").write_text(f"* {folder.name} at tt\n.lib {library} tt\n.temp 27\n{body}\n.param vdd=1.8\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=300)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*error", line, re.I) and "measure" not in line]
+    assert done.returncode == 0 and not errors, f"ngspice failed: {errors[:2]}; see {folder / 'run.log'}"
+    return done.stdout
+
+
+def decision_bench(folder, netlist):
+    deck = (ROOT / DECK).read_text()
+    deck, found = re.subn(r"(?m)^\.include\s+\S*comparator\.spice\s*$", f'.include "{netlist}"', deck)
+    assert found == 1, f"{DECK} includes no comparator netlist"
+    values = decision.read(simulate(folder, deck))
+    return values, decision.figures(values)
+
+
+def latch_gates():
+    transistors = {device["name"]: device for device in load(design_path("sky130", ROOT))["transistors"]}
+    return transistors["M1"], transistors["M2"]
+
+
+def planted(folder):
+    # a source in series with the gate of M1 alone, in a copy of the netlist
+    first, _ = latch_gates()
+    lines = []
+    for line in NETLIST.read_text().splitlines():
+        if line.startswith(f"X{first['name']}_"):
+            words = line.split()
+            words[2] = f"{first['gate']}_planted"
+            line = " ".join(words)
+        elif line.startswith(".ends"):
+            lines.append(f"Vplanted {first['gate']}_planted {first['gate']} {PLANTED_VOLTS}")
+        lines.append(line)
+    assert any(f"{first['gate']}_planted" in line for line in lines[:-2]), f"no instance of {first['name']} in {NETLIST}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "comparator.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def preamplifier_gain(folder):
+    first, second = latch_gates()
+    body = f"""
+.include "{NETLIST}"
+x1 vdd 0 0 inp inn ibias outp outn comparator
+vvdd vdd 0 1.8
+ibias vdd ibias 20u
+vinp inp 0 0.9
+vinn inn 0 0.9
+.control
+alter vinp dc = 0.9005
+alter vinn dc = 0.8995
+op
+let gain = (v(x1.{first['gate']}) - v(x1.{second['gate']})) / 1m
+print gain
+.endc
+"""
+    return float(re.search(r"(?m)^gain = (\S+)", simulate(folder, body))[1])
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    subprocess.run(["make", "-s", str(DECK)], cwd=ROOT, check=True)
+    work = tmp_path_factory.mktemp("benches")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        clean = pool.submit(decision_bench, work / "clean", NETLIST)
+        offset = pool.submit(decision_bench, work / "planted", planted(work / "netlist"))
+        gain = pool.submit(preamplifier_gain, work / "gain")
+        return {"clean": clean.result(), "planted": offset.result(), "gain": gain.result()}
+
+
+def test_planted_offset_keeps_tau(runs):
+    clean, offset = runs["clean"][1], runs["planted"][1]
+    assert "tau_ps" in clean and "tau_ps" in offset
+    assert offset["tau_ps"] == pytest.approx(clean["tau_ps"], rel=0.03)
+
+
+def test_planted_offset_moves_the_trip_point(runs):
+    shift = runs["planted"][0]["trip_uv"] - runs["clean"][0]["trip_uv"]
+    expected = -PLANTED_VOLTS * 1e6 / runs["gain"]
+    assert shift == pytest.approx(expected, rel=0.1)
+
+
+def test_decision_time_follows_the_regeneration_model(runs):
+    values, found = runs["clean"]
+    tau, gain, swing, half_period = found["tau_ps"] * 1e-12, runs["gain"], 0.9, 2e-9
+
+    # t0 from td = t0 + tau ln(Vswing/(A dV)) at the 100 uV and 10 uV pairs, with A the preamplifier's gain
+    pairs = {name: step for name, step in decision.STEPS.items() if abs(step) < 1e-3}
+    start = sum(values[f"td_{name}"] - tau * math.log(swing / (gain * abs(step))) for name, step in pairs.items()) / len(pairs)
+    predicted = start + tau * math.log(swing / (gain * 1e-3))
+
+    assert 0 < start < min(predicted, half_period)
+    assert found["td_1mv_ns"] == pytest.approx(predicted * 1e9, rel=0.05)
