@@ -77,3 +77,33 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - medium
      - The model adds that node's pole.
      - Not built yet (sizer model and model_tau). In the first cut M1 is in triode at the metastable point, and the hand τ is still 1.33 times short of the simulated one.
+
+Second review
+-------------
+
+A second reading of the plan raised four cases. Each was tried with the shortest simulation that could show it, on the first-cut comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 30 32
+
+   * - No.
+     - Case
+     - Result
+     - Where the rule now stands
+   * - 1
+     - The noise bench takes its densities at the clk-high metastable point, where M7 is off, so the kT/C that M7 leaves between the outputs when it opens is missed by the bench and by the model.
+     - Held, though smaller than feared. The capacitance a side during reset is 37 to 41 fF, so sqrt(2kT/C) is 417 to 518 uV between the outputs. A charge planted at the clock edge and cancelled by bisection of the input gives a sensitivity of 0.105 (tt), 0.286 (ss_cold) and 0.111 (ss_hot), and the sources of M5 and M6 add a smaller term. The reset noise at the input is 59 to 64 uV at tt, 142 uV at ss_cold and 68 to 74 uV at ss_hot, up to 13 % of the variance that the 400 uV limit allows. The .noise density of M7 at the clk-high point is zero, as the case says. These were transient and AC runs of the schematic with typical passives, outside the benches, and no S-curve was run.
+     - Not built yet. The noise bench must inject one Gaussian charge per clock edge across the outputs, sized from kT and the capacitance across M7, and the sizer's noise model must add each node's sensitivity times its kT/C. Both stand in the reasons of the noise and model_noise rows of signoff/pending.
+   * - 2
+     - On SG13G2 every performance row is stretch, so a sizer that only holds binding rows picks the cheapest useless design, and one that holds stretch rows finds none where τ misses at ss_cold.
+     - Not tried, since the sizer does not exist.
+     - Not built yet. The sizer must hold stretch performance rows as constraints, and where no grid point meets one at a corner, minimise that miss first, hold the others, then minimise current and print the miss. The rule stands in the reason of celregen:sizer:comparator.
+   * - 3
+     - No check reads the sizer's A and t0 or its predicted supply-step shift, so a gain ten times too high passes model_tau, error_rate and td_1mv.
+     - Not tried, since the sizer does not exist.
+     - Not built yet. A project test at tt must compare the input that the sizer's A, t0 and τ predict for the measured 1 mV decision time with 1 mV, and the predicted with the measured sigma of the supply-step shift, each within a factor of 2. The rule stands in the reason of celregen:sizer:comparator.
+   * - 4
+     - The crossings are run with the shortest bench, the current bench, which cannot see a latch that no longer decides.
+     - Held. With M3 to M7 as regular devices at ss_cold, the current bench printed 113.5 uA, a pass, while the decision bench printed neither tau_ps nor td_1mv_ns (signoff sim, schematic, in a copy of the project).
+     - Not run yet. Every crossing runs the decision bench, and requires correct decisions of both signs as well as the tau and td_1mv limits. The rule stands in the reason of celregen:crossings:sky130.

@@ -1,0 +1,81 @@
+CI budget
+=========
+
+CI must finish within 60 minutes on two cores. The benches are budgeted in seconds a run at one core, on the extracted netlist, and every bench that lands is timed against its line.
+
+Measured runs
+-------------
+
+The bench figures are wall times of one `signoff sim` run pinned to one core (taskset -c 0), on the first-cut layout's extracted netlist and on the schematic, over the five corners.
+
+=========================  ==========  ======================  ======================
+Work                       Budget (s)  Extracted netlist (s)   Schematic (s)
+=========================  ==========  ======================  ======================
+decision, one corner       20          12.7 to 16.7            8.1 to 9.2
+current, one corner        10          4.8 to 5.8              3.5 to 4.1
+DRC, LVS and extraction    300         6 in all                
+=========================  ==========  ======================  ======================
+
+The decision bench spends almost all of its time in transients. The kit library loads in about 0.6 s, and every search step changes its sources with `alter`, so the library is loaded once a run. The current bench runs at a 20 ps step, because at 2 ps it stopped with "Timestep too small" at tt on the source node of the tail transistor. Steps from 1 to 20 ps that completed gave the same mean current within 0.1 uA.
+
+Whole CI run
+------------
+
+`taskset -c 0,1 bash .ci/run` in a fresh clone, with an empty HOME, took 72 s in all. The tests took 14 s, the sign-off's spec check 46 s (decision and current at five corners), and DRC, LVS, extraction and the tail-clock fault 8 s. Other simulations were running on the machine's remaining cores at the time.
+
+Budget table
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Work
+     - Runs
+     - Seconds a run
+     - Core-seconds
+   * - install, tables, mismatch fit, layout, benches, tests
+     - 
+     - 
+     - 600
+   * - DRC, LVS, extraction
+     - 
+     - 
+     - 300
+   * - decision, 5 corners
+     - 5
+     - 20
+     - 100
+   * - current, 5 corners
+     - 5
+     - 10
+     - 50
+   * - offset, 40 samples at 3 corners
+     - 120
+     - 12
+     - 1,440
+   * - noise, 5 corners
+     - 5
+     - 150
+     - 750
+   * - kickback, 5 corners
+     - 5
+     - 10
+     - 50
+   * - error-detection loop at tt
+     - 1
+     - 600
+     - 600
+   * - SG13G2 before layout, offset 40 samples at tt
+     - 60
+     - 10
+     - 600
+   * - faults: offset_3sigma 40 runs, supply_step 60, decision 5, LVS, guard ring
+     - 105
+     - 12
+     - 1,370
+   * - total
+     - 
+     - 
+     - 5,860
+
+Only the decision and current benches, the layout checks and the tail-clock fault exist so far. The other lines are budgets, not measurements.
