@@ -18,13 +18,27 @@ set contact_half [um 0.085]
 set m1_space [um 0.14]
 set poly_space [um 0.21]
 set device_gap [um 0.6]
-set block_gap [um 1.2]
 set bar_height [um 0.36]
 set wire [um 0.3]
 set exit_joiner [um 0.31]
 set exit_mcon [um 0.395]
 set exit_via [um 0.67]
 set exit_reach [um 0.85]
+set rail_height [um 0.65]
+set rail_clear [um 1.5]
+set tap_clear [um 0.2]
+set well_space [um 0.34]
+set side_gap [um 0.5]
+set contact_cover 20
+
+# the outputs cross between the reset halves on metal2, metal3 and metal4
+# in turn, so that no two of their wires side by side share a layer
+set crossing_low [um 0.6]
+set crossing_high [um 1.4]
+set crossing_step [um 1.0]
+set reset_gap [um 1.6]
+set spine_gap [um 0.6]
+set bias_gap [um 1.0]
 
 # drawing helpers
 
@@ -56,6 +70,12 @@ proc via2 {x y} {
     around via2 $x $y [um 0.14] [um 0.14]
 }
 
+proc via3 {x y} {
+    around m3 $x $y [um 0.25] [um 0.25]
+    around m4 $x $y [um 0.165] [um 0.165]
+    around via3 $x $y [um 0.16] [um 0.16]
+}
+
 proc hwire {layer x1 x2 y} {
     rect $layer $x1 [expr {$y - $::wire / 2}] $x2 [expr {$y + $::wire / 2}]
 }
@@ -70,7 +90,8 @@ proc extent {layers x1 y1 x2 y2} {
     select area $layers
     set bounds [select bbox]
     select clear
-    if {[llength $bounds] != 4} {
+    # an empty selection reports a box of one unit at the origin
+    if {[llength $bounds] != 4 || $bounds eq {0 0 1 1}} {
 	error "no $layers found in [cellname list self]"
     }
     return $bounds
@@ -80,6 +101,14 @@ proc label_port {name layer x y index} {
     box values $x $y $x $y
     label $name c $layer
     port make $index
+}
+
+proc tap {diffusion contact x1 x2 y} {
+    around $diffusion [expr {($x1 + $x2) / 2}] $y [expr {($x2 - $x1) / 2}] [um 0.145]
+    rect li [expr {$x1 + [um 0.04]}] [expr {$y - [um 0.085]}] [expr {$x2 - [um 0.04]}] [expr {$y + [um 0.085]}]
+    foreach layer [list $contact mcon] {
+	rect $layer [expr {$x1 + [um 0.12]}] [expr {$y - [um 0.085]}] [expr {$x2 - [um 0.12]}] [expr {$y + [um 0.085]}]
+    }
 }
 
 # design
@@ -121,113 +150,162 @@ proc same_net {args} {
 
 # device cells
 
-proc draw_mos {name} {
-    global transistors geo big contact_half cell
+proc subcell {instance} {
+    return ${::cell}_[string tolower $instance]
+}
+
+# the generator's drain columns include both ends of an even count, so they
+# take the quieter terminal, called outer here; one contact per strip keeps
+# the strips of the two terminals short
+proc draw_mos {name instance fingers outer outer_exit} {
+    global transistors geo big contact_half
     set device [dict get $transistors $name]
     set model [dict get $device model]
-    set nf [dict get $device fingers]
-    set subcell ${cell}_[string tolower $name]
-    cellname create $subcell
-    load $subcell
+    set cell [subcell $instance]
+    cellname create $cell
+    load $cell
     box values 0 0 0 0
     set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] [list \
-	w $::finger_width l [dict get $device l_um] nf $nf m 1 guard 0 viagate 0]]
+	w $::finger_width l [dict get $device l_um] nf $fingers m 1 guard 0 viagate 0 \
+	diffcov $::contact_cover viadrn 1 viasrc 1]]
+    # gate contacts on the outer side
+    dict set parameters [expr {$outer_exit eq "up" ? "botc" : "topc"}] 0
     sky130::sky130_fd_pr__${model}_draw $parameters
 
     set pmos [string match pfet* $model]
-    lassign [extent [expr {$pmos ? "pdiffc" : "ndiffc"}] -$big -1 $big 1] x1 - x2 -
+    lassign [extent [expr {$pmos ? "pdiffc" : "ndiffc"}] -$big -$big $big $big] x1 y1 x2 y2
     set first [expr {$x1 + $contact_half}]
-    set last [expr {$x2 - $contact_half}]
-    set geo($name,cell) $subcell
-    set geo($name,nf) $nf
-    set geo($name,first) $first
-    set geo($name,pitch) [expr {($last - $first) / $nf}]
-    lassign [extent metal1 [expr {$first - [um 0.2]}] -$big [expr {$first + [um 0.2]}] $big] \
-	sx1 geo($name,strip_low) sx2 geo($name,strip_high)
-    set geo($name,strip_half) [expr {($sx2 - $sx1) / 2}]
-    lassign [extent poly -$big -$big $big $big] - geo($name,poly_low) - geo($name,poly_high)
-    set geo($name,top) [extent polycont -$big 1 $big $big]
-    set geo($name,bottom) [extent polycont -$big -$big $big -1]
+    set pitch [expr {($x2 - $x1 - 2 * $contact_half) / $fingers}]
+    set middle [expr {($y1 + $y2) / 2}]
+    set geo($cell,nf) $fingers
+    set geo($cell,first) $first
+    set geo($cell,pitch) $pitch
+    set geo($cell,middle) $middle
+    set geo($cell,diffusion_high) [expr {$y2 + [um 0.06]}]
+    set geo($cell,outer) $outer
+    set inner [expr {$outer eq "drain" ? "source" : "drain"}]
+    foreach {terminal x} [list $outer $first $inner [expr {$first + $pitch}]] {
+	lassign [extent metal1 [expr {$x - [um 0.2]}] -$big [expr {$x + [um 0.2]}] $big] \
+	    sx1 geo($cell,$terminal,low) sx2 geo($cell,$terminal,high)
+    }
+    set geo($cell,strip_half) [expr {($sx2 - $sx1) / 2}]
+    lassign [extent poly -$big -$big $big $big] - geo($cell,poly_low) - geo($cell,poly_high)
+    lassign [extent metal1 -$big -$big $big $big] - metal_low - metal_high
+    set geo($cell,low) [expr {min($metal_low, $geo($cell,poly_low))}]
+    set geo($cell,high) [expr {max($metal_high, $geo($cell,poly_high))}]
+    set geo($cell,rows) {}
+    foreach {row from to} [list top [expr {$middle + 1}] $big bottom -$big [expr {$middle - 1}]] {
+	if {![catch {extent polycont -$big $from $big $to} bounds]} {
+	    set geo($cell,$row) $bounds
+	    lappend geo($cell,rows) $row
+	}
+    }
     if {$pmos} {
-	lassign [extent nwell -$big -$big $big $big] - geo($name,well_low) - geo($name,well_high)
+	lassign [extent nwell -$big -$big $big $big] - geo($cell,well_low) - -
     }
 }
 
 proc draw_resistor {name} {
-    global resistors geo big cell
+    global resistors geo big
     set device [dict get $resistors $name]
     set model [dict get $device model]
-    set subcell ${cell}_[string tolower $name]
-    cellname create $subcell
-    load $subcell
+    set cell [subcell $name]
+    cellname create $cell
+    load $cell
     box values 0 0 0 0
     set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] [list \
 	l [dict get $device l_um] m 1 nx 1 guard 0]]
     sky130::sky130_fd_pr__${model}_draw $parameters
 
-    # the cell is placed turned by 90 degrees, so its length runs along x
+    # the cell stands upright, with its minus end at the bottom
     select top cell
-    lassign [box values] - - geo($name,half_width) geo($name,half_length)
-    lassign [extent metal1 -$big 1 $big $big] - geo($name,pad_inner) geo($name,pad_half) geo($name,pad_outer)
-    set geo($name,cell) $subcell
+    lassign [box values] - - geo($cell,half_width) geo($cell,half_length)
+    lassign [extent metal1 -$big 1 $big $big] - geo($cell,pad_inner) geo($cell,pad_half) geo($cell,pad_outer)
 }
 
 # placement and wiring helpers
 
-proc place_mos {name x y} {
-    global geo
-    set geo($name,x) $x
-    set geo($name,y) $y
+proc geometry {instance key} {
+    return $::geo([subcell $instance],$key)
+}
+
+# a mirrored instance runs its columns in the generator's reverse order
+proc place_mos {instance x y {mirrored 0}} {
+    global at
+    set at($instance,x) $x
+    set at($instance,y) $y
+    set at($instance,mirrored) $mirrored
     box values 0 0 0 0
-    getcell $geo($name,cell) child 0 0 parent [expr {$x - $geo($name,first)}] $y
+    if {$mirrored} {
+	set at($instance,origin) [expr {$x + [geometry $instance first] + [width $instance]}]
+	getcell [subcell $instance] h child 0 0 parent $at($instance,origin) $y
+    } else {
+	set at($instance,origin) [expr {$x - [geometry $instance first]}]
+	getcell [subcell $instance] child 0 0 parent $at($instance,origin) $y
+    }
 }
 
-proc place_resistor {name x y} {
-    global geo
-    set geo($name,x) $x
-    set geo($name,y) $y
+proc place_resistor {name x y {mirrored 0}} {
     box values 0 0 0 0
-    getcell $geo($name,cell) 90 child 0 0 parent $x $y
+    getcell [subcell $name] {*}[expr {$mirrored ? "h" : ""}] child 0 0 parent $x $y
 }
 
-proc column {name k} {
-    global geo
-    return [expr {$geo($name,x) + $k * $geo($name,pitch)}]
+proc mirror {x} {
+    return [expr {2 * $::axis - $x}]
 }
 
-proc last {name} {
-    return [column $name $::geo($name,nf)]
+proc local_x {instance x} {
+    global at
+    if {$at($instance,mirrored)} {
+	return [expr {$at($instance,origin) - $x}]
+    }
+    return [expr {$at($instance,origin) + $x}]
 }
 
-proc width {name} {
-    return [expr {$::geo($name,nf) * $::geo($name,pitch)}]
+proc column {instance k} {
+    return [expr {$::at($instance,x) + $k * [geometry $instance pitch]}]
 }
 
-# the generator puts the drain of the first finger on the left
-proc columns {name terminal} {
-    global geo
+proc last {instance} {
+    return [column $instance [geometry $instance nf]]
+}
+
+proc width {instance} {
+    return [expr {[geometry $instance nf] * [geometry $instance pitch]}]
+}
+
+proc middle_of {instance} {
+    return [expr {$::at($instance,y) + [geometry $instance middle]}]
+}
+
+# columns of one terminal
+proc columns {instance terminal} {
+    set nf [geometry $instance nf]
+    set outer [expr {$terminal eq [geometry $instance outer]}]
     set list {}
-    for {set k [expr {$terminal eq "drain" ? 0 : 1}]} {$k <= $geo($name,nf)} {incr k 2} {
-	lappend list [column $name $k]
+    for {set k 0} {$k <= $nf} {incr k} {
+	set generated [expr {$::at($instance,mirrored) ? $nf - $k : $k}]
+	if {($generated % 2 == 0) == $outer} {
+	    lappend list [column $instance $k]
+	}
     }
     return $list
 }
 
-proc span {name terminal} {
-    set list [columns $name $terminal]
-    set half $::geo($name,strip_half)
+proc span {instance terminal} {
+    set list [columns $instance $terminal]
+    set half [geometry $instance strip_half]
     return [list [expr {[lindex $list 0] - $half}] [expr {[lindex $list end] + $half}]]
 }
 
-proc strips {name terminal y_to} {
-    global geo
-    set half $geo($name,strip_half)
-    set y $geo($name,y)
-    foreach x [columns $name $terminal] {
+proc strips {instance terminal y_to} {
+    set half [geometry $instance strip_half]
+    set y $::at($instance,y)
+    foreach x [columns $instance $terminal] {
 	if {$y_to > $y} {
-	    rect m1 [expr {$x - $half}] [expr {$y + $geo($name,strip_high)}] [expr {$x + $half}] $y_to
+	    rect m1 [expr {$x - $half}] [expr {$y + [geometry $instance $terminal,high]}] [expr {$x + $half}] $y_to
 	} else {
-	    rect m1 [expr {$x - $half}] $y_to [expr {$x + $half}] [expr {$y + $geo($name,strip_low)}]
+	    rect m1 [expr {$x - $half}] $y_to [expr {$x + $half}] [expr {$y + [geometry $instance $terminal,low]}]
 	}
     }
 }
@@ -245,52 +323,98 @@ proc middle {band} {
     return [expr {([lindex $band 0] + [lindex $band 1]) / 2}]
 }
 
-proc gate_bars {name x_from x_to} {
-    global geo
-    set offset [expr {$geo($name,x) - $geo($name,first)}]
-    set y $geo($name,y)
-    foreach row {top bottom} {
-	lassign $geo($name,$row) x1 y1 x2 y2
-	rect li [expr {min($x_from, $offset + $x1 - [um 0.08])}] [expr {$y + $y1}] \
-	    [expr {max($x_to, $offset + $x2 + [um 0.08])}] [expr {$y + $y2}]
+proc gate_rows {instance} {
+    set y $::at($instance,y)
+    set list {}
+    foreach row [geometry $instance rows] {
+	lassign [geometry $instance $row] x1 y1 x2 y2
+	set a [local_x $instance $x1]
+	set b [local_x $instance $x2]
+	lappend list [list [expr {min($a, $b)}] [expr {$y + $y1}] [expr {max($a, $b)}] [expr {$y + $y2}]]
+    }
+    return $list
+}
+
+proc gate_bars {instance x_from x_to} {
+    foreach row [gate_rows $instance] {
+	lassign $row x1 y1 x2 y2
+	rect li [expr {min($x_from, $x1 - [um 0.08])}] $y1 [expr {max($x_to, $x2 + [um 0.08])}] $y2
     }
 }
 
-# short fingers get their gate contacts alternately above and below, so both
-# rows are joined on li at one side and brought out there through mcon, and
-# through via1 when the gate leaves on metal2; returns the via and a label point
-proc gate_exit {name side {via 1}} {
-    global geo exit_joiner exit_mcon exit_via
-    set y $geo($name,y)
+# gate rows joined on li at one side
+proc gate_join {instance side} {
+    global exit_joiner
+    set y [middle_of $instance]
     if {$side eq "left"} {
-	set edge [column $name 0]
+	set edge [column $instance 0]
 	set sign -1
     } else {
-	set edge [last $name]
+	set edge [last $instance]
 	set sign 1
     }
     set inner [expr {$edge + $sign * $exit_joiner}]
     set outer [expr {$inner + $sign * [um 0.17]}]
-    gate_bars $name [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]
-    rect li $inner [expr {$y + [lindex $geo($name,bottom) 1]}] \
-	$outer [expr {$y + [lindex $geo($name,top) 3]}]
+    gate_bars $instance [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]
+    set low [expr {$y - [um 0.165]}]
+    set high [expr {$y + [um 0.165]}]
+    foreach row [gate_rows $instance] {
+	set low [expr {min($low, [lindex $row 1])}]
+	set high [expr {max($high, [lindex $row 3])}]
+    }
+    rect li $inner $low $outer $high
+    return [list $edge $sign]
+}
+
+# gate brought out at one side
+proc gate_exit {instance side {via 1}} {
+    global exit_mcon exit_via
+    lassign [gate_join $instance $side] edge sign
+    set y [middle_of $instance]
     set x_mcon [expr {$edge + $sign * $exit_mcon}]
     mcon $x_mcon $y
-    if {!$via} {
-	return [list $x_mcon $y]
-    }
     set x_via [expr {$edge + $sign * $exit_via}]
     rect m1 $x_mcon [expr {$y - [um 0.13]}] $x_via [expr {$y + [um 0.13]}]
-    via1 $x_via $y
+    if {$via} {
+	via1 $x_via $y
+    }
     return [list $x_via $y [expr {($x_mcon + $x_via) / 2}]]
 }
 
-proc main {} {
-    global geo cell gds_path design transistors resistors m1_space poly_space \
-	device_gap block_gap bar_height wire exit_via exit_reach
+# contact onto the first gate row
+proc gate_tap {instance x {via 1}} {
+    lassign [lindex [gate_rows $instance] 0] - y1 - y2
+    set y [expr {($y1 + $y2) / 2}]
+    mcon $x $y
+    if {$via} {
+	via1 $x $y
+    }
+    return $y
+}
 
-    foreach name {MB MT MP1 MP2 M1 M2 M3 M4 M5 M6 M7 M8} {
-	draw_mos $name
+proc main {} {
+    global cell gds_path design transistors resistors m1_space poly_space \
+	device_gap bar_height wire exit_via exit_reach rail_height rail_clear tap_clear \
+	well_space side_gap crossing_low crossing_high crossing_step reset_gap spine_gap bias_gap
+
+    # device cells, outer terminal and its exit
+    foreach {name outer outer_exit} {MB source up MP1 source up MP2 source up \
+	M8 source down M1 source down M2 source down M5 source down M6 source down \
+	M3 source up M4 source up} {
+	draw_mos $name $name [dict get $transistors $name fingers] $outer $outer_exit
+    }
+    # tail mirror and reset switch in halves
+    foreach {name halves} {MT {MT_left source up MT_right source up} \
+	M7 {M7_left drain down M7_right source down}} {
+	set fingers [dict get $transistors $name fingers]
+	if {$fingers < 2} {
+	    error "$name is drawn in two halves, so it needs two fingers or more"
+	}
+	set half [expr {$fingers / 2}]
+	foreach {instance outer outer_exit} $halves {
+	    draw_mos $name $instance $half $outer $outer_exit
+	    set half [expr {$fingers - $half}]
+	}
     }
     foreach name {RL1 RL2} {
 	draw_resistor $name
@@ -298,93 +422,103 @@ proc main {} {
     cellname create $cell
     load $cell
 
-    # rows and the metal1 bands between them
-    set rows {{MB MT M8} {MP1 MP2 M1 M2} {M5 M6} {M3 M7 M4}}
-    set band_need [list $bar_height $bar_height [expr {2 * $bar_height + [um 0.2]}]]
-    set strip 0
-    set poly_low 0
+    # rows and the bands between them
+    set rows {{MP2 MP1} {MT_left MB MT_right} {M8} {M1 M2} {M5 M6} {M3 M7_left M7_right M4}}
+    set needs [list [expr {2 * $bar_height + $m1_space}] $rail_height $bar_height $bar_height $bar_height]
     foreach row $rows {
-	foreach name $row {
-	    set strip [expr {max($strip, $geo($name,strip_high), -$geo($name,strip_low))}]
+	set high 0
+	set low 0
+	set poly_high 0
+	set poly_low 0
+	foreach instance $row {
+	    set high [expr {max($high, [geometry $instance high])}]
+	    set low [expr {max($low, -[geometry $instance low])}]
+	    set poly_high [expr {max($poly_high, [geometry $instance poly_high])}]
+	    set poly_low [expr {max($poly_low, -[geometry $instance poly_low])}]
 	}
+	lappend clear_above [expr {$high + $m1_space}]
+	lappend clear_below [expr {$low + $m1_space}]
+	lappend poly_above $poly_high
+	lappend poly_below $poly_low
     }
-    foreach name [lindex $rows 0] {
-	set poly_low [expr {min($poly_low, $geo($name,poly_low))}]
+    set well_low 0
+    foreach instance [lindex $rows 5] {
+	set well_low [expr {min($well_low, [geometry $instance well_low])}]
     }
-    set clear [expr {$strip + $m1_space}]
-    set tap_high [um 0.35]
-    set y_rows [list [expr {$tap_high + [um 0.2] - $poly_low}]]
-    for {set r 0} {$r < 3} {incr r} {
-	set above 0
-	set below 0
-	foreach name [lindex $rows $r] {
-	    set above [expr {max($above, $geo($name,poly_high))}]
+    set diffusion_high 0
+    foreach instance [lindex $rows 4] {
+	set diffusion_high [expr {max($diffusion_high, [geometry $instance diffusion_high])}]
+    }
+
+    set y_rows [list [expr {$bar_height + [lindex $clear_below 0]}]]
+    set bands {}
+    for {set r 0} {$r < 5} {incr r} {
+	set poly_pitch [expr {[lindex $poly_above $r] + [lindex $poly_below [expr {$r + 1}]]}]
+	set pitch [expr {max($poly_pitch + $poly_space, [lindex $clear_above $r] + \
+	    [lindex $needs $r] + [lindex $clear_below [expr {$r + 1}]])}]
+	if {$r == 1} {
+	    set pitch [expr {max($pitch, $poly_pitch + [um 0.29] + 2 * $tap_clear)}]
 	}
-	foreach name [lindex $rows [expr {$r + 1}]] {
-	    set below [expr {max($below, -$geo($name,poly_low))}]
+	if {$r == 4} {
+	    set pitch [expr {max($pitch, $diffusion_high + $well_space - $well_low)}]
 	}
-	set pitch [expr {max($above + $below + $poly_space, 2 * $clear + [lindex $band_need $r])}]
-	lappend y_rows [expr {[lindex $y_rows end] + $pitch}]
+	set y_next [expr {[lindex $y_rows end] + $pitch}]
+	lappend bands [list [expr {[lindex $y_rows end] + [lindex $clear_above $r]}] \
+	    [expr {$y_next - [lindex $clear_below [expr {$r + 1}]]}]]
+	lappend y_rows $y_next
     }
-    lassign $y_rows y1 y2 y3 y4
-    set band1 [list [expr {$y1 + $clear}] [expr {$y2 - $clear}]]
-    set band2 [list [expr {$y2 + $clear}] [expr {$y3 - $clear}]]
-    set band3 [list [expr {$y3 + $clear}] [expr {$y4 - $clear}]]
-    set band4 [list [expr {$y4 + $clear}] [expr {$y4 + $clear + $bar_height}]]
-    set y_preamp_out [middle $band2]
-    set y_outp [expr {[lindex $band3 0] + [um 0.18]}]
-    set y_outn [expr {[lindex $band3 1] - [um 0.19]}]
+    lassign $y_rows y_input y_bias y_tail y_latch y_couple y_load
+    set band_preamp [list 0 $bar_height]
+    lassign [lindex $bands 0] low high
+    set band_tail [list $low [expr {$low + $bar_height}]]
+    set band_bias [list [expr {$high - $bar_height}] $high]
+    set band_ground [lindex $bands 1]
+    set band_lt [lindex $bands 2]
+    set band_internal [lindex $bands 3]
+    lassign [lindex $bands 4] - high
+    set band_out [list [expr {$high - $bar_height}] $high]
+    set low [expr {$y_load + [lindex $clear_above 5]}]
+    set band_reset [list $low [expr {$low + $bar_height}]]
+    set y_reset [middle $band_reset]
+    set rail_low [expr {[lindex $band_reset 1] + $rail_clear}]
+    set rail_high [expr {$rail_low + $rail_height}]
 
-    # preamplifier placement
-    place_mos MB $exit_reach $y1
-    place_mos MT [expr {[last MB] + $device_gap}] $y1
-    place_mos MP1 [column MT 0] $y2
-    place_mos MP2 [expr {[last MP1] + $device_gap}] $y2
-
-    # load resistors in two rows, the upper one shifted right so that each
-    # minus end drops to its own drain bar clear of the other resistor
-    set shift [expr {$geo(RL1,pad_outer) - $geo(RL1,pad_inner) + $device_gap}]
-    set x_rl1 [expr {[column MP1 0] - $geo(MP1,strip_half) + $geo(RL1,half_length)}]
-    set x_rl2 [expr {max([last MP2] + $geo(MP2,strip_half), \
-	$x_rl1 + $geo(RL1,half_length) + $shift) - $geo(RL2,half_length)}]
-    set y_rl1 [expr {[lindex $band2 1] + $m1_space + $geo(RL1,pad_half) + [um 0.3]}]
-    set y_rl2 [expr {$y_rl1 + $geo(RL1,half_width) + $geo(RL2,half_width) + [um 1.5]}]
-    place_resistor RL1 $x_rl1 $y_rl1
-    place_resistor RL2 $x_rl2 $y_rl2
-
-    set preamp_right [expr {max([last MT], [last MP2] + $exit_reach, \
-	$x_rl2 + $geo(RL2,half_length))}]
-
-    # latch placement: the left column is aligned on its first finger, the
-    # right column on its last, and the reset switch sits between the pull-ups
-    set x_left [expr {$preamp_right + $block_gap + $exit_reach}]
-    place_mos M1 $x_left $y2
-    place_mos M5 $x_left $y3
-    place_mos M3 $x_left $y4
-    place_mos M7 [expr {[last M3] + $exit_reach + $m1_space + $geo(M3,strip_half)}] $y4
-
-    if {[lindex [columns M7 source] end] == [last M7]} {
-	set x_m7_out [last M7]
-    } else {
-	set x_m7_out [expr {[last M7] + 2 * $geo(M7,strip_half) + $m1_space}]
+    # x positions from the axis
+    set reset_left [expr {-$reset_gap - [width M7_left]}]
+    set reset_span [expr {max([width M7_left], [width M7_right])}]
+    set inner [expr {-$reset_gap - $reset_span - $exit_reach - $m1_space - [geometry M7_left strip_half] - $spine_gap}]
+    set x_spine [expr {$inner + $exit_via}]
+    set input_left [expr {-$device_gap / 2 - [width MP2]}]
+    set bias_left [expr {-[width MB] / 2}]
+    set tail_left [expr {$bias_left - $bias_gap - [width MT_left]}]
+    set latch_left [expr {min($inner - [width M1] - $exit_via, $inner - [width M3] - $exit_reach - [um 0.2])}]
+    set x_preamp [expr {min($input_left, $tail_left, $latch_left) - $exit_reach - $wire / 2}]
+    set x_strap [expr {$x_preamp - $wire / 2 - $side_gap}]
+    set x_resistor [expr {$x_strap - $wire / 2 - [geometry RL2 half_width]}]
+    set axis [expr {[geometry RL2 half_width] - $x_resistor}]
+    foreach name {reset_left inner x_spine input_left bias_left tail_left latch_left x_preamp x_strap x_resistor} {
+	set $name [expr {[set $name] + $axis}]
     }
-    set x_right [expr {max($x_m7_out + $device_gap + [width M4], \
-	[lindex [columns M7 drain] end] + $device_gap + [width M6])}]
-    foreach lower {M1 M5} {
-	foreach upper {M2 M6} {
-	    set x_right [expr {max($x_right, [last $lower] + $device_gap + [width $upper])}]
-	}
-    }
-    place_mos M2 [expr {$x_right - [width M2]}] $y2
-    place_mos M6 [expr {$x_right - [width M6]}] $y3
-    place_mos M4 [expr {$x_right - [width M4]}] $y4
-    place_mos M8 [expr {max(($x_left + $x_right - [width M8]) / 2, \
-	$preamp_right + $block_gap)}] $y1
+    set ::axis $axis
 
-    set x_gate_left [expr {$x_left - $exit_via}]
-    set x_gate_right [expr {$x_right + $exit_via}]
-    set x_clk [expr {max($x_gate_right, [last M8] + $exit_via) + 2 * $wire}]
-    set x_max [expr {$x_clk + $wire}]
+    # placement
+    place_mos MP2 $input_left $y_input
+    place_mos MP1 [mirror [last MP2]] $y_input 1
+    place_mos MB $bias_left $y_bias
+    place_mos MT_left $tail_left $y_bias
+    place_mos MT_right [mirror [last MT_left]] $y_bias 1
+    place_mos M8 [expr {$axis - [width M8] / 2}] $y_tail
+    place_mos M1 [expr {$inner - [width M1]}] $y_latch
+    place_mos M2 [mirror $inner] $y_latch 1
+    place_mos M5 [expr {$inner - [width M5]}] $y_couple
+    place_mos M6 [mirror $inner] $y_couple 1
+    place_mos M3 [expr {$inner - [width M3]}] $y_load
+    place_mos M4 [mirror $inner] $y_load 1
+    place_mos M7_left $reset_left $y_load
+    place_mos M7_right [expr {$axis + $reset_gap}] $y_load 1
+    set y_resistor [expr {[lindex $band_preamp 0] + [geometry RL2 pad_outer]}]
+    place_resistor RL2 $x_resistor $y_resistor
+    place_resistor RL1 [mirror $x_resistor] $y_resistor 1
 
     # supply rails with substrate and well taps
     set vss [same_net {MB source} {MT source} {M8 source}]
@@ -395,157 +529,164 @@ proc main {} {
 	    error "$name has its body on [dict get $device body], but the layout ties it to $well"
 	}
     }
-    set rail_low [expr {max([lindex $band4 1], $y_rl2 + $geo(RL2,pad_half)) + $m1_space}]
-    set rail_high [expr {$rail_low + [um 0.65]}]
-    set y_clk [expr {($rail_low + $rail_high) / 2}]
+    set ground_left [expr {$x_preamp + $wire}]
+    rect m1 $ground_left [lindex $band_ground 0] [mirror $ground_left] [lindex $band_ground 1]
+    set y_ground [expr {($y_bias + [lindex $poly_above 1] + $y_tail - [lindex $poly_below 2]) / 2}]
+    tap psd psc [expr {$ground_left + [um 0.1]}] [mirror [expr {$ground_left + [um 0.1]}]] $y_ground
 
-    rect m1 0 0 $x_max [expr {$y1 - $clear}]
-    rect psd [um 0.1] [expr {$tap_high - [um 0.29]}] [expr {$x_max - [um 0.1]}] $tap_high
-    set contact [list [expr {$tap_high - [um 0.23]}] [expr {$tap_high - [um 0.06]}]]
-    rect li [um 0.14] [lindex $contact 0] [expr {$x_max - [um 0.14]}] [lindex $contact 1]
-    rect psc [um 0.22] [lindex $contact 0] [expr {$x_max - [um 0.22]}] [lindex $contact 1]
-    rect mcon [um 0.22] [lindex $contact 0] [expr {$x_max - [um 0.22]}] [lindex $contact 1]
+    rect m1 [expr {$x_strap - $wire / 2}] $rail_low [mirror [expr {$x_strap - $wire / 2}]] $rail_high
+    set well_left [expr {[column M3 0] - $exit_reach - [um 0.2]}]
+    rect nwell $well_left [expr {$y_load + $well_low}] [mirror $well_left] $rail_high
+    tap nsd nsc [expr {$well_left + [um 0.25]}] [mirror [expr {$well_left + [um 0.25]}]] \
+	[expr {$rail_low + [um 0.295]}]
 
-    rect m1 0 $rail_low $x_max $rail_high
-    set well_left [expr {$x_left - $exit_reach - [um 0.2]}]
-    set well_right [expr {$x_right + $exit_reach + [um 0.2]}]
-    set well_low $y4
-    foreach name [lindex $rows 3] {
-	set well_low [expr {min($well_low, $y4 + $geo($name,well_low))}]
+    # load resistors and supply straps
+    set pad_low [expr {$y_resistor + [geometry RL2 pad_inner]}]
+    set pad_high [expr {$y_resistor + [geometry RL2 pad_outer]}]
+    foreach {x x_to} [list $x_resistor $x_strap [mirror $x_resistor] [mirror $x_strap]] {
+	rect m1 $x $pad_low $x_to $pad_high
+	vwire m1 $x_to [expr {min($pad_low, $rail_low)}] [expr {max($pad_high, $rail_high)}]
     }
-    rect nwell $well_left $well_low $well_right $rail_high
-    set tap_low [expr {$rail_low + [um 0.15]}]
-    set contact [list [expr {$tap_low + [um 0.06]}] [expr {$tap_low + [um 0.23]}]]
-    rect nsd [expr {$well_left + [um 0.25]}] $tap_low [expr {$well_right - [um 0.25]}] [expr {$tap_low + [um 0.29]}]
-    rect li [expr {$well_left + [um 0.29]}] [lindex $contact 0] [expr {$well_right - [um 0.29]}] [lindex $contact 1]
-    rect nsc [expr {$well_left + [um 0.37]}] [lindex $contact 0] [expr {$well_right - [um 0.37]}] [lindex $contact 1]
-    rect mcon [expr {$well_left + [um 0.37]}] [lindex $contact 0] [expr {$well_right - [um 0.37]}] [lindex $contact 1]
 
-    # bias mirror
-    foreach name {MB MT M8} {
-	strips $name source [expr {$y1 - $clear}]
-    }
+    # bias mirror, diode linked on both sides
     set ibias [same_net {MB drain} {MB gate} {MT gate}]
-    if {[lindex $geo(MB,top) 1] != [lindex $geo(MT,top) 1]} {
+    if {[lindex [gate_rows MB] 0 1] != [lindex [gate_rows MT_left] 0 1]} {
 	error "MB and MT gate contacts are not in line"
     }
-    lassign [gate_exit MB left 0] x_link
-    set half $geo(MB,strip_half)
-    rect m1 [expr {$x_link - $half}] $y1 [expr {$x_link + $half}] [lindex $band1 1]
-    strips MB drain [lindex $band1 1]
-    bar $band1 {{MB drain}} [list [expr {$x_link - $half}]]
-    set x_gate_mb [expr {[last MB] - $geo(MB,pitch) / 2}]
-    gate_bars MT $x_gate_mb $x_gate_mb
+    foreach instance {MT_left MB MT_right} {
+	strips $instance source [lindex $band_ground 0]
+	gate_bars $instance $tail_left [mirror $tail_left]
+    }
+    strips MB drain [lindex $band_bias 1]
+    set x_link [expr {$bias_left - $bias_gap / 2}]
+    set half [geometry MB strip_half]
+    foreach x [list $x_link [mirror $x_link]] {
+	set y_link [gate_tap MB $x 0]
+	rect m1 [expr {$x - $half}] [lindex $band_bias 0] [expr {$x + $half}] $y_link
+    }
+    bar $band_bias {{MB drain}} [list [expr {$x_link - $half}] [mirror [expr {$x_link - $half}]]]
 
     # preamplifier
     same_net {MT drain} {MP1 source} {MP2 source}
-    strips MT drain [lindex $band1 1]
-    strips MP1 source [lindex $band1 0]
-    strips MP2 source [lindex $band1 0]
-    bar $band1 {{MT drain} {MP1 source} {MP2 source}}
+    foreach instance {MT_left MT_right} {
+	strips $instance drain [lindex $band_tail 1]
+    }
+    strips MP1 source [lindex $band_tail 0]
+    strips MP2 source [lindex $band_tail 0]
+    bar $band_tail {{MT_left drain} {MT_right drain} {MP1 source} {MP2 source}}
 
-    same_net {MP1 drain} {RL1 minus} {M2 gate}
     same_net {MP2 drain} {RL2 minus} {M1 gate}
-    strips MP1 drain [lindex $band2 1]
-    strips MP2 drain [lindex $band2 1]
-    set rl1_minus [expr {$x_rl1 - $geo(RL1,pad_outer)}]
-    set rl1_plus [expr {$x_rl1 + $geo(RL1,pad_outer) - $wire}]
-    set rl2_plus [expr {$x_rl2 - $geo(RL2,pad_outer)}]
-    set rl2_minus [expr {$x_rl2 + $geo(RL2,pad_outer) - $wire}]
-    bar $band2 {{MP1 drain}} [list $rl1_minus]
-    bar $band2 {{MP2 drain}} [list [expr {$rl2_minus + $wire}]]
-    foreach {name x} [list RL1 $rl1_minus RL2 $rl2_minus] {
-	rect m1 $x [lindex $band2 1] [expr {$x + $wire}] [expr {$geo($name,y) - $geo($name,pad_half)}]
-    }
-    foreach {name x} [list RL1 $rl1_plus RL2 $rl2_plus] {
-	rect m1 $x [expr {$geo($name,y) + $geo($name,pad_half)}] [expr {$x + $wire}] $rail_low
-    }
-    set inp [net MP1 gate]
+    same_net {MP1 drain} {RL1 minus} {M2 gate}
+    strips MP2 drain [lindex $band_preamp 1]
+    strips MP1 drain [lindex $band_preamp 1]
+    set pad_half [geometry RL2 pad_half]
+    bar $band_preamp {{MP2 drain}} [list [expr {$x_resistor - $pad_half}]]
+    bar $band_preamp {{MP1 drain}} [list [mirror [expr {$x_resistor - $pad_half}]]]
     set inn [net MP2 gate]
-    lassign [gate_exit MP1 left] - y_inp x_inp
-    lassign [gate_exit MP2 right] - y_inn x_inn
+    set inp [net MP1 gate]
+    lassign [gate_exit MP2 left 0] - y_inn x_inn
+    lassign [gate_exit MP1 right 0] - y_inp x_inp
+
+    # preamplifier outputs to the latch inputs
+    lassign [gate_exit M1 left] x_m1 y_m1
+    gate_exit M2 right
+    foreach {x x_to} [list $x_preamp $x_m1 [mirror $x_preamp] [mirror $x_m1]] {
+	via1 $x [middle $band_preamp]
+	vwire m2 $x [middle $band_preamp] $y_m1
+	hwire m2 $x $x_to $y_m1
+    }
 
     # latch tail and input pair
     same_net {M8 drain} {M1 source} {M2 source}
-    strips M8 drain [lindex $band1 1]
-    strips M1 source [lindex $band1 0]
-    strips M2 source [lindex $band1 0]
-    bar $band1 {{M8 drain} {M1 source} {M2 source}}
+    strips M8 source [lindex $band_ground 1]
+    strips M8 drain [lindex $band_lt 0]
+    strips M1 source [lindex $band_lt 1]
+    strips M2 source [lindex $band_lt 1]
+    bar $band_lt {{M8 drain} {M1 source} {M2 source}}
 
     same_net {M1 drain} {M5 source}
     same_net {M2 drain} {M6 source}
-    strips M1 drain [lindex $band2 1]
-    strips M5 source [lindex $band2 0]
-    strips M2 drain [lindex $band2 1]
-    strips M6 source [lindex $band2 0]
-    bar $band2 {{M1 drain} {M5 source}}
-    bar $band2 {{M2 drain} {M6 source}}
+    strips M1 drain [lindex $band_internal 0]
+    strips M5 source [lindex $band_internal 1]
+    strips M2 drain [lindex $band_internal 0]
+    strips M6 source [lindex $band_internal 1]
+    bar $band_internal {{M1 drain} {M5 source}}
+    bar $band_internal {{M2 drain} {M6 source}}
 
-    # cross-coupled pairs and reset switch; the switch's sources go up to a
-    # bar of their own and come down beside it to the outp bar
+    # cross-coupled pairs and reset halves; each reset half drops one output
+    # into the bar below and lifts the other into a bar above it
     set outn [same_net {M5 drain} {M3 drain} {M7 drain} {M6 gate} {M4 gate}]
     set outp [same_net {M6 drain} {M4 drain} {M7 source} {M5 gate} {M3 gate}]
-    strips M5 drain [lindex $band3 1]
-    strips M6 drain [lindex $band3 1]
-    strips M3 drain [lindex $band3 0]
-    strips M4 drain [lindex $band3 0]
-    strips M7 drain [lindex $band3 0]
-    strips M7 source [lindex $band4 1]
-    strips M3 source $rail_low
-    strips M4 source $rail_low
-    set out_edges [list [expr {$x_m7_out - $geo(M7,strip_half)}] [expr {$x_m7_out + $geo(M7,strip_half)}]]
-    bar $band3 {{M5 drain} {M3 drain} {M7 drain}}
-    bar $band3 {{M6 drain} {M4 drain}} $out_edges
-    bar $band4 {{M7 source}} $out_edges
-    rect m1 [lindex $out_edges 0] [lindex $band3 0] [lindex $out_edges 1] [lindex $band4 1]
-
-    # latch gates; pn and pp are brought to the far sides of the latch
-    foreach {name side} {M1 left M5 left M3 left M2 right M6 right M4 right} {
-	gate_exit $name $side
+    foreach instance {M5 M6} {
+	strips $instance drain [lindex $band_out 0]
     }
-    set x_pn [expr {[lindex [span MP1 drain] 1] - [um 0.18]}]
-    via1 $x_pn $y_preamp_out
-    via2 $x_pn $y_preamp_out
-    hwire m3 $x_pn $x_gate_right $y_preamp_out
-    via2 $x_gate_right $y_preamp_out
-    vwire m2 $x_gate_right $y2 $y_preamp_out
+    foreach {instance terminal} {M3 drain M4 drain M7_left drain M7_right source} {
+	strips $instance $terminal [lindex $band_out 1]
+    }
+    foreach instance {M3 M4} {
+	strips $instance source $rail_low
+    }
+    strips M7_left source [lindex $band_reset 0]
+    strips M7_right drain [lindex $band_reset 0]
+    set x_low [expr {$axis - $crossing_low}]
+    set x_high [expr {$axis - $crossing_high}]
+    bar $band_out {{M5 drain} {M3 drain} {M7_left drain}} [list [expr {$x_low + [um 0.18]}]]
+    bar $band_out {{M6 drain} {M4 drain} {M7_right source}} [list [mirror [expr {$x_low + [um 0.18]}]]]
+    bar $band_reset {{M7_left source}} [list [expr {$x_spine - [um 0.18]}] [expr {$x_high + [um 0.18]}]]
+    bar $band_reset {{M7_right drain}} [list [mirror [expr {$x_high + [um 0.18]}]] [mirror [expr {$x_spine - [um 0.18]}]]]
 
-    set x_pp [expr {[lindex [span MP2 drain] 1] - [um 0.18]}]
-    via1 $x_pp $y_preamp_out
-    hwire m2 $x_pp $x_gate_left $y_preamp_out
-    vwire m2 $x_gate_left $y2 $y_preamp_out
+    # cross-coupled gates on inner spines
+    foreach {instance side} {M5 right M3 right M6 left M4 left} {
+	gate_exit $instance $side
+    }
+    foreach x [list $x_spine [mirror $x_spine]] {
+	vwire m2 $x [middle_of M5] $y_reset
+	via1 $x $y_reset
+    }
 
-    set x_outp [expr {$x_m7_out + [um 0.065]}]
-    via1 $x_outp $y_outp
-    hwire m2 $x_outp $x_gate_left $y_outp
-    vwire m2 $x_gate_left $y3 $y4
+    # output crossing
+    set y_out [middle $band_out]
+    set y_step [middle_of M7_left]
+    foreach {x_from x_to y} [list $x_low [mirror $x_high] [expr {$y_step - $crossing_step / 2}] \
+	[mirror $x_low] $x_high [expr {$y_step + $crossing_step / 2}]] {
+	via1 $x_from $y_out
+	vwire m2 $x_from $y_out $y
+	via2 $x_from $y
+	hwire m3 $x_from $x_to $y
+	via3 $x_to $y
+	rect m4 [expr {$x_to - [um 0.165]}] $y [expr {$x_to + [um 0.165]}] $y_reset
+	foreach layer {3 2 1} {
+	    via$layer $x_to $y_reset
+	}
+    }
 
-    set x_outn [expr {[lindex [columns M7 drain] end] - [um 0.065]}]
-    via1 $x_outn $y_outn
-    via2 $x_outn $y_outn
-    hwire m3 $x_outn $x_gate_right $y_outn
-    via2 $x_gate_right $y_outn
-    vwire m2 $x_gate_right $y3 $y4
-
-    # clock, kept on the far side of the latch from the inputs
+    # clock up the axis
     set clk [same_net {M8 gate} {M7 gate}]
-    lassign [gate_exit M8 right] x_m8 y_m8
-    lassign [gate_exit M7 left] x_m7 y_m7
-    hwire m2 $x_m8 $x_clk $y_m8
-    vwire m2 $x_m7 $y_m7 $y_clk
-    hwire m2 $x_m7 $x_clk $y_clk
-    vwire m2 $x_clk $y_m8 $y_clk
+    gate_bars M7_left $axis $axis
+    gate_bars M7_right $axis $axis
+    set y_reset_gate [gate_tap M7_left $axis]
+    gate_join M8 left
+    gate_join M8 right
+    set x_tap [lindex [columns M8 source] 0]
+    foreach x [columns M8 source] {
+	if {abs($x - $axis) < abs($x_tap - $axis)} {
+	    set x_tap $x
+	}
+    }
+    set y_tap [gate_tap M8 $x_tap]
+    hwire m2 $x_tap $axis $y_tap
+    vwire m2 $axis $y_tap $y_reset_gate
 
     # ports
     set pins [dict create \
-	$vdd [list metal1 [um 0.3] $y_clk] \
-	$vss [list metal1 [um 0.3] [expr {($y1 - $clear) / 2}]] \
-	$clk [list metal2 $x_clk [expr {($y_m8 + $y_clk) / 2}]] \
+	$vdd [list metal1 $x_strap [middle [list $rail_low $rail_high]]] \
+	$vss [list metal1 $ground_left [middle $band_ground]] \
+	$clk [list metal2 $axis [middle $band_internal]] \
 	$inp [list metal1 $x_inp $y_inp] \
 	$inn [list metal1 $x_inn $y_inn] \
-	$ibias [list metal1 [column MB 0] [middle $band1]] \
-	$outn [list metal1 $x_left [middle $band3]] \
-	$outp [list metal1 [expr {([lindex $out_edges 1] + $x_right) / 2}] [middle $band3]]]
+	$ibias [list metal1 $axis [middle $band_bias]] \
+	$outn [list metal1 [lindex [columns M3 drain] 0] $y_out] \
+	$outp [list metal1 [lindex [columns M4 drain] end] $y_out]]
     set index 1
     foreach port [dict get $design ports] {
 	if {![dict exists $pins $port]} {
