@@ -6,13 +6,13 @@ CI must finish within 60 minutes on two cores. The benches are budgeted in secon
 Measured runs
 -------------
 
-The bench figures are wall times of one `signoff sim` run pinned to one core (taskset -c 0), on the first-cut layout's extracted netlist and on the schematic, over the five corners.
+The bench figures are wall times of one `signoff sim` run pinned to one core (taskset -c 0), which includes signoff's own preparation. The extracted figures are from the layout at commit f70b7d2, at tt and ss_hot, and the schematic figures from the five corners of an earlier first cut.
 
 =========================  ==========  ======================  ======================
 Work                       Budget (s)  Extracted netlist (s)   Schematic (s)
 =========================  ==========  ======================  ======================
-decision, one corner       20          12.7 to 16.7            8.1 to 9.2
-current, one corner        10          4.8 to 5.8              3.5 to 4.1
+decision, one corner       20          16.0 to 17.6            8.1 to 9.2
+current, one corner        10          5.2 to 7.5              3.5 to 4.1
 DRC, LVS and extraction    300         6 in all                
 =========================  ==========  ======================  ======================
 
@@ -21,7 +21,7 @@ The decision bench spends almost all of its time in transients. The kit library 
 Whole CI run
 ------------
 
-`taskset -c 0,1 bash .ci/run` in a fresh clone, with an empty HOME, took 72 s in all. The tests took 14 s, the sign-off's spec check 46 s (decision and current at five corners), and DRC, LVS, extraction and the tail-clock fault 8 s. Other simulations were running on the machine's remaining cores at the time.
+`taskset -c 0,1 bash .ci/run` in a fresh clone at commit f70b7d2, with an empty HOME, took 92 s in all. The tests took 22 s, the sign-off's spec check 57 s (decision and current at five corners), and DRC, LVS, extraction and the tail-clock fault about 8 s. Nothing else ran on the two cores.
 
 Budget table
 ------------
