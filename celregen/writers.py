@@ -31,9 +31,13 @@ def spice_lines(design, command):
     return lines
 
 
-def write_spice(kit_name, root=".", command=None):
+def write_view(kit_name, suffix, make_lines, root=".", command=None):
     command = command or f"celregen write --kit {kit_name}"
     design = designs.load(designs.design_path(kit_name, root))
-    target = Path(root, "designs", kit_name, "comparator.spice")
-    target.write_text("\n".join(spice_lines(design, command)) + "\n")
+    target = Path(root, "designs", kit_name, f"comparator.{suffix}")
+    target.write_text("\n".join(make_lines(design, command)) + "\n")
     return target
+
+
+def write_spice(kit_name, root=".", command=None):
+    return write_view(kit_name, "spice", spice_lines, root, command)

@@ -1,6 +1,4 @@
-from pathlib import Path
-
-from . import design as designs
+from .writers import write_view
 
 XSCHEM_VERSION = "3.4.7"
 SUPPLIES = ("vdd", "vss")
@@ -83,8 +81,4 @@ def symbol_lines(design, command):
 
 
 def write_symbol(kit_name, root=".", command=None):
-    command = command or f"celregen write --kit {kit_name}"
-    design = designs.load(designs.design_path(kit_name, root))
-    target = Path(root, "designs", kit_name, "comparator.sym")
-    target.write_text("\n".join(symbol_lines(design, command)) + "\n")
-    return target
+    return write_view(kit_name, "sym", symbol_lines, root, command)
