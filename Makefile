@@ -3,13 +3,28 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BENCHES := decision current
+KITS := sky130 sg13g2
 
-.PHONY: all netlists layout benches test signoff clean
+.PHONY: all netlists tables mismatch plots layout benches test signoff clean
 
-all: netlists layout benches
+all: netlists tables mismatch layout benches
 
 netlists:
 	$(PYTHON) -m celregen write --kit sky130
+
+# each kit's index and fit are written last, once every run of the kit has ended
+tables: $(KITS:%=build/tables/%/index.json)
+
+build/tables/%/index.json: celregen/tables.py celregen/ngspice.py celregen/kits.py signoff/comparator_%.limits.toml
+	$(PYTHON) -m celregen tables --kit $*
+
+mismatch: $(KITS:%=build/tables/%/mismatch.json)
+
+build/tables/%/mismatch.json: celregen/mismatch.py celregen/ngspice.py celregen/kits.py signoff/comparator_%.limits.toml
+	$(PYTHON) -m celregen mismatch --kit $*
+
+plots: tables mismatch
+	$(PYTHON) -m celregen.plots
 
 layout: build/layout/sky130/comparator.gds
 
@@ -29,7 +44,7 @@ build/benches/sky130/%.spice: benches/sky130/%.sch designs/sky130/comparator.sym
 		-o $(CURDIR)/build/benches/sky130 --netlist_filename $*.spice $*.sch
 	if grep -n 'IS MISSING' $@; then rm -f $@; exit 1; fi
 
-test:
+test: tables mismatch
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -1,8 +1,9 @@
 import argparse
 import sys
+import time
 
 from .design import DesignError
-from .kits import KitError
+from .kits import KitError, kit as find_kit
 
 
 def main(argv=None):
@@ -11,7 +12,15 @@ def main(argv=None):
     write = commands.add_parser("write", help="write the comparator netlist and xschem symbol from designs/KIT/comparator.json")
     write.add_argument("--kit", required=True)
     write.add_argument("--root", default=".")
+    tables = commands.add_parser("tables", help="sweep every device of each kit at every corner into build/tables/KIT/CORNER.csv")
+    tables.add_argument("--kit", nargs="+", required=True)
+    mismatch = commands.add_parser("mismatch", help="fit Pelgrom's law to 200 pairs a geometry into build/tables/KIT/mismatch.json")
+    mismatch.add_argument("--kit", nargs="+", required=True)
     args = parser.parse_args(argv)
+
+    from .mismatch import MismatchError
+    from .ngspice import SimulationError
+    from .tables import TableError
 
     try:
         if args.command == "write":
@@ -19,7 +28,22 @@ def main(argv=None):
             from .xschem import write_symbol
             print(f"wrote {write_spice(args.kit, args.root)}")
             print(f"wrote {write_symbol(args.kit, args.root)}")
-    except (KitError, DesignError) as error:
+        elif args.command == "tables":
+            from . import tables as device_tables
+            kits = [find_kit(name) for name in args.kit]
+            started = time.monotonic()
+            written = device_tables.build(kits)
+            for name, corners in written.items():
+                print(f"{name}: tables of {', '.join(corners)} in build/tables/{name}")
+            print(f"tables: {time.monotonic() - started:.1f} s")
+        elif args.command == "mismatch":
+            from . import mismatch as pairs
+            kits = [find_kit(name) for name in args.kit]
+            started = time.monotonic()
+            for path in pairs.build(kits):
+                print("\n".join(pairs.describe(path)))
+            print(f"mismatch: {time.monotonic() - started:.1f} s")
+    except (KitError, DesignError, SimulationError, TableError, MismatchError) as error:
         print(f"celregen: {error}", file=sys.stderr)
         return 2
     return 0

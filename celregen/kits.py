@@ -1,21 +1,49 @@
 import os
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 class KitError(Exception):
     pass
 
 
+def number(value):
+    return f"{value:.6g}"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typical"
+    cap: str = "typical"
+
+
 @dataclass(frozen=True)
 class Kit:
     name: str
+    signoff_name: str
     folder: str
     prefix: str
     supply: float
     common_mode: float
     finger_width_um: float
     diffusion_um: float
+    limits: str
+    library: str
+    section: str
+    mismatch_section: str
+    init: tuple
+    length_unit: str
+    junctions: bool
+    device_letter: str
+    operating_point: dict
+    lengths_um: tuple
     min_length_um: dict = field(default_factory=dict)
     min_width_um: dict = field(default_factory=dict)
     resistors: tuple = ()
@@ -28,33 +56,131 @@ class Kit:
     def devices(self):
         return tuple(self.min_length_um)
 
+    def lengths(self, device):
+        return tuple(length for length in self.lengths_um if length >= self.min_length_um[device] - 1e-9)
+
     def model(self, device):
         if device not in self.min_length_um and device not in self.resistors:
             raise KitError(f"{self.name} has no device {device}; it has {', '.join(self.devices + self.resistors)}")
         return self.prefix + device
 
+    def is_pmos(self, device):
+        self.model(device)
+        return "pfet" in device or "pmos" in device
 
+    def corners(self, root=ROOT):
+        path = Path(root, self.limits)
+        try:
+            data = tomllib.loads(path.read_text())
+        except FileNotFoundError:
+            raise KitError(f"{self.name}: no limits file {path}") from None
+        except tomllib.TOMLDecodeError as error:
+            raise KitError(f"{path}: not TOML ({error})") from None
+        if data.get("kit") != self.signoff_name:
+            raise KitError(f"{path} is for kit {data.get('kit')!r}, not {self.signoff_name}")
+        found = []
+        for entry in data.get("corner", []):
+            try:
+                found.append(Corner(**entry))
+            except TypeError as error:
+                raise KitError(f"{path}: corner {entry.get('name', '?')}: {error}") from None
+        if not found:
+            raise KitError(f"{path} names no corner")
+        return found
+
+    def corner(self, name, root=ROOT):
+        for corner in self.corners(root):
+            if corner.name == name:
+                return corner
+        raise KitError(f"{self.name} has no corner {name!r}; {self.limits} has "
+                       f"{', '.join(corner.name for corner in self.corners(root))}")
+
+    def model_lines(self, corner, mismatch=False):
+        section = (self.mismatch_section if mismatch else self.section).format(process=corner.process)
+        return [f".lib {self.root / self.library} {section}", f".temp {number(corner.temp)}"]
+
+    def init_lines(self):
+        return [line.format(kit=self.root) for line in self.init]
+
+    def instance(self, name, nodes, device, l_um, w_um):
+        unit = self.length_unit
+        line = f"{name} {nodes} {self.model(device)} L={number(l_um)}{unit} W={number(w_um)}{unit}"
+        if self.junctions:
+            # a lone finger's diffusion on each side, so that the drain and source carry junction capacitance
+            area = number(w_um * self.diffusion_um)
+            perimeter = number(2 * (w_um + self.diffusion_um))
+            line += f" ad={area} as={area} pd={perimeter} ps={perimeter}"
+        return line
+
+    def vector(self, instance, device, parameter):
+        letter = self.device_letter
+        return f"@{letter}.{instance.lower()}.{letter}{self.model(device).lower()}[{parameter}]"
+
+
+# each figure is a sum of the model's own operating-point outputs, signed; the models split
+# overlap and junction capacitance from the intrinsic part, and BSIM4 reports cgd as dQg/dVd
 KITS = {
     "sky130": Kit(
         name="sky130",
+        signoff_name="sky130",
         folder="sky130A",
         prefix="sky130_fd_pr__",
         supply=1.8,
         common_mode=0.9,
         finger_width_um=1.0,
         diffusion_um=0.29,
+        limits="signoff/comparator_sky130.limits.toml",
+        library="libs.tech/combined/sky130.lib.spice",
+        section="{process}",
+        mismatch_section="{process}_mm",
+        init=("set ngbehavior=hsa", "set ng_nomodcheck"),
+        length_unit="",
+        junctions=True,
+        device_letter="m",
+        operating_point={
+            "id": (("+", "id"),),
+            "gm": (("+", "gm"),),
+            "gds": (("+", "gds"),),
+            "gmbs": (("+", "gmbs"),),
+            "vth": (("+", "vth"),),
+            "cgg": (("+", "cgg"), ("+", "cgso"), ("+", "cgdo"), ("+", "cgbo")),
+            "cgd": (("+", "cgdo"), ("-", "cgd")),
+            "cdd": (("+", "cdd"), ("+", "cgdo"), ("+", "capbd")),
+        },
+        lengths_um=(0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0),
         min_length_um={"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35},
         min_width_um={"nfet_01v8": 0.42, "pfet_01v8": 0.42, "nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42},
         resistors=("res_xhigh_po_0p35", "res_xhigh_po_0p69", "res_high_po_0p35", "res_high_po_0p69"),
     ),
     "sg13g2": Kit(
         name="sg13g2",
+        signoff_name="ihp-sg13g2",
         folder="ihp-sg13g2",
         prefix="",
         supply=1.2,
         common_mode=0.6,
         finger_width_um=1.0,
         diffusion_um=0.34,
+        limits="signoff/comparator_sg13g2.limits.toml",
+        library="libs.tech/ngspice/models/cornerMOSlv.lib",
+        section="mos_{process}",
+        mismatch_section="mos_{process}_mismatch",
+        init=tuple(f"osdi '{{kit}}/libs.tech/ngspice/osdi/{model}.osdi'"
+                   for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")),
+        length_unit="u",
+        junctions=False,
+        device_letter="n",
+        operating_point={
+            "id": (("+", "ids"),),
+            "gm": (("+", "gm"),),
+            "gds": (("+", "gds"),),
+            "gmbs": (("+", "gmb"),),
+            "vth": (("+", "vth"),),
+            "cgg": (("+", "cgg"), ("+", "cgsol"), ("+", "cgdol")),
+            "cgd": (("+", "cgd"), ("+", "cgdol")),
+            "cdd": (("+", "cdd"), ("+", "cgdol"), ("+", "cjd")),
+        },
+        lengths_um=(0.13, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0),
         min_length_um={"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13},
         min_width_um={"sg13_lv_nmos": 0.15, "sg13_lv_pmos": 0.15},
         resistors=("rppd", "rhigh"),

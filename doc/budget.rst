@@ -16,6 +16,23 @@ current, one corner        10          5.2 to 7.5              3.5 to 4.1
 DRC, LVS and extraction    300         6 in all                
 =========================  ==========  ======================  ======================
 
+Device tables and mismatch fit
+------------------------------
+
+`make tables` and `make mismatch` were timed on this machine at commit 8a37084 with the table and fit sources of this change, by `python3 -m celregen tables --kit KIT` and `python3 -m celregen mismatch --kit KIT` under taskset. They belong to the first line of the budget table.
+
+=================  ===========  ===========
+Work               One core     Eight cores
+=================  ===========  ===========
+SKY130 tables      33.4 s       10.4 s
+SG13G2 tables      3.9 s        2.6 s
+SKY130 mismatch    138.5 s      26.8 s
+SG13G2 mismatch    29.1 s       7.4 s
+all four           205 s        47 s
+=================  ===========  ===========
+
+A SKY130 table run takes about 6.7 s at one core, of which about 3.5 s loads the model library. The SKY130 mismatch fit is dominated by the expansion of 22,800 instances at about 6.5 ms each, because the kit keeps its binned model cards inside every device's subcircuit. It runs as 12 netlists, one a device type and width, so each stays under 2 GB even with eight running at once.
+
 The decision bench spends almost all of its time in transients. The kit library loads in about 0.6 s, and every search step changes its sources with `alter`, so the library is loaded once a run. The current bench runs at a 20 ps step, because at 2 ps it stopped with "Timestep too small" at tt on the source node of the tail transistor. Steps from 1 to 20 ps that completed gave the same mean current within 0.1 uA.
 
 Whole CI run
@@ -78,4 +95,4 @@ Budget table
      - 
      - 5,860
 
-Only the decision and current benches, the layout checks and the tail-clock fault exist so far. The other lines are budgets, not measurements.
+Only the decision and current benches, the layout checks, the tail-clock fault, the device tables and the mismatch fit exist so far. The other lines are budgets, not measurements. The SG13G2 decision, current and noise runs that its proof rows need are not in the table yet.

@@ -31,12 +31,12 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - A device held at one gm/ID over corners falls off the table at 125 C and overstates gm by 23 % at ss_hot.
      - high
      - Mirrored devices keep their ID/W, the latch is solved at its metastable point, and a lookup outside the table refuses the grid point.
-     - Not built yet (device tables and sizer).
+     - The tables and their lookups: tests/test_tables.py holds lookups just inside and just outside each edge of a table, refuses a gm/ID met at several biases, and finds at held ID/W that gm at ss_hot is 1/1.22 of gm at tt for nfet_01v8 at L = 0.5 um. Not built yet: the sizer that uses them and the model rows at every corner.
    * - 5
      - One Pelgrom line over 0.15 to 20 um2 predicts 7 mV for a 4/0.5 um nfet pair that the kit puts at 4 mV, so model_offset_sigma fails.
      - high
      - The mismatch law has small-width and short-length terms, fitted over the sizer's grid. The first cut's offset estimate in doc/first_cut.rst applies the kit's own geometry factor finger by finger.
-     - Not built yet (mismatch fit and its tests).
+     - The fit and its tests in tests/test_mismatch.py: at nfet_01v8 4/0.5 um the law gives 3.90 mV against 3.70 mV from its own 200 pairs and 3.96 mV from the kit's parameters by hand. Not built yet: model_offset_sigma, which needs the sizer.
    * - 6
      - reset and alterparam reload the kit libraries, and a transistor-level error loop with one fault a core would take CI to 63 to 126 minutes on two cores.
      - high
