@@ -19,21 +19,23 @@ DRC, LVS and extraction    300         6 in all
 Device tables and mismatch fit
 ------------------------------
 
-`make tables` and `make mismatch` were timed on this machine at commit 8a37084 with the table and fit sources of this change, by `python3 -m celregen tables --kit KIT` and `python3 -m celregen mismatch --kit KIT` under taskset. They belong to the first line of the budget table.
+`make tables` and `make mismatch` were timed on this machine at commit 03d08a1 by `python3 -m celregen tables --kit KIT` and `python3 -m celregen mismatch --kit KIT` under taskset. They belong to the first line of the budget table.
 
 =================  ===========  ===========
 Work               One core     Eight cores
 =================  ===========  ===========
-SKY130 tables      33.4 s       10.4 s
-SG13G2 tables      3.9 s        2.6 s
+SKY130 tables      24.1 s       7.7 s
+SG13G2 tables      3.6 s        2.1 s
 SKY130 mismatch    138.5 s      26.8 s
 SG13G2 mismatch    29.1 s       7.4 s
-all four           205 s        47 s
+all four           195 s        44 s
 =================  ===========  ===========
 
-A SKY130 table run takes about 6.7 s at one core, of which about 3.5 s loads the model library. The SKY130 mismatch fit is dominated by the expansion of 22,800 instances at about 6.5 ms each, because the kit keeps its binned model cards inside every device's subcircuit. It runs as 12 netlists, one a device type and width, so each stays under 2 GB even with eight running at once.
+A SKY130 table run takes about 5 s at one core, of which the model library takes 3.5 s. The SKY130 mismatch fit is dominated by the expansion of 22,800 instances at about 6.5 ms each, because the kit keeps its binned model cards inside every device's subcircuit. It runs as 12 netlists, one a device type and width, so each stays under 2 GB even with eight running at once.
 
-The decision bench spends almost all of its time in transients. The kit library loads in about 0.6 s, and every search step changes its sources with `alter`, so the library is loaded once a run. The current bench runs at a 20 ps step, because at 2 ps it stopped with "Timestep too small" at tt on the source node of the tail transistor. Steps from 1 to 20 ps that completed gave the same mean current within 0.1 uA.
+`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 03d08a1, with an empty HOME, took 186 s in all: tables 18 s, mismatch 89 s, layout and benches 1 s, tests 33 s and the sign-off 40 s.
+
+The decision bench spends almost all of its time in transients. Every search step changes its sources with `alter`, so the library is loaded once a run. A deck of the SKY130 library and one resistor takes 3.5 s at one core on this machine (ngspice -b under taskset, at commit 03d08a1), so the load is a large part of the short runs. The current bench runs at a 20 ps step, because at 2 ps it stopped with "Timestep too small" at tt on the source node of the tail transistor. Steps from 1 to 20 ps that completed gave the same mean current within 0.1 uA.
 
 Whole CI run
 ------------
