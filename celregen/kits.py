@@ -117,8 +117,8 @@ class Kit:
         return f"@{letter}.{instance.lower()}.{letter}{self.model(device).lower()}[{parameter}]"
 
 
-# each figure is a sum of the model's own operating-point outputs, signed; the models split
-# overlap and junction capacitance from the intrinsic part, and BSIM4 reports cgd as dQg/dVd
+# each figure is a signed sum of the model's own operating-point outputs. The models report overlap
+# and junction capacitance apart from the intrinsic part, and BSIM4 reports cgd as dQg/dVd.
 KITS = {
     "sky130": Kit(
         name="sky130",

@@ -11,7 +11,7 @@ from spicelib import RawRead
 from .kits import ROOT
 
 SEED = 1
-# Newton iterations for an operating point and for each step of a DC sweep
+# newton iterations, by count, for an operating point and for each step of a dc sweep
 ITERATIONS = (".option itl1=200 itl2=100",)
 FAULTS = re.compile(r"^\s*(error|fatal)\b|\bfailed\b|timestep too small|singular matrix|no such vector|"
                     r"unknown model|could not find|cannot open|not found|unable to find|aborted|no convergence|"

@@ -268,7 +268,7 @@ class Table:
     def _solve(self, sweep, key, target, rising, label, unit):
         values = np.log(sweep[key]) if key in LOGARITHMIC else sweep[key]
         wanted = math.log(target) if key in LOGARITHMIC and target > 0 else target
-        # the branch starts where the quantity turns: below it leakage bends gm/ID and ID/W back
+        # the branch starts where the quantity turns, because below it leakage bends gm/ID and ID/W back
         start = int(np.argmin(values) if rising else np.argmax(values))
         branch = values[start:] if rising else -values[start:]
         goal = wanted if rising else -wanted
