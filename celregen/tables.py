@@ -188,6 +188,8 @@ class Table:
                 raise TableError(f"{where}: a field is not a number") from None
             if not all(math.isfinite(value) for value in values):
                 raise TableError(f"{where}: a field is not finite")
+            if min(values[COLUMNS.index(name) - 1] for name in LOGARITHMIC) <= 0:
+                raise TableError(f"{where}: a current is not positive")
             groups.setdefault((row[0], values[1]), []).append(values)
         if not groups:
             raise TableError(f"{path}: no rows")
@@ -279,8 +281,8 @@ class Table:
             raise RangeError(f"{label} {number(target)} {unit} is outside {where}: it spans "
                              f"{number(span[0])} to {number(span[1])} {unit}")
         # a target met at several biases has no single answer, so it is refused like one outside
-        crossings = np.flatnonzero(np.diff(np.sign(branch - goal)) != 0)
-        if len(crossings) > 1 and not np.any(branch == goal):
+        crossings = np.flatnonzero(np.diff(branch >= goal))
+        if len(crossings) > 1:
             biases = ", ".join(number(sweep["vgs"][start + index]) for index in crossings)
             raise RangeError(f"{label} {number(target)} {unit} is met at {len(crossings)} biases of {where}, "
                              f"between VGS {biases} V and the next step")

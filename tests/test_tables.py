@@ -100,10 +100,17 @@ def test_gm_id_met_at_several_biases_is_refused(ekv):
         ekv._solve(branch_table([5, 25, 18, 20, 10, 3]), "gm_id", 19.0, False, "gm/ID", "/V")
 
 
+def test_gm_id_met_at_several_biases_on_a_grid_point_is_refused(ekv):
+    with pytest.raises(RangeError, match=r"gm/ID 18 /V is met at 3 biases"):
+        ekv._solve(branch_table([5, 25, 18, 20, 10, 3]), "gm_id", 18.0, False, "gm/ID", "/V")
+    assert ekv._solve(branch_table([5, 25, 20, 10, 3]), "gm_id", 20.0, False, "gm/ID", "/V")["vgs"] == pytest.approx(0.2)
+
+
 @pytest.mark.parametrize("case, message", [("truncated", r"table_truncated.csv:303: 8 fields, not 18"),
                                            ("short", "do not fill the VSB x VDS x VGS grid"),
                                            ("garbled", r"table_garbled.csv:126: a field is not a number"),
-                                           ("header", "the header is not")])
+                                           ("header", "the header is not"),
+                                           ("negative", r"table_negative.csv:203: a current is not positive")])
 def test_broken_tables_fail(case, message):
     with pytest.raises(TableError, match=message):
         Table.read(CASES / f"table_{case}.csv")

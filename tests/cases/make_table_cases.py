@@ -58,6 +58,11 @@ def main():
     garbled[123] = ",".join(fields)
     write("table_garbled.csv", [FIRST, header] + garbled)
     write("table_header.csv", [FIRST, header.replace(",gmbs", "")] + body)
+    negative = body[:]
+    fields = negative[200].split(",")
+    fields[6] = "-" + fields[6]
+    negative[200] = ",".join(fields)
+    write("table_negative.csv", [FIRST, header] + negative)
 
 
 if __name__ == "__main__":
