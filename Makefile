@@ -1,8 +1,6 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BENCHES := decision current
 KITS := sky130 sg13g2
 
 .PHONY: all netlists tables mismatch plots layout benches test signoff clean
@@ -32,17 +30,8 @@ build/layout/sky130/comparator.gds: layout/sky130/comparator.tcl designs/sky130/
 	mkdir -p build/layout/sky130
 	cd build/layout/sky130 && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/sky130/comparator.tcl < /dev/null
 
-benches: $(BENCHES:%=build/benches/sky130/%.spice)
-
-# xschem needs a ~/.xschem folder, so it runs with a HOME of its own where the real one has none
-XSCHEM_HOME := $(if $(and $(HOME),$(wildcard $(HOME)/.xschem)),$(HOME),$(CURDIR)/build/xschem-home)
-
-# xschem finds the comparator symbol from the bench's folder, and exits 0 even when a symbol is missing
-build/benches/sky130/%.spice: benches/sky130/%.sch designs/sky130/comparator.sym
-	mkdir -p build/benches/sky130 $(XSCHEM_HOME)/.xschem
-	cd benches/sky130 && HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
-		-o $(CURDIR)/build/benches/sky130 --netlist_filename $*.spice $*.sch
-	if grep -n 'IS MISSING' $@; then rm -f $@; exit 1; fi
+benches:
+	$(PYTHON) -m celregen benches --kit sky130
 
 test: tables mismatch
 	$(PYTHON) -m pytest -q tests

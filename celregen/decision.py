@@ -6,6 +6,10 @@ from pathlib import Path
 
 STEPS = {"p1mv": 1e-3, "m1mv": -1e-3, "p100uv": 1e-4, "m100uv": -1e-4, "p10uv": 1e-5, "m10uv": -1e-5}
 STRAY = 0.1
+MEMORY_SHARE = 0.5
+BRACKETS = 40
+ITERATIONS = 200
+SETTLED = 1e-13
 LINE = re.compile(r"\s*(?:const\.)?(bracket|trip_uv|trip_fresh_uv|(?:td|end|growth)_\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -39,15 +43,63 @@ def decided(values, name, step):
     return f"td_{name}" in values and values.get(f"end_{name}", 0) * step > 0
 
 
-def fit(points):
-    """Least squares of decision time against ln|step|: (tau, time at 1 V, largest distance from the line)."""
-    xs = [math.log(abs(step)) for step, _ in points]
+def fit(points, memory=0.0):
+    """Least squares of decision time against ln(|step| - memory): (tau, time at 1 V, largest distance from the line)."""
+    xs = [math.log(abs(step) - memory) for step, _ in points]
     ys = [time for _, time in points]
     mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
     slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
     intercept = mean_y - slope * mean_x
     stray = max(abs(y - intercept - slope * x) for x, y in zip(xs, ys))
     return -slope, intercept, stray
+
+
+def inputs_at_trip(values, tau, intercept):
+    """The signed input that each run at the trip point saw, read off the line: (after a low, after a high)."""
+    return tuple(math.copysign(math.exp((intercept - values[f"td_{name}"]) / tau), values[f"end_{name}"])
+                 for name in ("after_low", "after_high"))
+
+
+def measured_memory(values, tau, intercept):
+    """Memory at the trip point, positive where the latch repeats its last decision."""
+    after_low, after_high = inputs_at_trip(values, tau, intercept)
+    return (after_high - after_low) / 2
+
+
+def settled_memory(values, points):
+    """The memory at which the line fitted with it reads that same memory off the runs at the trip point."""
+    smallest = min(abs(step) for step, _ in points)
+
+    def excess(memory):
+        tau, intercept, _ = fit(points, memory)
+        if tau <= 0:
+            return None
+        return measured_memory(values, tau, intercept) - memory
+
+    # bracket, then bisect: the plain iteration oscillates and can diverge above about 5 uV
+    high = smallest * (1 - 1e-6)
+    low = -smallest
+    for _ in range(BRACKETS):
+        if (found := excess(low)) is None:
+            return None
+        if found > 0:
+            break
+        low *= 2
+    else:
+        return None
+    if (found := excess(high)) is None or found >= 0:
+        return None
+    for _ in range(ITERATIONS):
+        middle = (low + high) / 2
+        if (found := excess(middle)) is None:
+            return None
+        if found > 0:
+            low = middle
+        else:
+            high = middle
+        if high - low <= SETTLED:
+            return (low + high) / 2
+    return None
 
 
 def figures(values):
@@ -61,23 +113,25 @@ def figures(values):
         if "growth_p1mv" in values and "growth_m1mv" in values:
             found["tau_growth_ps"] = max(values["growth_p1mv"], values["growth_m1mv"]) / math.log(10) * 1e12
 
-    if len(good) < len(STEPS):
+    if len(good) < len(STEPS) or not all(f"td_{name}" in values and values.get(f"end_{name}")
+                                         for name in ("after_low", "after_high")):
         return found
-    tau, intercept, stray = fit([(step, values[f"td_{name}"]) for name, step in STEPS.items()])
-    if tau <= 0:
+    points = [(step, values[f"td_{name}"]) for name, step in STEPS.items()]
+    memory = settled_memory(values, points)
+    if memory is None:
         return found
+    tau, intercept, stray = fit(points, memory)
+    found["memory_uv"] = measured_memory(values, tau, intercept) * 1e6
+    if memory >= MEMORY_SHARE * min(abs(step) for step in STEPS.values()):
+        return found
+    found["memory_fit_uv"] = memory * 1e6
     found["tau_stray_pct"] = stray / tau * 100
     if stray <= STRAY * tau:
         found["tau_ps"] = tau * 1e12
 
-    # the trip point error that the 10 uV pair still sees, and the pull of the previous decision,
-    # positive where the latch repeats it
+    # the trip point error that the 10 uV pair still sees
     skew = values["td_p10uv"] - values["td_m10uv"]
     found["trip_error_uv"] = 10 * math.tanh(skew / (2 * tau))
-    if all(f"td_{name}" in values and values.get(f"end_{name}") for name in ("after_low", "after_high")):
-        pulls = [math.copysign(math.exp((intercept - values[f"td_{name}"]) / tau), sign * values[f"end_{name}"])
-                 for name, sign in (("after_low", -1), ("after_high", 1))]
-        found["memory_uv"] = sum(pulls) / 2 * 1e6
     return found
 
 

@@ -5,6 +5,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# bench conditions shared by both kits
+NOMINAL = "tt"
+BIAS_CURRENT = 20e-6
+LOAD = 10e-15
+CLOCK_PERIOD = 4e-9
+CLOCK_EDGE = 50e-12
+
 
 class KitError(Exception):
     pass
@@ -30,7 +37,6 @@ class Kit:
     signoff_name: str
     folder: str
     prefix: str
-    supply: float
     common_mode: float
     finger_width_um: float
     diffusion_um: float
@@ -95,6 +101,15 @@ class Kit:
         raise KitError(f"{self.name} has no corner {name!r}; {self.limits} has "
                        f"{', '.join(corner.name for corner in self.corners(root))}")
 
+    @property
+    def supply(self):
+        return self.corner(NOMINAL).vdd
+
+    def conditions(self):
+        """The bench conditions as SPICE parameters, in volts, amperes, farads and seconds."""
+        return {"vdd": self.supply, "vcm": self.common_mode, "ibias": BIAS_CURRENT, "cload": LOAD,
+                "tclk": CLOCK_PERIOD, "tedge": CLOCK_EDGE}
+
     def model_lines(self, corner, mismatch=False):
         section = (self.mismatch_section if mismatch else self.section).format(process=corner.process)
         return [f".lib {self.root / self.library} {section}", f".temp {number(corner.temp)}"]
@@ -125,7 +140,6 @@ KITS = {
         signoff_name="sky130",
         folder="sky130A",
         prefix="sky130_fd_pr__",
-        supply=1.8,
         common_mode=0.9,
         finger_width_um=1.0,
         diffusion_um=0.29,
@@ -157,7 +171,6 @@ KITS = {
         signoff_name="ihp-sg13g2",
         folder="ihp-sg13g2",
         prefix="",
-        supply=1.2,
         common_mode=0.6,
         finger_width_um=1.0,
         diffusion_um=0.34,
@@ -189,9 +202,10 @@ KITS = {
 
 
 def kit(name):
-    if name not in KITS:
+    names = {entry.signoff_name: key for key, entry in KITS.items()}
+    if name not in KITS and name not in names:
         raise KitError(f"unknown kit {name!r}: this machine has {', '.join(KITS)}")
-    found = KITS[name]
+    found = KITS[names.get(name, name)]
     if not found.root.is_dir():
         raise KitError(f"kit {name} is not installed: {found.root} does not exist")
     return found

@@ -78,8 +78,53 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - The model adds that node's pole.
      - Not built yet (sizer model and model_tau). In the first cut M1 is in triode at the metastable point, and the hand τ is still 1.33 times short of the simulated one.
 
-Second review
--------------
+Changes after the first cut
+---------------------------
+
+The first cut changed four parts of the plan: the decision fit gained a memory term, the offset search runs in a running clock, the comparator is extracted with R and C, and the bench conditions live in one place. A review of those changes raised findings 14 to 18, and finding 19 was found by measurement at the same time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 14
+     - A fit td = t1 − τ·ln(abs(ΔV) − m) with m free passes exactly through the three step sizes, so a slow start (both 1 mV points 6 ps late) turns a 62 ps latch into 59.1 ps with 0 % stray.
+     - high
+     - m is measured from the runs at the trip point after a low and after a high decision, and only t1 and τ are fitted.
+     - tests/test_decision.py, with the 6 ps bend and m = 0 at 62 ps (τ within 2.1 %) and at 40 ps. The 40 ps case is a known miss, kept as an expected failure: τ comes out 3.3 % low with a stray of 5.4 %, inside the 10 % bound (Testbenches, section Tests and known misses).
+   * - 15
+     - The budget leaves out the SG13G2 decision, current and noise runs and the cost of R/C extraction, so CI would take 58 to 60 minutes on two cores.
+     - high
+     - The missing lines are added from timed runs, and the total keeps a 10 % reserve (under 54 minutes), by making the costliest runs cheaper.
+     - doc/budget.rst, with the SG13G2 library load, a two-cycle transient and the decision and current benches timed on a stand-in netlist, and a total of 52.5 minutes. Not built yet: the R/C line, which belongs to the R/C extraction.
+   * - 16
+     - A guard on abs(m) refuses harmless negative memories, so a sizer that buys gain with longer loads loses tau_ps at ss_hot.
+     - medium
+     - Only a positive memory of half the smallest step or more stops tau_ps.
+     - tests/test_decision.py: −3.5 uV keeps τ within 2 %, +4.95 uV prints τ, +5.05 and +6 uV print none. The extracted first cut with 19 um loads at ss_hot has −3.93 uV and prints τ = 56.88 ps with a stray of 0.85 % (tests/cases/decision_ss_hot_19um.txt).
+   * - 17
+     - Seven noise levels over ±2.5σ with 100 decisions each give the probit sigma a 6.3 % standard error, so a correct bench fails a 10 % check for about one seed in eight.
+     - medium
+     - Levels within ±1.5σ, the error printed beside vn_uv, and the check against a known source run once outside CI with about 3,000 decisions.
+     - Not built yet (noise bench).
+   * - 18
+     - At ss_cold an input pair denser than about 2 uA/um leaves the tail mirror out of saturation, so a model that keeps the mirror's ID/W predicts full current there.
+     - medium
+     - The sizer holds the tail's VDS at its saturation voltage plus 50 mV at ss_cold and takes the mirror's current from its own VDS. The tables reach down to a VDS of 50 mV.
+     - The tables' VDS grid starts at 50 mV (tests/test_tables.py). Not built yet: the sizer test at the headroom edge and the model rows at ss_cold.
+   * - 19
+     - With R/C extraction the first cut's τ rose from 52.0 to 60.7 ps at ss_hot and from 51.1 to 60.0 ps at ss_cold, and the full R/C netlist ran the decision bench 7.7 times slower.
+     - high
+     - The loop is wired in metal, and the block is signed off on a reduced R/C netlist held to signoff's full one.
+     - Not built yet (R/C extraction).
+
+Second reading
+--------------
 
 A second reading of the plan raised four cases. Each was tried with the shortest simulation that could show it, on the first-cut comparator.
 

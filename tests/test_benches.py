@@ -7,23 +7,24 @@ from pathlib import Path
 
 import pytest
 
-from celregen import decision
+from celregen import benches, decision, kits
 from celregen.design import design_path, load
 
 ROOT = Path(__file__).parents[1]
-DECK = Path("build/benches/sky130/decision.spice")
+KIT = kits.kit("sky130")
+BUILT = ROOT / "build/benches/sky130"
 NETLIST = ROOT / "designs/sky130/comparator.spice"
 PLANTED_VOLTS = 200e-6
-INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 
 pytestmark = pytest.mark.bench
 
 
 def simulate(folder, body):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-    (folder / "run.sp").write_text(f"* {folder.name} at tt\n.lib {library} tt\n.temp 27\n{body}\n.param vdd=1.8\n.end\n")
+    init = ["set num_threads=1", *KIT.init_lines()]
+    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+    models = "\n".join(KIT.model_lines(KIT.corner(kits.NOMINAL)))
+    (folder / "run.sp").write_text(f"* {folder.name} at tt\n{models}\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=300)
     (folder / "run.log").write_text(done.stdout + done.stderr)
@@ -33,9 +34,10 @@ def simulate(folder, body):
 
 
 def decision_bench(folder, netlist):
-    deck = (ROOT / DECK).read_text()
-    deck, found = re.subn(r"(?m)^\.include\s+\S*comparator\.spice\s*$", f'.include "{netlist}"', deck)
-    assert found == 1, f"{DECK} includes no comparator netlist"
+    deck = (BUILT / "decision.spice").read_text()
+    for name, path in (("comparator", netlist), ("conditions", BUILT / "conditions.spice")):
+        deck, found = re.subn(rf"(?m)^\.include\s+{name}\.spice\s*$", f'.include "{path}"', deck)
+        assert found == 1, f"the decision bench includes no {name}.spice"
     values = decision.read(simulate(folder, deck))
     return values, decision.figures(values)
 
@@ -66,16 +68,18 @@ def planted(folder):
 
 def preamplifier_gain(folder):
     first, second = latch_gates()
+    conditions = KIT.conditions()
+    vdd, vcm, bias = conditions["vdd"], conditions["vcm"], conditions["ibias"]
     body = f"""
 .include "{NETLIST}"
 x1 vdd 0 0 inp inn ibias outp outn comparator
-vvdd vdd 0 1.8
-ibias vdd ibias 20u
-vinp inp 0 0.9
-vinn inn 0 0.9
+vvdd vdd 0 {vdd}
+ibias vdd ibias {bias}
+vinp inp 0 {vcm}
+vinn inn 0 {vcm}
 .control
-alter vinp dc = 0.9005
-alter vinn dc = 0.8995
+alter vinp dc = {vcm + 0.5e-3}
+alter vinn dc = {vcm - 0.5e-3}
 op
 let gain = (v(x1.{first['gate']}) - v(x1.{second['gate']})) / 1m
 print gain
@@ -86,7 +90,7 @@ print gain
 
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
-    subprocess.run(["make", "-s", str(DECK)], cwd=ROOT, check=True)
+    benches.netlist(KIT, ["decision"])
     work = tmp_path_factory.mktemp("benches")
     with ThreadPoolExecutor(max_workers=2) as pool:
         clean = pool.submit(decision_bench, work / "clean", NETLIST)
@@ -109,7 +113,7 @@ def test_planted_offset_moves_the_trip_point(runs):
 
 def test_decision_time_follows_the_regeneration_model(runs):
     values, found = runs["clean"]
-    tau, gain, swing, half_period = found["tau_ps"] * 1e-12, runs["gain"], 0.9, 2e-9
+    tau, gain, swing, half_period = found["tau_ps"] * 1e-12, runs["gain"], KIT.supply / 2, kits.CLOCK_PERIOD / 2
 
     # t0 from td = t0 + tau ln(Vswing/(A dV)) at the 100 uV and 10 uV pairs, with A the preamplifier's gain
     pairs = {name: step for name, step in decision.STEPS.items() if abs(step) < 1e-3}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {../../designs/sky130/comparator.sym} 0 0 0 0 {name=x1}
+C {comparator.sym} 0 0 0 0 {name=x1}
 C {devices/lab_pin.sym} -100 -60 0 0 {name=l1 lab=clk}
 C {devices/lab_pin.sym} -100 -20 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} -100 20 0 0 {name=l3 lab=inn}
@@ -13,25 +13,25 @@ C {devices/lab_pin.sym} 100 -20 0 1 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 100 20 0 1 {name=l6 lab=outn}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l7 lab=vdd}
 C {devices/gnd.sym} 0 120 0 0 {name=l8 lab=GND}
-C {devices/capa.sym} 200 70 0 0 {name=C1 value="10f"}
+C {devices/capa.sym} 200 70 0 0 {name=C1 value="\{cload\}"}
 C {devices/lab_pin.sym} 200 40 0 0 {name=l9 lab=outp}
 C {devices/gnd.sym} 200 100 0 0 {name=l10 lab=GND}
-C {devices/capa.sym} 280 70 0 0 {name=C2 value="10f"}
+C {devices/capa.sym} 280 70 0 0 {name=C2 value="\{cload\}"}
 C {devices/lab_pin.sym} 280 40 0 0 {name=l11 lab=outn}
 C {devices/gnd.sym} 280 100 0 0 {name=l12 lab=GND}
 C {devices/vsource.sym} -600 -300 0 0 {name=Vvdd value="\{vdd\}"}
 C {devices/lab_pin.sym} -600 -330 0 0 {name=l13 lab=vdd}
 C {devices/gnd.sym} -600 -270 0 0 {name=l14 lab=GND}
-C {devices/isource.sym} -480 -300 0 0 {name=Ibias value="20u"}
+C {devices/isource.sym} -480 -300 0 0 {name=Ibias value="\{ibias\}"}
 C {devices/lab_pin.sym} -480 -330 0 0 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} -480 -270 0 0 {name=l16 lab=ibias}
-C {devices/vsource.sym} -360 -300 0 0 {name=Vclk value="pulse(0 \{vdd\} 75p 50p 50p 1.95n 4n)"}
+C {devices/vsource.sym} -360 -300 0 0 {name=Vclk value="pulse(0 \{vdd\} 75p \{tedge\} \{tedge\} \{tclk / 2 - tedge\} \{tclk\})"}
 C {devices/lab_pin.sym} -360 -330 0 0 {name=l17 lab=clk}
 C {devices/gnd.sym} -360 -270 0 0 {name=l18 lab=GND}
-C {devices/vsource.sym} -600 300 0 0 {name=Vcm value="0.9"}
+C {devices/vsource.sym} -600 300 0 0 {name=Vcm value="\{vcm\}"}
 C {devices/lab_pin.sym} -600 270 0 0 {name=l19 lab=cm}
 C {devices/gnd.sym} -600 330 0 0 {name=l20 lab=GND}
-C {devices/vsource.sym} -480 500 0 0 {name=Vin value="pulse(-10m 10m 1.6n 50p 50p 3.95n 8n)"}
+C {devices/vsource.sym} -480 500 0 0 {name=Vin value="pulse(-10m 10m \{0.4 * tclk\} \{tedge\} \{tedge\} \{tclk - tedge\} \{2 * tclk\})"}
 C {devices/lab_pin.sym} -480 470 0 0 {name=l21 lab=vd}
 C {devices/gnd.sym} -480 530 0 0 {name=l22 lab=GND}
 C {devices/vcvs.sym} -240 300 0 0 {name=Einp value=0.5}
@@ -44,13 +44,17 @@ C {devices/lab_pin.sym} -120 270 0 0 {name=l27 lab=inn}
 C {devices/lab_pin.sym} -120 330 0 0 {name=l28 lab=cm}
 C {devices/lab_pin.sym} -160 280 0 0 {name=l29 lab=vd}
 C {devices/gnd.sym} -160 320 0 0 {name=l30 lab=GND}
-C {devices/code_shown.sym} 400 -300 0 0 {name=analysis only_toplevel=false value=".include ../../../designs/sky130/comparator.spice
-.param vdd=1.8
+C {devices/code_shown.sym} 400 -300 0 0 {name=analysis only_toplevel=false value=".include comparator.spice
+.include conditions.spice
 
 .control
-* 4 cycles to settle, then 16 cycles from the edge at 16.1 ns
-tran 20p 80.1n
-meas tran idd avg i(vvdd) from=16.1n to=80.1n
+* 4 cycles to settle, then 16 cycles from a rising edge
+let begin = 4 * tclk + 75p + tedge / 2
+let finish = begin + 16 * tclk
+set begin = $&begin
+set finish = $&finish
+tran 20p $finish
+meas tran idd avg i(vvdd) from=$begin to=$finish
 let idd_ua = -idd * 1e6
 print idd_ua
 .endc"}

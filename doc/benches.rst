@@ -1,0 +1,76 @@
+Testbenches
+===========
+
+The testbenches are xschem schematics in benches/sky130/. `celregen benches --kit KIT` netlists each of them into build/benches/KIT/ for one kit, next to two files that the decks include: conditions.spice, which holds the kit's bench conditions, and comparator.spice, a link to designs/KIT/comparator.spice. The same schematics serve both kits, and only the conditions differ. Under signoff the comparator include is replaced by the cell's schematic or extracted netlist, and the models, temperature and corner supply are supplied by signoff.
+
+Conditions
+----------
+
+The conditions are kept in celregen/kits.py and written into conditions.spice as parameters. The supply is the nominal corner's supply in the kit's limits file. signoff sets `vdd` of each corner after the deck, which overrides the nominal value. The clock period and edge are also passed to the control blocks with `.csparam`, so that the analysis times follow the clock.
+
+=========  ======  ======  ==============================================
+Parameter  SKY130  SG13G2  Use
+=========  ======  ======  ==============================================
+vdd        1.8 V   1.2 V   supply, and the clock's high level
+vcm        0.9 V   0.6 V   input common mode
+ibias      20 uA   20 uA   bias current, drawn from the supply
+cload      10 fF   10 fF   load on each output
+tclk       4 ns    4 ns    clock period (250 MHz, 50 % duty)
+tedge      50 ps   50 ps   clock rise and fall time
+=========  ======  ======  ==============================================
+
+The clock's first rising edge starts at 75 ps, so it crosses half the supply at 100 ps and then every 4 ns.
+
+Current bench
+-------------
+
+The inputs alternate between +10 mV and −10 mV each cycle. After four cycles to settle, the mean supply current over the next 16 cycles is printed as idd_ua. The bias current is drawn from the supply, so it is included. The bench runs at a 20 ps step, because at 2 ps it stopped with "Timestep too small" at tt on the source node of the tail transistor. Steps from 1 to 20 ps that completed gave the same mean current within 0.1 uA.
+
+Decision bench
+--------------
+
+The decision bench measures the regeneration time constant τ from the decision time td against the input ΔV, td = t1 − τ·ln(|ΔV| − m), where m is the memory that the previous decision leaves. The decision time runs from the clock's rising edge at half the supply to the moment when abs(outp − outn) reaches half the supply.
+
+Trip point
+~~~~~~~~~~
+
+The input difference is applied through a source `vpoint` for the trip point and an amplifier `eprep` that adds a preparing input before 1.6 ns (0.4 of a clock period), so that each measured decision at 4.1 ns follows a first decision the other way by 10 mV. The input steps 1.5 ns after the first edge rather than at the falling edge, so that the preamplifier settles for 2.5 ns before the measured edge.
+
+The bench first decides at −10 mV and +10 mV. If either end decides the wrong way it prints `bracket = 0` and nothing else, and the post script prints no figure. Otherwise the trip point is bisected 15 times from the operating point, to 0.6 uV, and printed as trip_fresh_uv.
+
+A trial from the operating point starts with other charges on the latch than a decision in a running clock, and this moves the trip point of an unbalanced latch by a part of its offset, often by more than the 10 uV step. Therefore a 10 uV probe pair runs first. If both probes decide alike, the bisection is repeated with every trial after a low decision, in a running clock. The trip point is then moved in steps until a probe pair decides equally fast. The first step is 10 uV·tanh(Δtd/2τ), where Δtd is the pair's delay difference and τ comes from the probes and the 1 mV pair, and the later steps are secants. The 1 mV pair runs before the first step, since it needs only a thousandth of its input to be right. The third probe pair runs only after a repeated search. The final trip point is printed as trip_uv. With no mismatch it is the layout's systematic offset.
+
+Steps and memory
+~~~~~~~~~~~~~~~~
+
+Around the trip point the bench runs ±1 mV, ±100 uV and ±10 uV, each after a decision the other way, and then the trip point itself after a low decision (after_low) and after a high decision (after_high). The deck runs at reltol of 1e-5 and vntol of 1 nV, because the default tolerances leave about 1.7 mV on the outputs against a regeneration that starts at tens of microvolts.
+
+The reset leaves a small memory of the previous decision at the sources of M5 and M6. A memory m, counted positive where the latch repeats its last decision, lowers the effective input of every step to |ΔV| − m, because every step follows a decision the other way. The memory is measured, not fitted. From the fitted line, each run at the trip point gives the signed input that it saw, and m is half the difference between the run after a high decision and the run after a low one (their mean is the remaining trip-point error). The line depends on m and m on the line, so the post script solves for the m at which the two agree, by bisection. Only t1 and τ are fitted. A fit with m free would pass exactly through the three step sizes and hide any bend in m, so the stray bound would see nothing.
+
+The post script, `python3 -m celregen.decision`, prints:
+
+==============  ==============================================================================
+Figure          Meaning
+==============  ==============================================================================
+td_1mv_ns       the slower decision time of the ±1 mV pair
+tau_growth_ps   the growth time of ln abs(outp − outn) from 20 to 200 mV in the 1 mV runs, a second τ
+memory_uv       the memory read off the final line
+memory_fit_uv   the memory used in the fit
+tau_stray_pct   the largest distance of a step from the line, in % of τ
+tau_ps          the fitted τ, printed only when the stray is at most 10 % of τ
+trip_error_uv   the trip-point error that the 10 uV pair still sees
+==============  ==============================================================================
+
+A negative memory only enlarges the effective inputs. A positive memory of half the smallest step (5 uV) or more prints memory_uv but no memory_fit_uv and no tau_ps, because the 10 uV steps would then be decided by less than their own size. When a run at the trip point is missing or undecided, nothing is printed that needs the memory, so only td_1mv_ns and tau_growth_ps remain. A step that decides the wrong way or does not decide also prints no tau_ps. A log that ends early, prints a value twice or prints a garbled value makes the post script exit with status 2.
+
+Memory at 19 um loads
+~~~~~~~~~~~~~~~~~~~~~
+
+The first cut shortened its loads from 19 to 12 um, at the cost of preamplifier gain (5.7 to 3.9), because a memory of −3.5 uV at ss_hot bent the older fit on ln|ΔV| past its stray bound. The decision bench was run once more with 19 um loads on the extracted netlist (C only) at ss_hot (`signoff sim signoff/comparator_sky130.toml decision --corner ss_hot` in a copy of the project with both loads at 19 um, at commit f752145). The memory was −3.93 uV. The fit on ln|ΔV| alone strays by 10.2 % and prints no tau_ps, while the fit with the measured memory strays by 0.85 % and prints tau_ps = 56.88 ps and td_1mv_ns = 0.357. The log is kept as tests/cases/decision_ss_hot_19um.txt. The load length is therefore left to the sizer.
+
+Tests and known misses
+~~~~~~~~~~~~~~~~~~~~~~
+
+tests/test_decision.py runs the post script on synthetic logs, written by tests/cases/make_decision_cases.py, and on real logs. The synthetic latch has τ = 40 ps and its decision times are rounded to 1 fs as ngspice prints them. With memories of +3.5, 0 and −3.5 uV, τ is recovered within 2 %, while the same runs fitted without the memory move τ by more than 5 %. Memories of +4.95, +5.05 and +6 uV check the bound, unequal inputs after a low and after a high decision are checked in both orders, and a log without the runs at the trip point prints no tau_ps and no memory.
+
+A bend that is not memory, both 1 mV points 6 ps late with the memory at zero, is a known miss at τ = 40 ps. The fit gives 38.70 ps, 3.3 % low, with a stray of 5.4 %, which is inside the 10 % bound. For three groups of steps a decade apart, a least-squares line moves τ by 0.22 times the bend and leaves a third of the bend at the middle group, so bends between 5.5 and 12 ps at τ = 40 ps shift τ by 3 to 6.5 % unnoticed. The same bend on the 62 ps latch of the design review's finding 14 moves τ by 2.1 %. The test of the 40 ps case is kept and marked as an expected failure.

@@ -1,8 +1,20 @@
 # celregen
 
-celregen sizes a clocked comparator, a resistively loaded preamplifier driving the conventional eight-transistor dynamic latch, from the latch's small-signal model Vo = A·Vin·exp(t/τ) with τ = Cout/gm,eff. The predictions are to be proved in ngspice 45 on SKY130 and SG13G2, and the SKY130 block is laid out in Magic and signed off after extraction.
+celregen sizes a clocked comparator, a resistively loaded preamplifier driving the conventional eight-transistor dynamic latch, from the latch's small-signal model Vo = A·Vin·exp(t/τ) with τ = Cout/gm,eff. Its predictions of τ, offset, noise and supply current are to be proved in ngspice 45 on SKY130 and SG13G2, and the SKY130 block is laid out in Magic and signed off after extraction.
 
-Today the SKY130 comparator is a first cut sized by hand calculation (doc/first_cut.rst). Its τ, decision time and supply current are measured after a C-only extraction and meet their rows. The device tables and the mismatch fit that the sizer will stand on are built for both kits (doc/devices.rst). The sizer and its predictions do not exist yet, so no model row is proved, and the offset, noise and error-rate benches are still to come. signoff/pending lists everything that is open.
+## What is proved today
+
+The SKY130 comparator is still a first cut sized by hand calculation (doc/first_cut.rst), because the sizer does not exist yet. The device tables and the mismatch fit that the sizer will stand on are built for both kits (doc/devices.rst).
+
+| Row | SKY130 | SG13G2 |
+|---|---|---|
+| tau, td_1mv, current | met at every corner after a C-only extraction, not yet after R/C extraction | not run, no comparator yet |
+| offset_sigma, offset_3sigma, supply_step, noise, kickback | no bench yet | no bench yet |
+| model_tau, model_offset_sigma, model_noise, model_current | no prediction yet, so nothing is proved | no prediction yet |
+| error_rate | no error-detection loop yet | not a row |
+| area | 558.7 um2 (stretch) | no layout yet |
+
+No prediction of the model has been held to a simulation yet. signoff/pending lists every row that is open, with its reason, and this table follows it as rows are met.
 
 ## Set-up on a fresh machine
 
@@ -31,6 +43,6 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 | `make mismatch` | fits Pelgrom's law to 200 pairs at each W and L into build/tables/KIT/mismatch.json (`celregen mismatch --kit KIT`) |
 | `make plots` | draws the device figures of doc/devices.rst into doc/figures/ |
 | `make layout` | draws build/layout/sky130/comparator.gds in Magic from comparator.json |
-| `make benches` | netlists the xschem testbenches into build/benches/sky130/ |
+| `make benches` | netlists the xschem testbenches with the SKY130 conditions into build/benches/sky130/ (`celregen benches --kit sky130`) |
 | `make test` | builds the tables and the fit if they are missing, then runs the pytest tests |
 | `make signoff` | builds everything and runs the sign-off |
