@@ -54,7 +54,7 @@ The decision bench spends almost all of its time in transients. Every search ste
 Whole CI run
 ------------
 
-`taskset -c 0,1 bash .ci/run` in a fresh clone at commit f70b7d2, with an empty HOME, took 92 s in all. The tests took 22 s, the sign-off's spec check 57 s (decision and current at five corners), and DRC, LVS, extraction and the tail-clock fault about 8 s. Nothing else ran on the two cores.
+`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 2596ddd, with an empty HOME, took 185 s in all: tables 17 s, mismatch fit 88 s, layout and benches 2 s, tests 34 s and the sign-off 39 s (decision and current at five corners, DRC, LVS, extraction and the tail-clock fault). Nothing else ran on the two cores.
 
 Budget table
 ------------
