@@ -3,9 +3,9 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KITS := sky130 sg13g2
 
-.PHONY: all netlists tables mismatch plots layout benches test signoff clean
+.PHONY: all netlists tables mismatch plots layout extract benches test signoff clean
 
-all: netlists tables mismatch layout benches
+all: netlists tables mismatch layout extract benches
 
 netlists:
 	$(PYTHON) -m celregen write --kit sky130
@@ -30,10 +30,17 @@ build/layout/sky130/comparator.gds: layout/sky130/comparator.tcl designs/sky130/
 	mkdir -p build/layout/sky130
 	cd build/layout/sky130 && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/sky130/comparator.tcl < /dev/null
 
+# signoff's full R/C extraction, and the project's reduced netlist that the block is signed off on
+extract: build/layout/sky130/comparator_rc.spice
+
+build/layout/sky130/comparator_rc.spice: build/layout/sky130/comparator.gds celregen/reduce.py celregen/kits.py
+	signoff extract signoff/comparator_sky130.toml comparator -D reduced=
+	$(PYTHON) -m celregen.reduce sky130 build/extracted/comparator.spice $@
+
 benches:
 	$(PYTHON) -m celregen benches --kit sky130
 
-test: tables mismatch
+test: tables mismatch extract
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

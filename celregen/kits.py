@@ -40,6 +40,7 @@ class Kit:
     common_mode: float
     finger_width_um: float
     diffusion_um: float
+    gate_capacitance_ff_um2: float
     limits: str
     library: str
     section: str
@@ -143,6 +144,7 @@ KITS = {
         common_mode=0.9,
         finger_width_um=1.0,
         diffusion_um=0.29,
+        gate_capacitance_ff_um2=8.0,
         limits="signoff/comparator_sky130.limits.toml",
         library="libs.tech/combined/sky130.lib.spice",
         section="{process}",
@@ -174,6 +176,7 @@ KITS = {
         common_mode=0.6,
         finger_width_um=1.0,
         diffusion_um=0.34,
+        gate_capacitance_ff_um2=12.9,
         limits="signoff/comparator_sg13g2.limits.toml",
         library="libs.tech/ngspice/models/cornerMOSlv.lib",
         section="mos_{process}",

@@ -6,15 +6,17 @@ CI must finish within 60 minutes on two cores. The benches are budgeted in secon
 Measured runs
 -------------
 
-The bench figures are wall times of one `signoff sim` run pinned to one core (taskset -c 0 or 1), which includes signoff's own preparation. The SKY130 extracted figures are from the layout at commit f70b7d2, at tt and ss_hot, and its schematic figures from the five corners of an earlier first cut.
+The bench figures are wall times of one `signoff sim` run pinned to one core (taskset -c 0 or 1), which includes signoff's own preparation. The SKY130 figures are from the layout of commit e913248 with the contact coverage of the R/C extraction (Extraction), at tt and ss_hot. The reduced R/C netlist is the one that the block is signed off on, and the full one is signoff's own extraction with every resistor. The C-only figures were taken in a scratch copy with `parasitics = "c"`.
 
-=========================  ==========  ======================  ======================
-Work                       Budget (s)  Extracted netlist (s)   Schematic (s)
-=========================  ==========  ======================  ======================
-decision, one corner       20          16.0 to 17.6            8.1 to 9.2
-current, one corner        10          5.2 to 7.5              3.5 to 4.1
-DRC, LVS and extraction    200         6 in all
-=========================  ==========  ======================  ======================
+=========================  ==========  ==============  =============  ===========
+Work                       Budget (s)  Reduced R/C     Full R/C       C only
+=========================  ==========  ==============  =============  ===========
+decision, one corner       25          18.6 to 19.6    105.8 to 109.2 11.8 to 13.2
+current, one corner        10          6.2 to 6.5      26.6 to 28.3   4.1 to 4.4
+DRC, LVS and extraction    200         8 in all
+=========================  ==========  ==============  =============  ===========
+
+The reduced netlist costs 1.5 to 1.6 times the C-only one, because every net keeps a node for each device's terminal (57 nodes and 130 resistors, against 572 nodes and 1,981 resistors in the full netlist). The decision bench takes about the same number of time points on either netlist (16,445 on the C-only one and 15,731 on a first version of the reduced one, at ss_hot), so the extra cost is in each iteration. The figures of benches that do not exist yet are scaled from the C-only costs by 1.55.
 
 SG13G2 has no comparator of its own until the sizer writes one. Its figures were taken on a stand-in, the first-cut netlist with every device mapped to sg13_lv_nmos or sg13_lv_pmos and rhigh loads, written in a scratch copy and not committed, under a configuration of the same benches with the kit's conditions. The SKY130 figures beside them were taken the same way, on the schematic at tt, at the same commit. The library figure is a deck of the comparator and an operating point only, and the short transient is two clock cycles at a 2 ps step, less the library figure.
 
@@ -59,7 +61,7 @@ Whole CI run
 Budget table
 ------------
 
-The seconds a run are at one core, on the extracted netlist for SKY130 and on the schematic for SG13G2. Lines marked as estimates are budgets for benches that do not exist yet, and each bench is timed against its line before it lands.
+The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on the schematic for SG13G2. Lines marked as estimates are budgets for benches that do not exist yet, and each bench is timed against its line before it lands. A cycle costs about 0.42 s on the reduced R/C netlist (0.27 s C-only, times 1.55) and 0.26 s on the SG13G2 schematic.
 
 .. list-table::
    :header-rows: 1
@@ -69,45 +71,45 @@ The seconds a run are at one core, on the extracted netlist for SKY130 and on th
      - Seconds a run
      - Core-seconds
      - Basis
-   * - install, tables, mismatch fit, layout, benches, tests
+   * - install, tables, mismatch fit, layout, extraction, benches, tests
      -
      -
-     - 500
-     - at most 276 measured (138 s on two cores at commit f752145), with room for the sizer and its resize test
+     - 400
+     - at most 300 measured (146 s on two cores at commit e913248 less the sign-off), with room for the sizer and its resize test
    * - DRC, LVS, extraction
      -
      -
      - 200
-     - 6 measured, C only
+     - 8 measured
    * - SKY130 decision, 5 corners
      - 5
-     - 20
-     - 100
-     - 16.0 to 17.6 measured
+     - 25
+     - 125
+     - 18.6 to 19.6 measured
    * - SKY130 current, 5 corners
      - 5
      - 10
      - 50
-     - 5.2 to 7.5 measured
+     - 6.2 to 6.5 measured
    * - SKY130 offset, 40 samples at 3 corners
      - 120
-     - 10
-     - 1,200
-     - estimate, about 34 cycles with the supply-step search, which needs 32 or fewer to fit
+     - 12
+     - 1,440
+     - estimate, 25 cycles: both range ends, two settling cycles and 13 bits, then the supply-step search as 7 bits within ±4 mV of the unstepped result after one settling cycle
    * - SKY130 noise, 5 corners
      - 5
-     - 190
-     - 950
-     - estimate, 7 levels of 100 decisions and 20 settling cycles
+     - 290
+     - 1,450
+     - estimate, 7 levels of 100 decisions and 20 settling cycles at 0.40 s
    * - SKY130 kickback, 5 corners
      - 5
-     - 10
-     - 50
+     - 15
+     - 75
      - estimate
    * - error-detection loop at tt
      - 1
-     - 400
-     - 400
+     - 550
+     - 550
      - estimate, 1,000 counted cycles and a calibration of about 300
    * - SG13G2 decision, 5 corners
      - 5
@@ -121,14 +123,14 @@ The seconds a run are at one core, on the extracted netlist for SKY130 and on th
      - 5.8 to 6.2 measured on the stand-in
    * - SG13G2 offset, 40 samples at tt with 20 supply-step samples
      - 60
-     - 10
-     - 600
-     - estimate
+     - 8
+     - 480
+     - estimate, 25 cycles
    * - SG13G2 noise, 5 corners
      - 5
      - 190
      - 950
-     - estimate, as on SKY130
+     - estimate, 720 cycles
    * - SG13G2 kickback, 5 corners
      - 5
      - 10
@@ -136,17 +138,15 @@ The seconds a run are at one core, on the extracted netlist for SKY130 and on th
      - estimate
    * - faults: offset_3sigma 40 runs, supply_step 60, decision 5, LVS, guard ring
      - 105
-     - 10 and 20
-     - 1,120
-     - estimate, 100 offset runs, 5 decision runs and 20 s of layout checks
+     - 3 and 25
+     - 445
+     - estimate: with M5 at half width every sample pins at the range ends (design review, finding 7), so an offset run stops after 3 cycles; 5 decision runs and 20 s of layout checks
    * - total
      -
      -
-     - 6,300
-     - 52.5 minutes on two cores
+     - 6,345
+     - 52.9 minutes on two cores
 
-CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The table leaves 180 core-seconds of that. The earlier table left out the SG13G2 decision, current, noise and kickback runs and budgeted the error-detection loop at 600 s and the offset run at 12 s. The offset search is now to be shortened to 32 cycles or fewer, and the loop is budgeted from its cycle count.
+CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The table leaves 135 core-seconds of that. Scaled by the R/C netlist's 1.55, the plan before this recount came to 62.6 minutes. The offset search was shortened to 25 cycles by searching the supply step only near the unstepped result, the fault runs are counted at the length at which they stop, and the error-detection loop is budgeted from its cycle count. No row and no sample was dropped. The SKY130 noise runs are the costliest line, and the noise bench must fit 290 s a run at one core when it lands.
 
-R/C extraction is not counted yet. The SKY130 runs on the extracted netlist add up to 3,870 core-seconds, so a reduced R/C netlist may cost about 4.5 % more a run than the C-only one before the reserve is spent. signoff's full R/C netlist of the first cut ran the decision bench 7.7 times slower, and the reduced netlist must close that gap.
-
-Only the decision and current benches, the layout checks, the tail-clock fault, the device tables and the mismatch fit exist so far.
+Only the decision and current benches, the layout checks, the extraction, the tail-clock fault, the device tables and the mismatch fit exist so far.

@@ -101,7 +101,7 @@ The first cut changed four parts of the plan: the decision fit gained a memory t
      - The budget leaves out the SG13G2 decision, current and noise runs and the cost of R/C extraction, so CI would take 58 to 60 minutes on two cores.
      - high
      - The missing lines are added from timed runs, and the total keeps a 10 % reserve (under 54 minutes), by making the costliest runs cheaper.
-     - doc/budget.rst, with the SG13G2 library load, a two-cycle transient and the decision and current benches timed on a stand-in netlist, and a total of 52.5 minutes. Not built yet: the R/C line, which belongs to the R/C extraction.
+     - doc/budget.rst, with the SG13G2 library load, a two-cycle transient and the decision and current benches timed on a stand-in netlist, the SKY130 benches timed on the reduced R/C netlist (1.5 to 1.6 times the C-only cost), and a total of 52.9 minutes.
    * - 16
      - A guard on abs(m) refuses harmless negative memories, so a sizer that buys gain with longer loads loses tau_ps at ss_hot.
      - medium
@@ -121,7 +121,7 @@ The first cut changed four parts of the plan: the decision fit gained a memory t
      - With R/C extraction the first cut's τ rose from 52.0 to 60.7 ps at ss_hot and from 51.1 to 60.0 ps at ss_cold, and the full R/C netlist ran the decision bench 7.7 times slower.
      - high
      - The loop is wired in metal, and the block is signed off on a reduced R/C netlist held to signoff's full one.
-     - Not built yet (R/C extraction).
+     - The tau row on the reduced R/C netlist (58.1 ps at ss_hot, 56.6 ps at ss_cold), and doc/rc_comparison.csv with tests/test_reduce.py, which hold it within 0.4 % of signoff's full netlist at tt and ss_hot. The loop's contacts were made fuller where that helped, but the aim of 54 ps is missed at ss_hot and ss_cold (Extraction).
 
 Second reading
 --------------

@@ -29,7 +29,18 @@ set rail_clear [um 1.5]
 set tap_clear [um 0.2]
 set well_space [um 0.34]
 set side_gap [um 0.5]
-set contact_cover 20
+
+# diffusion contact and via coverage in percent; full contacts where the latch current
+# flows into xn, xp and lt, one contact a strip elsewhere, because fuller strips add more
+# capacitance on the outputs than their lower resistance saves
+array set cover {
+    default,diffusion 20 default,via 1
+    M1,diffusion 100 M1,via 100
+    M2,diffusion 100 M2,via 100
+    M8,diffusion 100 M8,via 100
+    M5,diffusion 100 M5,via 1
+    M6,diffusion 100 M6,via 1
+}
 
 # the outputs cross between the reset halves on metal2, metal3 and metal4
 # in turn, so that no two of their wires side by side share a layer
@@ -53,8 +64,12 @@ proc around {layer x y half_x half_y} {
 	[expr {$x + $half_x}] [expr {$y + $half_y}]
 }
 
-proc mcon {x y} {
-    around m1 $x $y [um 0.115] [um 0.145]
+proc mcon {x y {flat 0}} {
+    if {$flat} {
+	around m1 $x $y [um 0.145] [um 0.115]
+    } else {
+	around m1 $x $y [um 0.115] [um 0.145]
+    }
     around mcon $x $y [um 0.085] [um 0.085]
 }
 
@@ -157,6 +172,13 @@ proc subcell {instance} {
 # the generator's drain columns include both ends of an even count, so they
 # take the quieter terminal, called outer here; one contact per strip keeps
 # the strips of the two terminals short
+proc coverage {name kind} {
+    if {[info exists ::cover($name,$kind)]} {
+	return $::cover($name,$kind)
+    }
+    return $::cover(default,$kind)
+}
+
 proc draw_mos {name instance fingers outer outer_exit} {
     global transistors geo big contact_half
     set device [dict get $transistors $name]
@@ -167,7 +189,7 @@ proc draw_mos {name instance fingers outer outer_exit} {
     box values 0 0 0 0
     set parameters [dict merge [sky130::sky130_fd_pr__${model}_defaults] [list \
 	w $::finger_width l [dict get $device l_um] nf $fingers m 1 guard 0 viagate 0 \
-	diffcov $::contact_cover viadrn 1 viasrc 1]]
+	diffcov [coverage $name diffusion] viadrn [coverage $name via] viasrc [coverage $name via]]]
     # gate contacts on the outer side
     dict set parameters [expr {$outer_exit eq "up" ? "botc" : "topc"}] 0
     sky130::sky130_fd_pr__${model}_draw $parameters
@@ -381,11 +403,11 @@ proc gate_exit {instance side {via 1}} {
     return [list $x_via $y [expr {($x_mcon + $x_via) / 2}]]
 }
 
-# contact onto the first gate row
+# contact onto the first gate row, with a flat pad that clears a full source strip below
 proc gate_tap {instance x {via 1}} {
     lassign [lindex [gate_rows $instance] 0] - y1 - y2
     set y [expr {($y1 + $y2) / 2}]
-    mcon $x $y
+    mcon $x $y 1
     if {$via} {
 	via1 $x $y
     }

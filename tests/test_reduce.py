@@ -1,0 +1,152 @@
+import csv
+from pathlib import Path
+
+import pytest
+
+from celregen import rc_compare, reduce
+from celregen.kits import kit
+
+ROOT = Path(__file__).parents[1]
+CASES = Path(__file__).parent / "cases"
+KIT = kit("sky130")
+GATE = KIT.gate_capacitance_ff_um2 * 1e-15 * 1 * 0.15
+
+
+def case(name):
+    return reduce.parse((CASES / f"reduce_{name}.spice").read_text(), name)
+
+
+def resistance(netlist, a, b):
+    found = [ohms for first, second, ohms in netlist.resistors if {first, second} == {a, b}]
+    assert len(found) == 1, netlist.resistors
+    return found[0]
+
+
+@pytest.mark.parametrize("share, kept", [(0.99, False), (1.01, True)])
+def test_a_resistor_just_inside_and_just_past_the_bound(share, kept):
+    netlist = case("pair")
+    # two gate terminals of 1 x 0.15 um, one at each end
+    ohms = share * reduce.BOUND / (2 * GATE)
+    netlist.resistors = [(a, b, ohms) for a, b, _ in netlist.resistors]
+    reduced = reduce.reduce(KIT, netlist)
+    assert bool(reduced.resistors) is kept
+    gates = {nodes[1] for _, nodes, _, _, _ in reduced.devices}
+    assert len(gates) == (2 if kept else 1)
+
+
+@pytest.mark.parametrize("first, second", [(1000, 3000), (3000, 1000)])
+def test_two_resistors_in_series_in_either_order(first, second):
+    netlist = case("series")
+    netlist.resistors = [("g__a", "g__m", first), ("g__m", "g__b", second)]
+    reduced = reduce.reduce(KIT, netlist)
+    assert resistance(reduced, "g__1", "g__2") == pytest.approx(4000, rel=1e-9)
+
+    # the bare node's 4 fF goes to each end in proportion to its voltage transfer from that end
+    to_ground = {a: farads for a, b, farads in reduced.capacitors if b == "vss"}
+    assert to_ground["g__1"] == pytest.approx(4e-15 * second / 4000, rel=1e-9)
+    assert to_ground["g__2"] == pytest.approx(4e-15 * first / 4000, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1000, 3000), (3000, 1000)])
+def test_two_resistors_in_parallel_in_either_order(first, second):
+    netlist = case("pair")
+    netlist.resistors = [("g__a", "g__b", first), ("g__b", "g__a", second)]
+    reduced = reduce.reduce(KIT, netlist)
+    assert resistance(reduced, "g__1", "g__2") == pytest.approx(750, rel=1e-9)
+
+
+def test_fingers_share_one_gate_and_the_port_keeps_its_name():
+    reduced = reduce.reduce(KIT, case("fingers"))
+    gates = {nodes[1] for name, nodes, _, _, _ in reduced.devices if name != "X4"}
+    assert gates == {"in__1"}
+    assert reduced.ports == ["vdd", "vss", "in", "out"]
+    assert resistance(reduced, "in", "in__1") == pytest.approx(2000 + 300 / 3, rel=1e-9)
+
+
+def test_a_short_resistor_into_a_port_takes_the_port_name():
+    netlist = case("fingers")
+    netlist.resistors = [(a, b, 1.0) for a, b, _ in netlist.resistors]
+    reduced = reduce.reduce(KIT, netlist)
+    assert not reduced.resistors
+    assert {nodes[1] for name, nodes, _, _, _ in reduced.devices if name != "X4"} == {"in"}
+
+
+@pytest.mark.parametrize("name", ["pair", "series", "fingers"])
+def test_the_capacitance_is_kept(name):
+    netlist = case(name)
+    assert reduce.reduce(KIT, netlist).capacitance() == pytest.approx(netlist.capacitance(), rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("name, message", [("garbled", "a resistor needs two nodes and a value"),
+                                           ("truncated", "no .ends"),
+                                           ("two_nets", "a resistor joins nets in and out")])
+def test_a_garbled_netlist_fails(name, message):
+    with pytest.raises(reduce.ReduceError, match=message):
+        reduce.reduce(KIT, case(name))
+
+
+def test_a_missing_netlist_fails(tmp_path, capsys):
+    assert reduce.main(["sky130", str(tmp_path / "none.spice"), str(tmp_path / "out.spice")]) == 2
+    assert "No such file" in capsys.readouterr().err
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_a_wrong_kit_fails(tmp_path, capsys):
+    assert reduce.main(["nokit", str(CASES / "reduce_pair.spice"), str(tmp_path / "out.spice")]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+# the fresh extraction of the layout, which `make extract` writes before the tests run
+def full_netlist():
+    path = ROOT / rc_compare.FULL
+    assert path.is_file(), f"{path} is missing; run make extract"
+    return reduce.parse(path.read_text(), str(path))
+
+
+def test_the_real_extraction_keeps_its_capacitance_and_devices():
+    full = full_netlist()
+    reduced = reduce.reduce(KIT, full)
+    assert reduced.capacitance() == pytest.approx(full.capacitance(), rel=0.01)
+    assert [name for name, *_ in reduced.devices] == [name for name, *_ in full.devices]
+    assert len(reduced.resistors) < len(full.resistors) / 5
+    assert set(reduced.ports) <= {node for _, nodes, _, _, _ in reduced.devices for node in nodes} | set(reduced.ports)
+
+
+def test_the_comparison_with_the_full_netlist_is_of_this_layout():
+    recorded, rows = rc_compare.read()
+    assert recorded == rc_compare.fingerprint(), ("the layout changed since doc/rc_comparison.csv was written; "
+                                                  "run python3 -m celregen.rc_compare")
+    assert rc_compare.misses(rows) == []
+
+
+def record(tmp_path, rows, first="# generated by python3 -m celregen.rc_compare; full R/C netlist 0123456789abcdef"):
+    path = tmp_path / "record.csv"
+    with path.open("w", newline="") as stream:
+        stream.write(first + "\n")
+        writer = csv.DictWriter(stream, rc_compare.FIELDS)
+        writer.writeheader()
+        writer.writerows(rows)
+    return path
+
+
+def rows(difference="0.5"):
+    return [{"bench": bench, "corner": corner, "figure": figure, "reduced": "1", "full": "1",
+             "difference_pct": difference, "bound_pct": f"{bound * 100:g}", "reduced_s": "1", "full_s": "2"}
+            for bench, _, figure, bound in rc_compare.FIGURES for corner in rc_compare.CORNERS]
+
+
+@pytest.mark.parametrize("difference, missed", [("0.99", 0), ("1.01", 2), ("-1.01", 2), ("2.01", 6)])
+def test_a_difference_just_past_each_bound_is_a_miss(tmp_path, difference, missed):
+    _, found = rc_compare.read(record(tmp_path, rows(difference)))
+    assert len(rc_compare.misses(found)) == missed
+
+
+def test_a_garbled_or_incomplete_record_fails(tmp_path):
+    with pytest.raises(rc_compare.CompareError, match="names no full R/C netlist"):
+        rc_compare.read(record(tmp_path, rows(), first="# written by hand"))
+    with pytest.raises(rc_compare.CompareError, match="not every figure"):
+        rc_compare.read(record(tmp_path, rows()[1:]))
+    with pytest.raises(rc_compare.CompareError, match="not a number"):
+        rc_compare.misses(rc_compare.read(record(tmp_path, rows("n/a")))[1])
+    with pytest.raises(rc_compare.CompareError, match="no comparison record"):
+        rc_compare.read(tmp_path / "none.csv")

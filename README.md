@@ -8,7 +8,7 @@ The SKY130 comparator is still a first cut sized by hand calculation (doc/first_
 
 | Row | SKY130 | SG13G2 |
 |---|---|---|
-| tau, td_1mv, current | met at every corner after a C-only extraction, not yet after R/C extraction | not run, no comparator yet |
+| tau, td_1mv, current | met at every corner after R/C extraction, on a reduced netlist held within 0.4 % of signoff's full one (Extraction) | not run, no comparator yet |
 | offset_sigma, offset_3sigma, supply_step, noise, kickback | no bench yet | no bench yet |
 | model_tau, model_offset_sigma, model_noise, model_current | no prediction yet, so nothing is proved | no prediction yet |
 | error_rate | no error-detection loop yet | not a row |
@@ -43,6 +43,8 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 | `make mismatch` | fits Pelgrom's law to 200 pairs at each W and L into build/tables/KIT/mismatch.json (`celregen mismatch --kit KIT`) |
 | `make plots` | draws the device figures of doc/devices.rst into doc/figures/ |
 | `make layout` | draws build/layout/sky130/comparator.gds in Magic from comparator.json |
+| `make extract` | extracts the layout with every resistor (`signoff extract`) and reduces it to the netlist that is signed off, build/layout/sky130/comparator_rc.spice (`python3 -m celregen.reduce`) |
+| `python3 -m celregen.rc_compare` | holds the reduced netlist to signoff's full one at tt and ss_hot and writes doc/rc_comparison.csv; run it after every layout change |
 | `make benches` | netlists the xschem testbenches with the SKY130 conditions into build/benches/sky130/ (`celregen benches --kit sky130`) |
 | `make test` | builds the tables and the fit if they are missing, then runs the pytest tests |
 | `make signoff` | builds everything and runs the sign-off |
