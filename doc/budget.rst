@@ -56,7 +56,7 @@ The decision bench spends almost all of its time in transients. Every search ste
 Whole CI run
 ------------
 
-`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 2596ddd, with an empty HOME, took 185 s in all: tables 17 s, mismatch fit 88 s, layout and benches 2 s, tests 34 s and the sign-off 39 s (decision and current at five corners, DRC, LVS, extraction and the tail-clock fault). Nothing else ran on the two cores.
+`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 247e86d, with an empty HOME, took 209 s in all: tables 19 s, mismatch fit 85 s, layout, extraction and benches 3 s, tests 32 s and the sign-off 65 s (decision and current at five corners on the reduced R/C netlist, DRC, LVS, extraction and the tail-clock fault). Nothing else ran on the two cores.
 
 Budget table
 ------------
@@ -75,7 +75,7 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      -
      -
      - 400
-     - at most 300 measured (146 s on two cores at commit e913248 less the sign-off), with room for the sizer and its resize test
+     - at most 290 measured (144 s on two cores at commit 247e86d less the sign-off), with room for the sizer and its resize test
    * - DRC, LVS, extraction
      -
      -

@@ -80,7 +80,7 @@ The layout now uses the sixth line. Full contacts on every device but M7 gave 60
 Figures after extraction
 ------------------------
 
-On the reduced netlist (`signoff run signoff/comparator_sky130.toml --only spec`, in a copy of the working tree before commit) and on signoff's full netlist (the same with `-D reduced=`):
+On the reduced netlist, from the sign-off of `bash .ci/run` in a fresh clone at commit 247e86d, and on signoff's full netlist, from `signoff run signoff/comparator_sky130.toml --only spec -D reduced=` on the same layout:
 
 ========  ===============  ===============  ================  ================  ==============  ==============
 Corner    tau_ps reduced   tau_ps full      td_1mv_ns reduced td_1mv_ns full    idd_ua reduced  idd_ua full
