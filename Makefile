@@ -3,9 +3,9 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KITS := sky130 sg13g2
 
-.PHONY: all netlists tables mismatch plots layout extract benches test signoff clean
+.PHONY: all netlists tables mismatch predictions plots layout extract benches test signoff clean
 
-all: netlists tables mismatch layout extract benches
+all: netlists tables mismatch predictions layout extract benches
 
 netlists:
 	$(PYTHON) -m celregen write --kit sky130
@@ -20,6 +20,9 @@ mismatch: $(KITS:%=build/tables/%/mismatch.json)
 
 build/tables/%/mismatch.json: celregen/mismatch.py celregen/ngspice.py celregen/kits.py signoff/comparator_%.limits.toml
 	$(PYTHON) -m celregen mismatch --kit $*
+
+predictions: tables mismatch
+	$(PYTHON) -m celregen predictions --kit sky130
 
 plots: tables mismatch
 	$(PYTHON) -m celregen.plots
@@ -40,7 +43,7 @@ build/layout/sky130/comparator_rc.spice: build/layout/sky130/comparator.gds celr
 benches:
 	$(PYTHON) -m celregen benches --kit sky130
 
-test: tables mismatch extract
+test: tables mismatch extract predictions
 	$(PYTHON) -m pytest -q tests
 
 signoff: all

@@ -16,12 +16,18 @@ def main(argv=None):
     tables.add_argument("--kit", nargs="+", required=True)
     mismatch = commands.add_parser("mismatch", help="fit Pelgrom's law to 200 pairs a geometry into build/tables/KIT/mismatch.json")
     mismatch.add_argument("--kit", nargs="+", required=True)
+    wiring = commands.add_parser("wiring", help="write designs/KIT/wiring.json from the reduced R/C netlist of the layout")
+    wiring.add_argument("--kit", required=True)
+    predictions = commands.add_parser("predictions", help="predict every corner of designs/KIT/comparator.json into build/predictions/KIT.json")
+    predictions.add_argument("--kit", nargs="+", required=True)
     benches = commands.add_parser("benches", help="netlist the testbenches with the kit's conditions into build/benches/KIT")
     benches.add_argument("--kit", required=True)
     benches.add_argument("--designs", default=None, help="folder of the KIT/comparator.spice and .sym to use (default designs)")
     args = parser.parse_args(argv)
 
     from .benches import BenchError
+    from .model import ModelError
+    from .reduce import ReduceError
 
     from .mismatch import MismatchError
     from .ngspice import SimulationError
@@ -48,12 +54,20 @@ def main(argv=None):
             for path in pairs.build(kits):
                 print("\n".join(pairs.describe(path)))
             print(f"mismatch: {time.monotonic() - started:.1f} s")
+        elif args.command == "wiring":
+            from . import design as designs, reduce
+            path = designs.write_wiring(find_kit(args.kit))
+            print(f"wrote {path}")
+        elif args.command == "predictions":
+            from . import design as designs, model
+            for name in args.kit:
+                print(f"wrote {designs.write_predictions(find_kit(name))}")
         elif args.command == "benches":
             from . import benches as testbenches
             designs = {"designs": args.designs} if args.designs else {}
             for path in testbenches.netlist(find_kit(args.kit), **designs):
                 print(f"wrote {path}")
-    except (KitError, DesignError, SimulationError, TableError, MismatchError, BenchError) as error:
+    except (KitError, DesignError, SimulationError, TableError, MismatchError, BenchError, ModelError, ReduceError) as error:
         print(f"celregen: {error}", file=sys.stderr)
         return 2
     return 0

@@ -82,3 +82,32 @@ def check(data, where="comparator.json"):
         raise DesignError(f"{where}: no device reaches the ports {', '.join(missing)}")
     return {"kit": kit.name, "cell": cell, "ports": ports, "transistors": data["transistors"], "resistors": data["resistors"],
             "notes": data.get("notes", {})}
+
+
+def write_wiring(kit, root="."):
+    from .reduce import parse, wiring_of
+    source = Path(root, "build", "layout", kit.name, "comparator_rc.spice")
+    try:
+        netlist = parse(source.read_text(), str(source))
+    except FileNotFoundError:
+        raise DesignError(f"no extracted netlist {source}; make extract writes it") from None
+    farads = {name: float(f"{value:.4g}") for name, value in sorted(wiring_of(netlist).items())}
+    target = Path(root, "designs", kit.name, "wiring.json")
+    target.write_text(json.dumps({"generated_by": f"celregen wiring --kit {kit.name} from {source}",
+                                  "farads": farads}, indent=1) + "\n")
+    return target
+
+
+def predictions_path(kit_name, root="."):
+    return Path(root, "build", "predictions", f"{kit_name}.json")
+
+
+def write_predictions(kit, root="."):
+    from .model import predict
+    design = load(design_path(kit.name, root))
+    found = predict(design)
+    target = predictions_path(kit.name, root)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps({"generated_by": f"celregen predictions --kit {kit.name}",
+                                  "design": str(design_path(kit.name)), "corners": found}, indent=1) + "\n")
+    return target

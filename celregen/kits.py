@@ -1,3 +1,4 @@
+import json
 import os
 import tomllib
 from dataclasses import dataclass, field
@@ -19,6 +20,17 @@ class KitError(Exception):
 
 def number(value):
     return f"{value:.6g}"
+
+
+def read_json(path, error, missing):
+    """The parsed file, or error(...) that says it is missing (with the hint) or not JSON."""
+    path = Path(path)
+    try:
+        return json.loads(path.read_text())
+    except FileNotFoundError:
+        raise error(f"{missing} {path}") from None
+    except json.JSONDecodeError as problem:
+        raise error(f"{path}: not JSON ({problem})") from None
 
 
 @dataclass(frozen=True)
@@ -54,6 +66,9 @@ class Kit:
     min_length_um: dict = field(default_factory=dict)
     min_width_um: dict = field(default_factory=dict)
     resistors: tuple = ()
+    resistor_format: str = ""
+    passive_lines: tuple = ()
+    res_names: dict = field(default_factory=dict)
 
     @property
     def root(self):
@@ -118,6 +133,14 @@ class Kit:
     def init_lines(self):
         return [line.format(kit=self.root) for line in self.init]
 
+    def passives(self, corner):
+        """The lines that set the corner's resistors and capacitors after the model section."""
+        return [line.format(kit=self.root, res=corner.res, cap=corner.cap,
+                            res_param=self.res_names.get(corner.res, corner.res)) for line in self.passive_lines]
+
+    def resistor(self, name, nodes, model, l_um):
+        return self.resistor_format.format(name=name, nodes=nodes, model=self.model(model), l=number(l_um))
+
     def instance(self, name, nodes, device, l_um, w_um):
         unit = self.length_unit
         line = f"{name} {nodes} {self.model(device)} L={number(l_um)}{unit} W={number(w_um)}{unit}"
@@ -167,6 +190,11 @@ KITS = {
         min_length_um={"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.15, "pfet_01v8_lvt": 0.35},
         min_width_um={"nfet_01v8": 0.42, "pfet_01v8": 0.42, "nfet_01v8_lvt": 0.42, "pfet_01v8_lvt": 0.42},
         resistors=("res_xhigh_po_0p35", "res_xhigh_po_0p69", "res_high_po_0p35", "res_high_po_0p69"),
+        resistor_format="{name} {nodes} {model} L={l}",
+        passive_lines=("* passives of the corner", ".include {kit}/libs.tech/combined/continuous/parameters_res_{res_param}.spice",
+                       ".include {kit}/libs.tech/combined/rescap/res_{res}__cap_{cap}.spice",
+                       ".include {kit}/libs.tech/combined/rescap/res_{res}__cap_{cap}__lin.spice"),
+        res_names={"typical": "nom"},
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -200,6 +228,10 @@ KITS = {
         min_length_um={"sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13},
         min_width_um={"sg13_lv_nmos": 0.15, "sg13_lv_pmos": 0.15},
         resistors=("rppd", "rhigh"),
+        resistor_format="{name} {nodes} {model} w=0.5e-6 l={l}e-6",
+        passive_lines=("* passives of the corner",
+                       ".lib {kit}/libs.tech/ngspice/models/cornerRES.lib res_{res_param}"),
+        res_names={"typical": "typ"},
     ),
 }
 

@@ -368,3 +368,17 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+def wiring_of(netlist):
+    """Each net's wiring capacitance to every other net, and the coupling of each pair of nets, in farads."""
+    found = {}
+    for a, b, farads in netlist.capacitors:
+        first, second = net_of(a), net_of(b)
+        if first == second:
+            continue
+        for net in (first, second):
+            found[net] = found.get(net, 0.0) + farads
+        key = ":".join(sorted((first, second)))
+        found[key] = found.get(key, 0.0) + farads
+    return found

@@ -6,10 +6,11 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
-from .kits import ROOT, kit as find_kit, number
+from .kits import ROOT, kit as find_kit, number, read_json
 
 VGS_STEP = 0.025
-VSB = (0.0, 0.3)
+VSB = (0.0, 0.3, 0.6, 0.9, 1.2)
+RESISTOR_LENGTHS = (5, 20)
 # dense at low VDS, where the tail mirror works at ss_cold, then fractions of the corner's supply
 VDS_LOW = (0.05, 0.1, 0.15, 0.2, 0.3, 0.45)
 VDS_FRACTIONS = (0.5, 0.75, 1.0)
@@ -45,13 +46,23 @@ def instances(kit):
             yield f"xd{index}_l{number(length).replace('.', 'p')}", device, length
 
 
+def resistor_instances(kit):
+    for index, model in enumerate(kit.resistors):
+        for length in RESISTOR_LENGTHS:
+            yield f"vr{index}_{length}", f"xr{index}_{length}", model, length
+
+
 def deck(kit, corner):
     width = kit.finger_width_um
-    lines = [f"* device tables of {kit.name} at {corner.name}", *kit.model_lines(corner), *ngspice.ITERATIONS,
-             "vg ng 0 0", "vd nd 0 0", "vb nb 0 0",
+    lines = [f"* device tables of {kit.name} at {corner.name}", *kit.model_lines(corner), *kit.passives(corner),
+             *ngspice.ITERATIONS, "vg ng 0 0", "vd nd 0 0", "vb nb 0 0",
              "* the pmos see the same magnitudes, mirrored",
-             "egp pg 0 ng 0 -1", "edp pd 0 nd 0 -1", "ebn bn 0 nb 0 -1"]
+             "egp pg 0 ng 0 -1", "edp pd 0 nd 0 -1", "ebn bn 0 nb 0 -1",
+             "* each resistor at 1 V"]
     vectors = ["v(ng)", "v(nb)", "v(nd)"]
+    for source, name, model, length in resistor_instances(kit):
+        lines += [f"{source} {name}p 0 1", kit.resistor(name, f"{name}p 0 0", model, length)]
+        vectors.append(f"i({source})")
     parameters = sorted({parameter for terms in kit.operating_point.values() for _, parameter in terms})
     for name, device, length in instances(kit):
         nodes = "pd pg 0 nb" if kit.is_pmos(device) else "nd ng 0 bn"
@@ -61,7 +72,7 @@ def deck(kit, corner):
     lines += [f"save {' '.join(vectors[start:start + 40])}" for start in range(0, len(vectors), 40)]
     for index, vds in enumerate(drain_voltages(corner)):
         lines += [f"alter vd dc = {number(vds)}",
-                  f"dc vg 0 {number(corner.vdd + VGS_STEP / 2)} {VGS_STEP} vb {VSB[0]} {VSB[1]} {VSB[1] - VSB[0]}",
+                  f"dc vg 0 {number(corner.vdd + VGS_STEP / 2)} {VGS_STEP} vb {VSB[0]} {number(VSB[-1] + 0.01)} {number(VSB[1] - VSB[0])}",
                   f"write vds{index}.raw", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -111,6 +122,39 @@ def rows_of(kit, corner, run):
     return rows
 
 
+def resistors_of(kit, run):
+    """Each resistor model's resistance as a head plus a slope in its length, from the first sweep."""
+    path = run.folder / "vds0.raw"
+    vectors = ngspice.read_raw(path)
+    found = {}
+    for index, model in enumerate(kit.resistors):
+        ohms = {}
+        for length in RESISTOR_LENGTHS:
+            name = f"i(vr{index}_{length})"
+            if name not in vectors:
+                raise ngspice.SimulationError(f"{path}: no vector {name}")
+            current = abs(float(np.real(vectors[name])[0]))
+            if not current > 0:
+                raise ngspice.SimulationError(f"{path}: {model} at L = {length} um carries no current")
+            ohms[length] = 1 / current
+        short, long = RESISTOR_LENGTHS
+        slope = (ohms[long] - ohms[short]) / (long - short)
+        found[model] = {"ohm_per_um": slope, "head_ohm": ohms[short] - slope * short}
+    return found
+
+
+def resistors_path(kit_name, root=ROOT):
+    return Path(root, "build", "tables", kit_name, "resistors.json")
+
+
+def load_resistors(kit_name, corner_name, root=ROOT):
+    path = resistors_path(kit_name, root)
+    data = read_json(path, TableError, "make tables builds the missing resistor table")
+    if corner_name not in data:
+        raise TableError(f"{path} has no corner {corner_name}")
+    return data[corner_name]
+
+
 def write_csv(path, rows, command):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
@@ -133,7 +177,9 @@ def build(kits, root=ROOT):
         index_path(kit.name, root).unlink(missing_ok=True)
     done = ngspice.simulate_all([run_for(kit, corner) for kit, corner in planned], root)
     written = {}
+    resistors = {}
     for (kit, corner), run in zip(planned, done):
+        resistors.setdefault(kit.name, {})[corner.name] = resistors_of(kit, run)
         path = write_csv(table_path(kit.name, corner.name, root), rows_of(kit, corner, run),
                          f"celregen tables from ngspice run {run.folder.name}")
         written.setdefault(kit.name, {})[corner.name] = {"table": path.name, "vdd": corner.vdd, "temp": corner.temp,
@@ -142,6 +188,7 @@ def build(kits, root=ROOT):
         corners = written[kit.name]
         index = {"kit": kit.name, "width_um": kit.finger_width_um, "vgs_step": VGS_STEP, "vsb": VSB,
                  "lengths_um": {device: kit.lengths(device) for device in kit.devices}, "corners": corners}
+        resistors_path(kit.name, root).write_text(json.dumps(resistors[kit.name], indent=1) + "\n")
         index_path(kit.name, root).write_text(json.dumps(index, indent=1) + "\n")
     return written
 
@@ -292,6 +339,17 @@ class Table:
         lower = start + above - 1
         step = branch[above] - branch[above - 1]
         return self._point(sweep, lower, (goal - branch[above - 1]) / step if step else 0.0)
+
+    def at(self, device, l_um, vgs, vds, vsb=0.0):
+        """Every quantity of one finger at one bias, interpolated between the tabulated gate voltages."""
+        sweep = self.sweep(device, l_um, vds, vsb)
+        gates = sweep["vgs"]
+        if not gates[0] - 1e-9 <= vgs <= gates[-1] + 1e-9:
+            raise RangeError(f"VGS {number(vgs)} V is outside the {device} L={number(l_um)} um table of "
+                             f"{self.kit_name} at {self.corner_name}: it spans {number(gates[0])} to {number(gates[-1])} V")
+        upper = int(min(max(np.searchsorted(gates, vgs), 1), len(gates) - 1))
+        fraction = min(max((vgs - gates[upper - 1]) / (gates[upper] - gates[upper - 1]), 0.0), 1.0)
+        return self._point(sweep, upper - 1, fraction)
 
     def by_gm_id(self, device, l_um, gm_id, vds, vsb=0.0):
         """The bias of one finger at a gm/ID, on the branch above the peak of gm/ID."""

@@ -14,9 +14,8 @@ def spice_lines(design, command):
         for finger in range(device["fingers"]):
             lines.append(kit.instance(f"X{device['name']}_{finger}", nets, device["model"], device["l_um"], kit.finger_width_um))
     for resistor in design["resistors"]:
-        model = kit.model(resistor["model"])
         nets = " ".join(resistor[key] for key in ("plus", "minus", "body"))
-        lines.append(f"X{resistor['name']} {nets} {model} L={number(resistor['l_um'])}")
+        lines.append(kit.resistor(f"X{resistor['name']}", nets, resistor["model"], resistor["l_um"]))
     lines.append(f".ends {design['cell']}")
     return lines
 

@@ -1,0 +1,272 @@
+import math
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from . import mismatch
+from .kits import BIAS_CURRENT, CLOCK_PERIOD, LOAD, ROOT, kit as find_kit, read_json
+from .tables import RangeError, Table, TableError, load_resistors
+
+BOLTZMANN = 1.380649e-23
+STEP = 0.1
+# thermal noise factor of a saturated channel, taken as 1 for short channels
+GAMMA = 1.0
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Device:
+    model: str
+    l_um: float
+    fingers: int
+
+
+@lru_cache(maxsize=None)
+def table(kit_name, corner_name):
+    return Table.load(kit_name, corner_name)
+
+
+def devices(design):
+    found = {entry["name"]: Device(entry["model"], entry["l_um"], entry["fingers"]) for entry in design["transistors"]}
+    for name in ("MB", "MT", "MP1", "MP2", "M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8"):
+        if name not in found:
+            raise ModelError(f"the design has no {name}")
+    return found
+
+
+def wiring_path(kit_name, root=ROOT):
+    return Path(root, "designs", kit_name, "wiring.json")
+
+
+def load_wiring(kit_name, root=ROOT):
+    path = wiring_path(kit_name, root)
+    data = read_json(path, ModelError, "no wiring estimate")
+    farads = data.get("farads")
+    if not isinstance(farads, dict) or not all(isinstance(value, (int, float)) and value >= 0 for value in farads.values()):
+        raise ModelError(f"{path}: no farads of each node")
+    return farads
+
+
+class Corner:
+    """One corner of one design: the operating points and small-signal values that the predictions use."""
+
+    def __init__(self, kit, corner, design, wiring):
+        self.kit = kit
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.table = table(kit.name, corner.name)
+        self.parts = devices(design)
+        self.wiring = wiring
+        resistors = load_resistors(kit.name, corner.name)
+        load = design["resistors"][0]
+        if load["model"] not in resistors:
+            raise ModelError(f"the resistor table has no {load['model']}")
+        entry = resistors[load["model"]]
+        self.load_ohm = entry["head_ohm"] + entry["ohm_per_um"] * load["l_um"]
+        self.lowest_vds = float(min(curve["vds"][0] for curve in self.table.curves.values()))
+        self.highest_vsb = float(min(curve["vsb"][-1] for curve in self.table.curves.values()))
+        # the clock's high level, held to the last tabulated gate voltage, which lies within one step of it
+        self.highest_vgs = float(min(curve["vgs"][-1] for curve in self.table.curves.values()))
+        self.clock = min(self.vdd, self.highest_vgs)
+        self.highest_vds = float(min(curve["vds"][-1] for curve in self.table.curves.values()))
+
+    # one device, all fingers
+    def point(self, name, vgs, vds, vsb=0.0):
+        part = self.parts[name]
+        vds_used = max(vds, self.lowest_vds)
+        found = dict(self.table.at(part.model, part.l_um, vgs, vds_used, vsb))
+        scale = part.fingers
+        for key in ("id", "gm", "gds", "gmbs", "cgg", "cgd", "cdd"):
+            found[key] = found[key] * scale
+        if vds < self.lowest_vds:
+            # below the lowest tabulated drain voltage the channel is taken as a resistor
+            found["id"] = found["id"] * max(vds, 0.0) / self.lowest_vds
+            found["gds"] = found["id"] / max(vds, 1e-9) if vds > 0 else found["gds"]
+        return found
+
+    def current(self, name, vgs, vds, vsb=0.0):
+        return self.point(name, vgs, vds, vsb)["id"]
+
+    def solve(self, function, low, high, what):
+        try:
+            return brentq(function, low, high, xtol=1e-7, maxiter=100)
+        except ValueError:
+            raise ModelError(f"{what} has no solution between {low:.3g} and {high:.3g} at {self.corner.name}") from None
+
+    def bias(self):
+        return self.solve(lambda vgs: self.current("MB", vgs, vgs) - BIAS_CURRENT, 0.2, min(self.highest_vgs, self.highest_vds), "the bias diode")
+
+    def preamplifier(self, vdd=None):
+        vdd = self.vdd if vdd is None else vdd
+        vcm = self.kit.common_mode
+        gate = self.bias()
+
+        def balance(tail):
+            half = self.current("MT", gate, tail) / 2
+            load_node = vdd - half * self.load_ohm
+            return self.current("MP1", vcm - tail, load_node - tail, tail) - half
+
+        tail = self.solve(balance, 0.01, min(vcm - 0.2, self.highest_vsb), "the preamplifier's tail node")
+        half = self.current("MT", gate, tail) / 2
+        output = vdd - half * self.load_ohm
+        pair = self.point("MP1", vcm - tail, output - tail, tail)
+        gain = pair["gm"] / (1 / self.load_ohm + pair["gds"])
+        return {"bias_v": gate, "tail_v": tail, "tail_a": 2 * half, "output_v": output, "gain": gain, "pair": pair}
+
+    def metastable(self, preamplifier_v, vdd=None):
+        """Both outputs at one voltage with the clock high: the current a side where NMOS and PMOS agree."""
+        vdd = self.vdd if vdd is None else vdd
+
+        def nodes(current):
+            lowest = max(0.0, vdd - min(self.highest_vgs, self.highest_vds))
+            output = self.solve(lambda v: self.current("M3", vdd - v, vdd - v) - current, lowest, vdd - 0.05, "M3")
+            tail = self.solve(lambda v: self.current("M8", min(vdd, self.clock), v) - 2 * current, 0.0, output, "M8")
+            source = self.solve(lambda v: self.current("M1", preamplifier_v - tail, v - tail, tail) - current,
+                                tail, min(output, self.highest_vsb), "M1")
+            return output, source, tail
+
+        def residual(log_current):
+            current = math.exp(log_current)
+            output, source, tail = nodes(current)
+            return math.log(self.current("M5", output - source, output - source, source) / current)
+
+        # the first sign change on a log grid, where every node is inside the tables
+        grid = [math.log(1e-8) + step * math.log(10) / 8 for step in range(41)]
+        previous = None
+        for point in grid:
+            try:
+                value = residual(point)
+            except (ModelError, RangeError):
+                previous = None
+                continue
+            if previous is not None and previous[1] > 0 >= value:
+                log_current = self.solve(residual, previous[0], point, "the metastable point")
+                break
+            previous = (point, value)
+        else:
+            raise ModelError(f"no metastable point inside the tables at {self.corner.name}")
+        current = math.exp(log_current)
+        output, source, tail = nodes(current)
+        return {"current_a": current, "output_v": output, "source_v": source, "tail_v": tail,
+                "M1": self.point("M1", preamplifier_v - tail, source - tail, tail),
+                "M3": self.point("M3", vdd - output, vdd - output),
+                "M5": self.point("M5", output - source, output - source, source),
+                "M7": self.point("M7", 0.0, self.lowest_vds),
+                "M8": self.point("M8", min(vdd, self.clock), tail)}
+
+    def output_capacitance(self, state):
+        m3, m5, m7 = state["M3"], state["M5"], state["M7"]
+        # the cross-coupled gates and the gate-drain capacitance between the outputs count twice
+        devices_f = (m3["cdd"] + m3["cgd"]) + (m5["cdd"] + m5["cgd"]) + (m3["cgg"] + m3["cgd"]) + (m5["cgg"] + m5["cgd"])
+        wires = self.wiring.get("outp", 0.0) + self.wiring.get("outn:outp", 0.0)
+        return LOAD + devices_f + m7["cdd"] + wires
+
+    def source_node(self, state):
+        m1, m5 = state["M1"], state["M5"]
+        capacitance = m1["cdd"] + (m5["cgg"] - m5["cgd"]) + (m5["cdd"] - m5["cgd"]) + self.wiring.get("xp", 0.0)
+        return m1["gds"], capacitance
+
+    def regeneration(self, state):
+        """tau = Cout/gm,eff, with M5's transconductance degenerated by the pole at its source."""
+        cout = self.output_capacitance(state)
+        conductance, capacitance = self.source_node(state)
+        m3, m5 = state["M3"], state["M5"]
+        tau = cout / (m3["gm"] + m5["gm"] - m3["gds"] - m5["gds"])
+        for _ in range(50):
+            admittance = conductance + capacitance / tau
+            gm5 = m5["gm"] * admittance / (admittance + m5["gm"] + m5["gmbs"] + m5["gds"])
+            gm_eff = gm5 + m3["gm"] - m5["gds"] - m3["gds"]
+            if gm_eff <= 0:
+                raise ModelError(f"the latch does not regenerate at {self.corner.name}")
+            updated = cout / gm_eff
+            if abs(updated - tau) < 1e-6 * tau:
+                break
+            tau = updated
+        return {"tau_s": tau, "cout_f": cout, "gm_eff_s": gm_eff}
+
+    def predict(self, laws):
+        pre = self.preamplifier()
+        state = self.metastable(pre["output_v"])
+        regen = self.regeneration(state)
+        tau, cout, gm_eff = regen["tau_s"], regen["cout_f"], regen["gm_eff_s"]
+        m1, m3, m5, m8 = state["M1"], state["M3"], state["M5"], state["M8"]
+
+        # integration phase: from the reset level the outputs fall to the metastable point on the current
+        # of M1 saturated, which integrates the input; regeneration then adds M1's own current
+        reset_v = self.vdd - m3["vth"]
+        lt = state["tail_v"]
+        saturated = self.point("M1", pre["output_v"] - lt, max(reset_v - m5["vth"] - lt, self.lowest_vds), lt)
+        start = cout * max(reset_v - state["output_v"], 0.0) / saturated["id"]
+        gain = pre["gain"] * (saturated["gm"] * start / cout + m1["gm"] / gm_eff)
+        swing = self.vdd / 2
+        decision = start + tau * math.log(swing / (gain * 1e-3))
+
+        # offset, each latch device weighted by its transconductance against M1's
+        def spread(name, point, current):
+            part = self.parts[name]
+            law = laws[part.model]
+            vth = law["vth"].sigma(self.kit.finger_width_um, part.l_um) / math.sqrt(part.fingers) * 1e-3
+            beta = law["beta"].sigma(self.kit.finger_width_um, part.l_um) / math.sqrt(part.fingers) * 1e-2
+            return math.hypot(vth, beta * current / point["gm"])
+
+        half = pre["tail_a"] / 2
+        preamplifier_sigma = spread("MP1", pre["pair"], half)
+        weights = {"M1": 1.0, "M5": m5["gm"] / m1["gm"], "M3": m3["gm"] / m1["gm"]}
+        terms = {name: weights[name] * spread(name, state[name], state["current_a"]) for name in weights}
+        latch_sigma = math.sqrt(sum(value ** 2 for value in terms.values()))
+        offset = math.hypot(preamplifier_sigma, latch_sigma / pre["gain"])
+
+        # supply step: the preamplifier outputs follow the supply, and the weights move with them
+        stepped = self.metastable(pre["output_v"] - STEP, self.vdd - STEP)
+        moved = {"M5": stepped["M5"]["gm"] / stepped["M1"]["gm"], "M3": stepped["M3"]["gm"] / stepped["M1"]["gm"]}
+        shift = math.sqrt(sum(((moved[name] - weights[name]) * terms[name] / weights[name]) ** 2 for name in moved))
+        shift = shift / pre["gain"]
+
+        # noise over the latch's bandwidth, and the reset kT/C left between the outputs
+        temperature = self.corner.temp + 273.15
+        thermal = 4 * BOLTZMANN * temperature
+        pair = pre["pair"]
+        density = thermal * (2 * GAMMA / pair["gm"] + 2 / (pair["gm"] ** 2 * self.load_ohm))
+        latch_density = thermal * 2 * GAMMA / m1["gm"] / pre["gain"] ** 2
+        bandwidth = 1 / (4 * tau)
+        reset = math.sqrt(2 * BOLTZMANN * temperature / cout) / gain
+        noise = math.sqrt((density + latch_density) * bandwidth + reset ** 2)
+
+        # supply current: tail, bias, and the charge that each cycle takes from the supply
+        lt_capacitance = m8["cdd"] + 2 * m1["cdd"]
+        charge = cout * (2 * reset_v - state["output_v"]) + self.source_node(state)[1] * max(reset_v - m5["vth"], 0.0) \
+            + lt_capacitance * max(pre["output_v"] - m1["vth"], 0.0)
+        supply = pre["tail_a"] + BIAS_CURRENT + charge / CLOCK_PERIOD
+
+        return {"tau_ps": tau * 1e12, "td_1mv_ns": decision * 1e9, "t0_ps": start * 1e12, "gain": gain,
+                "preamplifier_gain": pre["gain"], "offset_sigma_mv": offset * 1e3, "supply_step_sigma_mv": shift * 1e3,
+                "noise_uv": noise * 1e6, "idd_ua": supply * 1e6, "cout_ff": cout * 1e15, "gm_eff_us": gm_eff * 1e6,
+                "metastable_v": state["output_v"], "metastable_ua": state["current_a"] * 1e6,
+                "tail_ua": pre["tail_a"] * 1e6, "tail_v": pre["tail_v"], "preamplifier_v": pre["output_v"],
+                "load_ohm": self.load_ohm}
+
+
+def error_probability(prediction, delay_s, sigma_v):
+    """P(|v| < dVmin(T)) for a Gaussian input of the given sigma, with dVmin from the regeneration model."""
+    tau, start = prediction["tau_ps"] * 1e-12, prediction["t0_ps"] * 1e-12
+    smallest = prediction["swing_v"] / prediction["gain"] * math.exp(-(delay_s - start) / tau)
+    return math.erf(smallest / (math.sqrt(2) * sigma_v))
+
+
+def predict(design, root=ROOT):
+    kit = find_kit(design["kit"])
+    try:
+        laws = mismatch.load(kit.name, root)
+        wiring = load_wiring(kit.name, root)
+        found = {}
+        for corner in kit.corners(root):
+            found[corner.name] = Corner(kit, corner, design, wiring).predict(laws)
+            found[corner.name]["swing_v"] = corner.vdd / 2
+    except (TableError, mismatch.MismatchError) as error:
+        raise ModelError(str(error)) from None
+    return found

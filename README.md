@@ -4,17 +4,18 @@ celregen sizes a clocked comparator, a resistively loaded preamplifier driving t
 
 ## What is proved today
 
-The SKY130 comparator is still a first cut sized by hand calculation (doc/first_cut.rst), because the sizer does not exist yet. The device tables and the mismatch fit that the sizer will stand on are built for both kits (doc/devices.rst).
+The SKY130 comparator is still a first cut sized by hand calculation (doc/first_cut.rst), because the sizer's search does not exist yet. The device tables and the mismatch fit are built for both kits (doc/devices.rst), and the model predicts every corner of the first cut (Comparator model).
 
 | Row | SKY130 | SG13G2 |
 |---|---|---|
 | tau, td_1mv, current | met at every corner after R/C extraction, on a reduced netlist held within 0.4 % of signoff's full one (Extraction) | not run, no comparator yet |
+| model_tau, model_current | met at every corner after R/C extraction: measured over predicted is 1.12 to 1.28 for τ and 1.00 to 1.07 for the current | no comparator yet |
 | offset_sigma, offset_3sigma, supply_step, noise, kickback | no bench yet | no bench yet |
-| model_tau, model_offset_sigma, model_noise, model_current | no prediction yet, so nothing is proved | no prediction yet |
+| model_offset_sigma, model_noise | predicted, but no bench to hold the prediction to | no comparator yet |
 | error_rate | no error-detection loop yet | not a row |
 | area | 558.7 um2 (stretch) | no layout yet |
 
-No prediction of the model has been held to a simulation yet. signoff/pending lists every row that is open, with its reason, and this table follows it as rows are met.
+signoff/pending lists every row that is open, with its reason, and this table follows it as rows are met.
 
 ## Set-up on a fresh machine
 
@@ -41,6 +42,8 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 | `make netlists` | writes designs/sky130/comparator.spice and comparator.sym from comparator.json (`celregen write --kit sky130`) |
 | `make tables` | sweeps every device of both kits at every corner into build/tables/KIT/CORNER.csv (`celregen tables --kit KIT`) |
 | `make mismatch` | fits Pelgrom's law to 200 pairs at each W and L into build/tables/KIT/mismatch.json (`celregen mismatch --kit KIT`) |
+| `make predictions` | predicts every corner of designs/sky130/comparator.json into build/predictions/sky130.json (`celregen predictions --kit sky130`) |
+| `celregen wiring --kit sky130` | writes designs/sky130/wiring.json, the wiring capacitance of each net, from the reduced R/C netlist |
 | `make plots` | draws the device figures of doc/devices.rst into doc/figures/ |
 | `make layout` | draws build/layout/sky130/comparator.gds in Magic from comparator.json |
 | `make extract` | extracts the layout with every resistor (`signoff extract`) and reduces it to the netlist that is signed off, build/layout/sky130/comparator_rc.spice (`python3 -m celregen.reduce`) |
