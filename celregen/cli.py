@@ -36,8 +36,9 @@ def main(argv=None):
     try:
         if args.command == "write":
             from .writers import write_spice
-            from .xschem import write_symbol
+            from .xschem import write_schematic, write_symbol
             print(f"wrote {write_spice(args.kit, args.root)}")
+            print(f"wrote {write_schematic(args.kit, args.root)}")
             print(f"wrote {write_symbol(args.kit, args.root)}")
         elif args.command == "tables":
             from . import tables as device_tables

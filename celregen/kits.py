@@ -69,6 +69,8 @@ class Kit:
     resistor_format: str = ""
     passive_lines: tuple = ()
     res_names: dict = field(default_factory=dict)
+    symbols: str = ""
+    symbol_pins: dict = field(default_factory=dict)
 
     @property
     def root(self):
@@ -195,6 +197,8 @@ KITS = {
                        ".include {kit}/libs.tech/combined/rescap/res_{res}__cap_{cap}.spice",
                        ".include {kit}/libs.tech/combined/rescap/res_{res}__cap_{cap}__lin.spice"),
         res_names={"typical": "nom"},
+        symbols="sky130_fd_pr",
+        symbol_pins={"drain": "D", "gate": "G", "source": "S", "body": "B", "plus": "P", "minus": "M"},
     ),
     "sg13g2": Kit(
         name="sg13g2",
