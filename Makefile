@@ -9,6 +9,7 @@ all: netlists tables mismatch predictions layout extract benches
 
 netlists:
 	$(PYTHON) -m celregen write --kit sky130
+	$(PYTHON) -m celregen write --kit sg13g2
 
 # each kit's index and fit are written last, once every run of the kit has ended
 tables: $(KITS:%=build/tables/%/index.json)
@@ -22,7 +23,7 @@ build/tables/%/mismatch.json: celregen/mismatch.py celregen/ngspice.py celregen/
 	$(PYTHON) -m celregen mismatch --kit $*
 
 predictions: tables mismatch
-	$(PYTHON) -m celregen predictions --kit sky130
+	$(PYTHON) -m celregen predictions --kit sky130 sg13g2
 
 plots: tables mismatch
 	$(PYTHON) -m celregen.plots

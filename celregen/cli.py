@@ -16,6 +16,8 @@ def main(argv=None):
     tables.add_argument("--kit", nargs="+", required=True)
     mismatch = commands.add_parser("mismatch", help="fit Pelgrom's law to 200 pairs a geometry into build/tables/KIT/mismatch.json")
     mismatch.add_argument("--kit", nargs="+", required=True)
+    sizing = commands.add_parser("size", help="search the grid for the design of least current that meets the limits, into designs/KIT/comparator.json")
+    sizing.add_argument("--kit", required=True)
     wiring = commands.add_parser("wiring", help="write designs/KIT/wiring.json from the reduced R/C netlist of the layout")
     wiring.add_argument("--kit", required=True)
     predictions = commands.add_parser("predictions", help="predict every corner of designs/KIT/comparator.json into build/predictions/KIT.json")
@@ -28,6 +30,7 @@ def main(argv=None):
     from .benches import BenchError
     from .model import ModelError
     from .reduce import ReduceError
+    from .sizer import SizerError
 
     from .mismatch import MismatchError
     from .ngspice import SimulationError
@@ -38,7 +41,10 @@ def main(argv=None):
             from .writers import write_spice
             from .xschem import write_schematic, write_symbol
             print(f"wrote {write_spice(args.kit, args.root)}")
-            print(f"wrote {write_schematic(args.kit, args.root)}")
+            if find_kit(args.kit).symbols:
+                print(f"wrote {write_schematic(args.kit, args.root)}")
+            else:
+                print(f"no schematic for {args.kit}: the kit's xschem symbols are not described in celregen/kits.py yet")
             print(f"wrote {write_symbol(args.kit, args.root)}")
         elif args.command == "tables":
             from . import tables as device_tables
@@ -55,6 +61,16 @@ def main(argv=None):
             for path in pairs.build(kits):
                 print("\n".join(pairs.describe(path)))
             print(f"mismatch: {time.monotonic() - started:.1f} s")
+        elif args.command == "size":
+            from . import sizer
+            kit = find_kit(args.kit)
+            started = time.monotonic()
+            best, sized, refused = sizer.size(kit)
+            print(f"wrote {sizer.write(kit, best)}: grid point {best['point']}, {sized} sized, {len(refused)} refused "
+                  f"off the tables, {time.monotonic() - started:.0f} s")
+            for name, prediction in best["predictions"].items():
+                print(f"  {name}: " + ", ".join(f"{key} {prediction[key]:.4g}" for key in
+                                               ("tau_ps", "td_1mv_ns", "idd_ua", "offset_sigma_mv", "supply_step_sigma_mv", "noise_uv")))
         elif args.command == "wiring":
             from . import design as designs, reduce
             path = designs.write_wiring(find_kit(args.kit))
@@ -68,7 +84,7 @@ def main(argv=None):
             designs = {"designs": args.designs} if args.designs else {}
             for path in testbenches.netlist(find_kit(args.kit), **designs):
                 print(f"wrote {path}")
-    except (KitError, DesignError, SimulationError, TableError, MismatchError, BenchError, ModelError, ReduceError) as error:
+    except (KitError, DesignError, SimulationError, TableError, MismatchError, BenchError, ModelError, ReduceError, SizerError) as error:
         print(f"celregen: {error}", file=sys.stderr)
         return 2
     return 0

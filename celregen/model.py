@@ -90,7 +90,11 @@ class Corner:
         return found
 
     def current(self, name, vgs, vds, vsb=0.0):
-        return self.point(name, vgs, vds, vsb)["id"]
+        part = self.parts[name]
+        found = self.table.current(part.model, part.l_um, vgs, max(vds, self.lowest_vds), vsb) * part.fingers
+        if vds < self.lowest_vds:
+            found = found * max(vds, 0.0) / self.lowest_vds
+        return found
 
     def solve(self, function, low, high, what):
         try:
@@ -136,7 +140,7 @@ class Corner:
             return math.log(self.current("M5", output - source, output - source, source) / current)
 
         # the first sign change on a log grid, where every node is inside the tables
-        grid = [math.log(1e-8) + step * math.log(10) / 8 for step in range(41)]
+        grid = [math.log(1e-8) + step * math.log(10) / 4 for step in range(21)]
         previous = None
         for point in grid:
             try:
@@ -189,7 +193,7 @@ class Corner:
             tau = updated
         return {"tau_s": tau, "cout_f": cout, "gm_eff_s": gm_eff}
 
-    def predict(self, laws):
+    def predict(self, laws, step=True):
         pre = self.preamplifier()
         state = self.metastable(pre["output_v"])
         regen = self.regeneration(state)
@@ -222,20 +226,23 @@ class Corner:
         offset = math.hypot(preamplifier_sigma, latch_sigma / pre["gain"])
 
         # supply step: the preamplifier outputs follow the supply, and the weights move with them
-        stepped = self.metastable(pre["output_v"] - STEP, self.vdd - STEP)
-        moved = {"M5": stepped["M5"]["gm"] / stepped["M1"]["gm"], "M3": stepped["M3"]["gm"] / stepped["M1"]["gm"]}
-        shift = math.sqrt(sum(((moved[name] - weights[name]) * terms[name] / weights[name]) ** 2 for name in moved))
-        shift = shift / pre["gain"]
+        shift = math.nan
+        if step:
+            stepped = self.metastable(pre["output_v"] - STEP, self.vdd - STEP)
+            moved = {"M5": stepped["M5"]["gm"] / stepped["M1"]["gm"], "M3": stepped["M3"]["gm"] / stepped["M1"]["gm"]}
+            shift = math.sqrt(sum(((moved[name] - weights[name]) * terms[name] / weights[name]) ** 2 for name in moved))
+            shift = shift / pre["gain"]
 
-        # noise over the latch's bandwidth, and the reset kT/C left between the outputs
+        # noise: the preamplifier's over the bandwidth of its own pole, the latch pair's over the latch's,
+        # and the reset kT/C left between the outputs
         temperature = self.corner.temp + 273.15
         thermal = 4 * BOLTZMANN * temperature
         pair = pre["pair"]
         density = thermal * (2 * GAMMA / pair["gm"] + 2 / (pair["gm"] ** 2 * self.load_ohm))
-        latch_density = thermal * 2 * GAMMA / m1["gm"] / pre["gain"] ** 2
-        bandwidth = 1 / (4 * tau)
+        preamplifier_load = m1["cgg"] + pair["cdd"] + self.wiring.get("pp", 0.0)
+        latch_density = thermal * 2 * GAMMA / saturated["gm"] / pre["gain"] ** 2
         reset = math.sqrt(2 * BOLTZMANN * temperature / cout) / gain
-        noise = math.sqrt((density + latch_density) * bandwidth + reset ** 2)
+        noise = math.sqrt(density / (4 * self.load_ohm * preamplifier_load) + latch_density / (4 * tau) + reset ** 2)
 
         # supply current: tail, bias, and the charge that each cycle takes from the supply
         lt_capacitance = m8["cdd"] + 2 * m1["cdd"]

@@ -351,6 +351,23 @@ class Table:
         fraction = min(max((vgs - gates[upper - 1]) / (gates[upper] - gates[upper - 1]), 0.0), 1.0)
         return self._point(sweep, upper - 1, fraction)
 
+    def current(self, device, l_um, vgs, vds, vsb=0.0):
+        """The drain current of one finger at one bias, as at() gives it, interpolating the current alone."""
+        curve = self._curve(device, l_um)
+        where = f"the {device} L={number(l_um)} um table of {self.kit_name} at {self.corner_name}"
+        low_b, high_b, along_b = self._bracket(curve["vsb"], vsb, "VSB", where)
+        low_d, high_d, along_d = self._bracket(curve["vds"], vds, "VDS", where)
+        gates = curve["vgs"]
+        if not gates[0] - 1e-9 <= vgs <= gates[-1] + 1e-9:
+            raise RangeError(f"VGS {number(vgs)} V is outside {where}: it spans {number(gates[0])} to {number(gates[-1])} V")
+        upper = int(min(max(np.searchsorted(gates, vgs), 1), len(gates) - 1))
+        along_g = min(max((vgs - gates[upper - 1]) / (gates[upper] - gates[upper - 1]), 0.0), 1.0)
+        logarithm = np.log(curve["id"][[low_b, high_b]][:, [low_d, high_d]][:, :, [upper - 1, upper]])
+        weights_b = np.array([1 - along_b, along_b])[:, None, None]
+        weights_d = np.array([1 - along_d, along_d])[None, :, None]
+        weights_g = np.array([1 - along_g, along_g])[None, None, :]
+        return float(np.exp(np.sum(logarithm * weights_b * weights_d * weights_g)))
+
     def by_gm_id(self, device, l_um, gm_id, vds, vsb=0.0):
         """The bias of one finger at a gm/ID, on the branch above the peak of gm/ID."""
         return self._solve(self.sweep(device, l_um, vds, vsb), "gm_id", gm_id, False, "gm/ID", "/V")

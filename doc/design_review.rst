@@ -31,7 +31,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - A device held at one gm/ID over corners falls off the table at 125 C and overstates gm by 23 % at ss_hot.
      - high
      - Mirrored devices keep their ID/W, the latch is solved at its metastable point, and a lookup outside the table refuses the grid point.
-     - The tables and their lookups: tests/test_tables.py holds lookups just inside and just outside each edge of a table, refuses a gm/ID met at several biases, and finds at held ID/W that gm at ss_hot is 1/1.22 of gm at tt for nfet_01v8 at L = 0.5 um. The model (celregen/model.py) solves the bias mirror, the preamplifier and the latch's metastable point at every corner, and model_tau (1.12 to 1.28) and model_current (1.00 to 1.07) hold at every corner after R/C extraction of the first cut. tests/test_model.py holds a length off the tables to a refusal. Not built yet: the sizer at the tables' edges.
+     - The tables and their lookups: tests/test_tables.py holds lookups just inside and just outside each edge of a table, refuses a gm/ID met at several biases, and finds at held ID/W that gm at ss_hot is 1/1.22 of gm at tt for nfet_01v8 at L = 0.5 um. The model (celregen/model.py) solves the bias mirror, the preamplifier and the latch's metastable point at every corner, and model_tau (1.12 to 1.28) and model_current (1.00 to 1.07) hold at every corner after R/C extraction of the first cut. tests/test_model.py holds a length off the tables to a refusal, and tests/test_sizer.py a gm/ID off the tables to a refused grid point.
    * - 5
      - One Pelgrom line over 0.15 to 20 um2 predicts 7 mV for a 4/0.5 um nfet pair that the kit puts at 4 mV, so model_offset_sigma fails.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - A supply step moves the preamplifier output common mode and, through the latch pair's mismatch, the trip point by several mV against a ±1 mV row.
      - medium
      - The model predicts the shift and the sizer holds it as a constraint.
-     - Not built yet (offset bench and sizer).
+     - The model predicts the shift (Comparator model) and the sizer holds it as a constraint, where it binds on SKY130. Not built yet: the offset bench that measures the shift.
    * - 9
      - Forty samples put the measured sigma within 0.78 to 1.22 of the true one, and trnoise differs from run to run.
      - medium
@@ -116,7 +116,7 @@ The first cut changed four parts of the plan: the decision fit gained a memory t
      - At ss_cold an input pair denser than about 2 uA/um leaves the tail mirror out of saturation, so a model that keeps the mirror's ID/W predicts full current there.
      - medium
      - The sizer holds the tail's VDS at its saturation voltage plus 50 mV at ss_cold and takes the mirror's current from its own VDS. The tables reach down to a VDS of 50 mV.
-     - The tables' VDS grid starts at 50 mV (tests/test_tables.py). Not built yet: the sizer test at the headroom edge and the model rows at ss_cold.
+     - The tables' VDS grid starts at 50 mV (tests/test_tables.py). The sizer holds the tail's drain voltage 50 mV above 2·ID/gm at ss_cold, tests/test_sizer.py holds that check just inside and just past its edge, and model_current holds at ss_cold (1.01).
    * - 19
      - With R/C extraction the first cut's τ rose from 52.0 to 60.7 ps at ss_hot and from 51.1 to 60.0 ps at ss_cold, and the full R/C netlist ran the decision bench 7.7 times slower.
      - high

@@ -1,0 +1,225 @@
+import itertools
+import json
+import math
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import mismatch
+from .design import PORTS, check, design_path
+from .kits import ROOT, BIAS_CURRENT
+from .model import Corner, ModelError, load_wiring
+from .tables import RangeError, TableError, load_resistors, table_path, Table
+
+MARGIN = 1.2
+OFFSET_AIM_MV = 3.7
+# a supply-step row holds every one of 20 samples, which a Gaussian shift meets with about 2.5 sigma to spare
+STEP_SAMPLES_SIGMA = 2.5
+HEADROOM_V = 0.05
+BIAS_FINGERS = 4
+LENGTH_BIAS_UM = 0.5
+
+# the grid: latch scale, tail current, input pair length and gm/ID, and the load's drop at tt
+LATCH_SCALES = (1.0, 1.5, 2.0, 3.0)
+TAILS_UA = (60, 80, 100, 120, 160)
+PAIR_LENGTHS_UM = (0.35, 0.5, 1.0)
+PAIR_GM_ID = (12, 18)
+DROPS_V = (0.3, 0.4, 0.5, 0.6)
+
+# model figure of each row, and the factor that turns its limit into the predicted figure's limit
+FIGURES = {"tau": ("tau_ps", 1 / MARGIN), "td_1mv": ("td_1mv_ns", 1 / MARGIN), "current": ("idd_ua", 1 / MARGIN),
+           "noise": ("noise_uv", 1 / MARGIN), "offset_sigma": ("offset_sigma_mv", None),
+           "offset_3sigma": ("offset_sigma_mv", 1 / (3 * MARGIN)),
+           "supply_step": ("supply_step_sigma_mv", 1 / (STEP_SAMPLES_SIGMA * MARGIN))}
+# each kit's devices by role
+ROLES = {"sky130": {"amplifier": "nfet_01v8", "switch": "nfet_01v8", "latch_n": "nfet_01v8_lvt",
+                    "latch_p": "pfet_01v8_lvt", "load": "res_high_po_0p69"},
+         "sg13g2": {"amplifier": "sg13_lv_nmos", "switch": "sg13_lv_nmos", "latch_n": "sg13_lv_nmos",
+                    "latch_p": "sg13_lv_pmos", "load": "rhigh"}}
+
+
+class SizerError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    scale: float
+    tail_ua: int
+    pair_l_um: float
+    pair_gm_id: float
+    drop_v: float
+
+
+def rows(kit, root=ROOT):
+    """Each modelled row of the locked limits: name, model figure, predicted limit, corners, stretch."""
+    data = tomllib.loads(Path(root, kit.limits).read_text())
+    names = [corner["name"] for corner in data["corner"]]
+    found = []
+    for spec in data["spec"]:
+        if spec["name"] not in FIGURES:
+            continue
+        figure, factor = FIGURES[spec["name"]]
+        limit = OFFSET_AIM_MV if factor is None else spec["max"] * factor
+        # mismatch rows run at the typical corner unless they name theirs
+        corners = spec.get("corners", ["tt"] if "samples" in spec else names)
+        found.append((spec["name"], figure, limit, tuple(corners), bool(spec.get("stretch"))))
+    return found
+
+
+def device(name, role, model, l_um, fingers, drain, gate, source, body):
+    return {"name": name, "role": role, "model": model, "l_um": l_um, "fingers": fingers,
+            "drain": drain, "gate": gate, "source": source, "body": body}
+
+
+def design_for(kit, point, pair_fingers, load_um):
+    roles = ROLES[kit.name]
+    shortest = kit.min_length_um
+    n, p = roles["latch_n"], roles["latch_p"]
+    latch = lambda count: max(1, round(count * point.scale))
+    tail_fingers = round(point.tail_ua * 1e-6 / (BIAS_CURRENT / BIAS_FINGERS))
+    amplifier, switch = roles["amplifier"], roles["switch"]
+    transistors = [
+        device("MB", "bias diode", amplifier, LENGTH_BIAS_UM, BIAS_FINGERS, "ibias", "ibias", "vss", "vss"),
+        device("MT", "preamplifier tail", amplifier, LENGTH_BIAS_UM, tail_fingers, "tail", "ibias", "vss", "vss"),
+        device("MP1", "preamplifier input, inp", amplifier, point.pair_l_um, pair_fingers, "pn", "inp", "tail", "vss"),
+        device("MP2", "preamplifier input, inn", amplifier, point.pair_l_um, pair_fingers, "pp", "inn", "tail", "vss"),
+        device("M1", "latch input, outn side", switch, shortest[switch], latch(8), "xn", "pp", "lt", "vss"),
+        device("M2", "latch input, outp side", switch, shortest[switch], latch(8), "xp", "pn", "lt", "vss"),
+        device("M3", "latch pull-up, outn", p, shortest[p], latch(6), "outn", "outp", "vdd", "vdd"),
+        device("M4", "latch pull-up, outp", p, shortest[p], latch(6), "outp", "outn", "vdd", "vdd"),
+        device("M5", "latch cross-coupled, outn", n, shortest[n], latch(4), "outn", "outp", "xn", "vss"),
+        device("M6", "latch cross-coupled, outp", n, shortest[n], latch(4), "outp", "outn", "xp", "vss"),
+        device("M7", "reset switch", p, shortest[p], 6, "outn", "clk", "outp", "vdd"),
+        device("M8", "clocked latch tail", switch, shortest[switch], latch(8), "lt", "clk", "vss", "vss"),
+    ]
+    load = roles["load"]
+    resistors = [{"name": "RL1", "role": "preamplifier load, pn", "model": load, "l_um": load_um, "plus": "vdd",
+                  "minus": "pn", "body": "vss"},
+                 {"name": "RL2", "role": "preamplifier load, pp", "model": load, "l_um": load_um, "plus": "vdd",
+                  "minus": "pp", "body": "vss"}]
+    return {"kit": kit.name, "cell": "comparator", "ports": list(PORTS), "transistors": transistors,
+            "resistors": resistors}
+
+
+def candidate(kit, point, tt_table, tt_resistors):
+    """The design of one grid point, sized at tt; a bias off the tables refuses the point."""
+    roles = ROLES[kit.name]
+    vdd = kit.supply
+    half = point.tail_ua * 1e-6 / 2
+    finger = tt_table.by_gm_id(roles["amplifier"], point.pair_l_um, point.pair_gm_id, vdd - point.drop_v - 0.2, 0.3)
+    pair_fingers = max(1, round(half / finger["id"]))
+    resistor = tt_resistors[roles["load"]]
+    load_um = round((point.drop_v / half - resistor["head_ohm"]) / resistor["ohm_per_um"], 1)
+    if load_um < 1.0:
+        raise ModelError(f"a drop of {point.drop_v} V at {point.tail_ua} uA needs a load shorter than 1 um")
+    return design_for(kit, point, pair_fingers, load_um)
+
+
+def evaluate(kit, design, corners, wiring, laws, specification, enough=None):
+    """Predictions corner by corner, stopping once a binding row is missed, or once the stretch miss
+    already passes `enough`, since no later corner can make a design better."""
+    stepped = {corner for name, figure, _, names, _ in specification if figure == "supply_step_sigma_mv" for corner in names}
+    found = {}
+    for corner in corners:
+        model = Corner(kit, corner, design, wiring)
+        found[corner.name] = model.predict(laws, step=corner.name in stepped)
+        if corner.name == "ss_cold":
+            pre = model.preamplifier()
+            tail = model.point("MT", pre["bias_v"], pre["tail_v"])
+            found[corner.name]["headroom_v"] = pre["tail_v"] - 2 * tail["id"] / tail["gm"] - HEADROOM_V
+        binding, stretch = misses(found, specification)
+        if max(binding.values(), default=0.0) > 0:
+            return found, False
+        if enough is not None and max(stretch.values(), default=0.0) > enough:
+            return found, False
+    return found, True
+
+
+def misses(predictions, specification):
+    """Each row's largest miss as a fraction of its limit (0 where met), binding and stretch apart,
+    over the corners predicted so far."""
+    binding, stretch = {}, {}
+    for name, figure, limit, corners, is_stretch in specification:
+        values = [predictions[corner][figure] for corner in corners if corner in predictions]
+        if not values:
+            continue
+        worst = max(values) / limit - 1
+        (stretch if is_stretch else binding)[name] = max(worst, 0.0)
+    if "headroom_v" in predictions.get("ss_cold", {}):
+        binding["headroom"] = max(-predictions["ss_cold"]["headroom_v"], 0.0)
+    return binding, stretch
+
+
+def current(predictions):
+    return max(values["idd_ua"] for values in predictions.values())
+
+
+def rank(entry):
+    """Order of preference: binding rows met, then the least stretch miss, then the least current."""
+    binding, stretch, supply = entry["binding"], entry["stretch"], entry["current"]
+    return (max(binding.values(), default=0.0) > 0, max(binding.values(), default=0.0),
+            max(stretch.values(), default=0.0), supply)
+
+
+def choose(entries):
+    """The preferred entry; equal ranks keep the grid's order, so the choice does not depend on the list's."""
+    return min(entries, key=lambda entry: (rank(entry), entry["order"]))
+
+
+def size(kit, root=ROOT, progress=print, specification=None):
+    tt = kit.corner("tt", root)
+    try:
+        tt_table = Table.load(kit.name, "tt", root)
+        tt_resistors = load_resistors(kit.name, "tt", root)
+        laws = mismatch.load(kit.name, root)
+    except (TableError, mismatch.MismatchError) as error:
+        raise SizerError(str(error)) from None
+    wiring = load_wiring(kit.name, root)
+    corners = kit.corners(root)
+    specification = specification or rows(kit, root)
+    grid = list(itertools.product(LATCH_SCALES, TAILS_UA, PAIR_LENGTHS_UM, PAIR_GM_ID, DROPS_V))
+    entries, refused, best = [], {}, None
+    for order, values in enumerate(grid):
+        point = Point(*values)
+        if order % 60 == 0:
+            progress(f"sizer: {kit.name} point {order + 1} of {len(grid)}, {len(entries)} sized, {len(refused)} refused")
+        try:
+            design = candidate(kit, point, tt_table, tt_resistors)
+            enough = max(best["stretch"].values(), default=0.0) if best and best["complete"] else None
+            predictions, complete = evaluate(kit, design, corners, wiring, laws, specification, enough)
+        except (ModelError, RangeError) as error:
+            refused[point] = str(error)
+            continue
+        binding, stretch = misses(predictions, specification)
+        entry = {"order": order, "point": point, "design": design, "predictions": predictions, "complete": complete,
+                 "binding": binding, "stretch": stretch, "current": current(predictions)}
+        entries.append(entry)
+        if complete:
+            best = choose([entry] + ([best] if best else []))
+    if not entries:
+        reason = next(iter(refused.values()), "the grid is empty")
+        raise SizerError(f"no grid point of {kit.name} has an operating point inside the tables; the first: {reason}")
+    if best is None:
+        best = choose(entries)
+    if max(best["binding"].values(), default=0.0) > 0:
+        row = max(best["binding"], key=best["binding"].get)
+        raise SizerError(f"no grid point of {kit.name} meets the specification; {row} binds, "
+                         f"{best['binding'][row] * 100:.0f} % over its limit in the nearest design")
+    return best, len(entries), refused
+
+
+def write(kit, best, root=ROOT):
+    design = best["design"]
+    check(json.loads(json.dumps(design)))
+    target = design_path(kit.name, root)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["{", f'  "kit": "{design["kit"]}",', f'  "cell": "{design["cell"]}",',
+             f'  "ports": {json.dumps(design["ports"])},', '  "transistors": [']
+    lines.append(",\n".join(f"    {json.dumps(entry)}" for entry in design["transistors"]))
+    lines += ["  ],", '  "resistors": [']
+    lines.append(",\n".join(f"    {json.dumps(entry)}" for entry in design["resistors"]))
+    lines += ["  ]", "}"]
+    target.write_text("\n".join(lines) + "\n")
+    return target

@@ -1,0 +1,70 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from celregen import model, sizer
+from celregen.design import design_path
+from celregen.kits import kit
+from celregen.tables import RangeError, Table, load_resistors
+
+ROOT = Path(__file__).parents[1]
+
+
+def entry(order, binding=0.0, stretch=0.0, current=100.0):
+    return {"order": order, "binding": {"tau": binding}, "stretch": {"noise": stretch}, "current": current}
+
+
+@pytest.mark.parametrize("first, second, chosen", [
+    (entry(0, current=120), entry(1, current=100), 1),
+    (entry(0, stretch=0.2, current=90), entry(1, stretch=0.1, current=150), 1),
+    (entry(0, binding=0.01, current=90), entry(1, current=200), 1),
+    (entry(0, current=100), entry(1, current=100), 0),
+])
+def test_two_designs_in_either_order_give_one_choice(first, second, chosen):
+    assert sizer.choose([first, second])["order"] == chosen
+    assert sizer.choose([second, first])["order"] == chosen
+
+
+def test_rows_come_from_the_locked_limits():
+    found = {name: (figure, limit, corners, stretch) for name, figure, limit, corners, stretch in sizer.rows(kit("sky130"))}
+    assert found["tau"] == ("tau_ps", pytest.approx(50.0), ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"), False)
+    assert found["offset_sigma"][1] == sizer.OFFSET_AIM_MV and found["offset_sigma"][2] == ("tt", "ss_hot", "ff_cold")
+    assert found["offset_3sigma"][2] == ("tt",)
+    assert all(row[3] for row in sizer.rows(kit("sg13g2")))
+
+
+@pytest.mark.parametrize("value, missed", [(49.9, 0.0), (50.1, pytest.approx(0.002))])
+def test_a_figure_just_inside_and_just_past_its_limit(value, missed):
+    specification = [("tau", "tau_ps", 50.0, ("tt",), False)]
+    binding, stretch = sizer.misses({"tt": {"tau_ps": value}}, specification)
+    assert binding["tau"] == missed and stretch == {}
+
+
+def test_a_gm_id_off_the_table_refuses_the_grid_point():
+    sky130 = kit("sky130")
+    with pytest.raises(RangeError, match="gm/ID 40 /V is outside"):
+        sizer.candidate(sky130, sizer.Point(1.0, 80, 0.5, 40, 0.3), Table.load("sky130", "tt"), load_resistors("sky130", "tt"))
+
+
+def test_an_impossible_specification_is_refused_with_the_row_that_binds(monkeypatch):
+    for name, values in (("LATCH_SCALES", (1.0,)), ("TAILS_UA", (80,)), ("PAIR_LENGTHS_UM", (0.5,)),
+                         ("PAIR_GM_ID", (12,)), ("DROPS_V", (0.3,))):
+        monkeypatch.setattr(sizer, name, values)
+    sky130 = kit("sky130")
+    specification = [row if row[0] != "tau" else ("tau", "tau_ps", 1.0, row[3], False) for row in sizer.rows(sky130)]
+    with pytest.raises(sizer.SizerError, match="tau binds"):
+        sizer.size(sky130, progress=lambda line: None, specification=specification)
+
+
+def test_a_resize_reproduces_the_committed_sg13g2_design():
+    best, _, _ = sizer.size(kit("sg13g2"), progress=lambda line: None)
+    committed = json.loads(design_path("sg13g2", ROOT).read_text())
+    assert best["design"] == committed
+
+
+@pytest.mark.parametrize("headroom, missed", [(0.001, 0.0), (-0.001, pytest.approx(0.001))])
+def test_the_tail_headroom_at_ss_cold_just_inside_and_just_past(headroom, missed):
+    # headroom_v is the tail's drain voltage less its saturation voltage and the 50 mV kept above it
+    binding, _ = sizer.misses({"ss_cold": {"headroom_v": headroom}}, [])
+    assert binding["headroom"] == missed

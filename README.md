@@ -4,12 +4,12 @@ celregen sizes a clocked comparator, a resistively loaded preamplifier driving t
 
 ## What is proved today
 
-The SKY130 comparator is still a first cut sized by hand calculation (doc/first_cut.rst), because the sizer's search does not exist yet. The device tables and the mismatch fit are built for both kits (doc/devices.rst), and the model predicts every corner of the first cut (Comparator model).
+The SKY130 comparator is still a first cut sized by hand calculation (doc/first_cut.rst), because the sizer finds no design that meets the SKY130 specification with its margins: the predicted supply-step shift binds. The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst), and the model predicts every corner of the first cut (Comparator model).
 
 | Row | SKY130 | SG13G2 |
 |---|---|---|
-| tau, td_1mv, current | met at every corner after R/C extraction, on a reduced netlist held within 0.4 % of signoff's full one (Extraction) | not run, no comparator yet |
-| model_tau, model_current | met at every corner after R/C extraction: measured over predicted is 1.12 to 1.28 for τ and 1.00 to 1.07 for the current | no comparator yet |
+| tau, td_1mv, current | met at every corner after R/C extraction, on a reduced netlist held within 0.4 % of signoff's full one (Extraction) | sized and predicted (designs/sg13g2), no bench run yet |
+| model_tau, model_current | met at every corner after R/C extraction: measured over predicted is 1.12 to 1.28 for τ and 1.00 to 1.07 for the current | no bench run yet |
 | offset_sigma, offset_3sigma, supply_step, noise, kickback | no bench yet | no bench yet |
 | model_offset_sigma, model_noise | predicted, but no bench to hold the prediction to | no comparator yet |
 | error_rate | no error-detection loop yet | not a row |
@@ -39,10 +39,11 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 
 | Command | Does |
 |---|---|
-| `make netlists` | writes designs/sky130/comparator.spice and comparator.sym from comparator.json (`celregen write --kit sky130`) |
+| `make netlists` | writes comparator.spice, comparator.sch (SKY130 only) and comparator.sym in designs/KIT from comparator.json (`celregen write --kit KIT`) |
 | `make tables` | sweeps every device of both kits at every corner into build/tables/KIT/CORNER.csv (`celregen tables --kit KIT`) |
 | `make mismatch` | fits Pelgrom's law to 200 pairs at each W and L into build/tables/KIT/mismatch.json (`celregen mismatch --kit KIT`) |
-| `make predictions` | predicts every corner of designs/sky130/comparator.json into build/predictions/sky130.json (`celregen predictions --kit sky130`) |
+| `celregen size --kit KIT` | searches the grid for the design of least current that meets the limits and writes designs/KIT/comparator.json; on SKY130 it refuses today, with supply_step binding (Comparator model) |
+| `make predictions` | predicts every corner of both designs into build/predictions/KIT.json (`celregen predictions --kit sky130 sg13g2`) |
 | `celregen wiring --kit sky130` | writes designs/sky130/wiring.json, the wiring capacitance of each net, from the reduced R/C netlist |
 | `make plots` | draws the device figures of doc/devices.rst into doc/figures/ |
 | `make layout` | draws build/layout/sky130/comparator.gds in Magic from comparator.json |
