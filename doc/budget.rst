@@ -56,7 +56,7 @@ The decision bench spends almost all of its time in transients. Every search ste
 Whole CI run
 ------------
 
-`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 247e86d, with an empty HOME, took 209 s in all: tables 19 s, mismatch fit 85 s, layout, extraction and benches 3 s, tests 32 s and the sign-off 65 s (decision and current at five corners on the reduced R/C netlist, DRC, LVS, extraction and the tail-clock fault). Nothing else ran on the two cores.
+`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 9241579, with an empty HOME, took 509 s in all: tables 35 s, mismatch fit 101 s, layout, extraction and benches 5 s, predictions 9 s, tests 129 s (of which the sizer's tests 60 s) and the sign-off 221 s (decision and current at five corners on the reduced R/C netlist with their proof ratios, DRC, LVS, extraction, the tail-clock fault and the tau-swap fault, whose decision runs at five corners took 121 s). Nothing else ran on the two cores.
 
 Budget table
 ------------
@@ -71,11 +71,11 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      - Seconds a run
      - Core-seconds
      - Basis
-   * - install, tables, mismatch fit, layout, extraction, benches, tests
+   * - install, tables, mismatch fit, layout, extraction, predictions, benches, tests
      -
      -
-     - 400
-     - at most 290 measured (144 s on two cores at commit 247e86d less the sign-off), with room for the sizer and its resize test
+     - 600
+     - at most 558 measured (279 s on two cores at commit 9241579 less the sign-off), with the sizer's resize of SG13G2 in the tests
    * - DRC, LVS, extraction
      -
      -
@@ -98,9 +98,9 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      - estimate, 25 cycles: both range ends, two settling cycles and 13 bits, then the supply-step search as 7 bits within ±4 mV of the unstepped result after one settling cycle
    * - SKY130 noise, 5 corners
      - 5
-     - 290
-     - 1,450
-     - estimate, 7 levels of 100 decisions and 20 settling cycles at 0.40 s
+     - 275
+     - 1,375
+     - target, against an estimate of 290 s for 7 levels of 100 decisions and 20 settling cycles at 0.40 s
    * - SKY130 kickback, 5 corners
      - 5
      - 15
@@ -144,9 +144,9 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
    * - total
      -
      -
-     - 6,345
-     - 52.9 minutes on two cores
+     - 6,470
+     - 53.9 minutes on two cores
 
-CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The table leaves 135 core-seconds of that. Scaled by the R/C netlist's 1.55, the plan before this recount came to 62.6 minutes. The offset search was shortened to 25 cycles by searching the supply step only near the unstepped result, the fault runs are counted at the length at which they stop, and the error-detection loop is budgeted from its cycle count. No row and no sample was dropped. The SKY130 noise runs are the costliest line, and the noise bench must fit 290 s a run at one core when it lands.
+CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The table leaves 10 core-seconds of that. Scaled by the R/C netlist's 1.55, the plan before this recount came to 62.6 minutes. The offset search was shortened to 25 cycles by searching the supply step only near the unstepped result, the fault runs are counted at the length at which they stop, and the error-detection loop is budgeted from its cycle count. No row and no sample was dropped. The SKY130 noise runs are the costliest line, and the noise bench must fit 275 s a run at one core when it lands, 15 s under the estimate from the cost of a cycle.
 
 Only the decision and current benches, the layout checks, the extraction, the tail-clock fault, the device tables and the mismatch fit exist so far.

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import re
@@ -122,3 +123,26 @@ def test_decision_time_follows_the_regeneration_model(runs):
 
     assert 0 < start < min(predicted, half_period)
     assert found["td_1mv_ns"] == pytest.approx(predicted * 1e9, rel=0.05)
+
+
+def predicted_tt():
+    path = ROOT / "build/predictions/sky130.json"
+    assert path.is_file(), f"{path} is missing; run make predictions"
+    return json.loads(path.read_text())["corners"]["tt"]
+
+
+def test_predicted_decision_time_against_the_bench(runs):
+    # the schematic at tt; the model counts the layout's wiring capacitance but not its resistance
+    measured = runs["clean"][1]["td_1mv_ns"]
+    assert 0.5 < predicted_tt()["td_1mv_ns"] / measured < 2
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the model's A, t0 and tau put the input that gives the measured "
+                   "1 mV decision time at 0.49 mV on the schematic at tt, just past a factor of 2")
+def test_gain_and_start_give_back_the_1mv_input(runs):
+    values, found = runs["clean"]
+    prediction = predicted_tt()
+    tau, start, gain = prediction["tau_ps"] * 1e-12, prediction["t0_ps"] * 1e-12, prediction["gain"]
+    swing = KIT.supply / 2
+    implied = swing / gain * math.exp(-(found["td_1mv_ns"] * 1e-9 - start) / tau)
+    assert 0.5e-3 < implied < 2e-3
