@@ -210,7 +210,7 @@ class Corner:
         swing = self.vdd / 2
         decision = start + tau * math.log(swing / (gain * 1e-3))
 
-        # offset, each latch device weighted by its transconductance against M1's
+        # offset, each latch device weighted by its transconductance against M1's while M1 integrates the input
         def spread(name, point, current):
             part = self.parts[name]
             law = laws[part.model]
@@ -220,8 +220,10 @@ class Corner:
 
         half = pre["tail_a"] / 2
         preamplifier_sigma = spread("MP1", pre["pair"], half)
-        weights = {"M1": 1.0, "M5": m5["gm"] / m1["gm"], "M3": m3["gm"] / m1["gm"]}
-        terms = {name: weights[name] * spread(name, state[name], state["current_a"]) for name in weights}
+        weights = {"M1": 1.0, "M5": m5["gm"] / saturated["gm"], "M3": m3["gm"] / saturated["gm"]}
+        terms = {"M1": spread("M1", saturated, saturated["id"]),
+                 "M5": weights["M5"] * spread("M5", m5, state["current_a"]),
+                 "M3": weights["M3"] * spread("M3", m3, state["current_a"])}
         latch_sigma = math.sqrt(sum(value ** 2 for value in terms.values()))
         offset = math.hypot(preamplifier_sigma, latch_sigma / pre["gain"])
 
@@ -229,7 +231,11 @@ class Corner:
         shift = math.nan
         if step:
             stepped = self.metastable(pre["output_v"] - STEP, self.vdd - STEP)
-            moved = {"M5": stepped["M5"]["gm"] / stepped["M1"]["gm"], "M3": stepped["M3"]["gm"] / stepped["M1"]["gm"]}
+            reset_stepped = self.vdd - STEP - stepped["M3"]["vth"]
+            lt_stepped = stepped["tail_v"]
+            integrating = self.point("M1", pre["output_v"] - STEP - lt_stepped,
+                                     max(reset_stepped - stepped["M5"]["vth"] - lt_stepped, self.lowest_vds), lt_stepped)
+            moved = {"M5": stepped["M5"]["gm"] / integrating["gm"], "M3": stepped["M3"]["gm"] / integrating["gm"]}
             shift = math.sqrt(sum(((moved[name] - weights[name]) * terms[name] / weights[name]) ** 2 for name in moved))
             shift = shift / pre["gain"]
 

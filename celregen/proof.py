@@ -9,8 +9,9 @@ from .design import predictions_path
 from .kits import ROOT, read_json
 
 # bench: the measured figure and the ratio printed for it
-RATIOS = {"decision": ("tau_ps", "tau_ratio"), "current": ("idd_ua", "idd_ratio")}
-IDD = re.compile(r"\s*(?:const\.)?idd_ua\s*=\s*(\S+)\s*$")
+RATIOS = {"decision": ("tau_ps", "tau_ratio", "tau_ps"), "current": ("idd_ua", "idd_ratio", "idd_ua"),
+          "offset": ("vos_mv", "vos_ratio", "offset_sigma_mv")}
+PRINTED = {name: re.compile(rf"\s*(?:const\.)?{name}\s*=\s*(\S+)\s*$") for name in ("idd_ua", "vos_mv")}
 
 
 class ProofError(Exception):
@@ -31,25 +32,26 @@ def measured(bench, text):
     if bench == "decision":
         figures = decision.figures(decision.read(text))
         return figures, figures.get("tau_ps")
+    name = RATIOS[bench][0]
     found = []
     for line in text.splitlines():
-        match = IDD.match(line)
+        match = PRINTED[name].match(line)
         if match:
             try:
                 found.append(float(match[1]))
             except ValueError:
-                raise ProofError(f"idd_ua is {match[1]!r}, not a number") from None
+                raise ProofError(f"{name} is {match[1]!r}, not a number") from None
     if len(found) > 1:
-        raise ProofError("idd_ua is printed twice")
+        raise ProofError(f"{name} is printed twice")
     if found and not math.isfinite(found[0]):
-        raise ProofError(f"idd_ua is {found[0]}")
+        raise ProofError(f"{name} is {found[0]}")
     return {}, found[0] if found else None
 
 
 def ratios(kit_name, bench, text, corner, root=ROOT):
     if bench not in RATIOS:
         raise ProofError(f"no ratio is taken for the bench {bench!r}; the benches are {', '.join(RATIOS)}")
-    figure, ratio = RATIOS[bench]
+    _, ratio, figure = RATIOS[bench]
     try:
         figures, value = measured(bench, text)
     except decision.LogError as error:
@@ -57,6 +59,7 @@ def ratios(kit_name, bench, text, corner, root=ROOT):
     predicted = prediction(kit_name, corner, root)
     if figure not in predicted or not predicted[figure] > 0:
         raise ProofError(f"the prediction for {corner} has no positive {figure}")
+    # an offset sample over the predicted sigma, so that the sigma of the ratios is measured over predicted
     if value is not None:
         figures[ratio] = value / predicted[figure]
     return figures

@@ -74,3 +74,38 @@ Tests and known misses
 tests/test_decision.py runs the post script on synthetic logs, written by tests/cases/make_decision_cases.py, and on real logs. The synthetic latch has τ = 40 ps and its decision times are rounded to 1 fs as ngspice prints them. With memories of +3.5, 0 and −3.5 uV, τ is recovered within 2 %, while the same runs fitted without the memory move τ by more than 5 %. Memories of +4.95, +5.05 and +6 uV check the bound, unequal inputs after a low and after a high decision are checked in both orders, and a log without the runs at the trip point prints no tau_ps and no memory.
 
 A bend that is not memory, both 1 mV points 6 ps late with the memory at zero, is a known miss at τ = 40 ps. The fit gives 38.70 ps, 3.3 % low, with a stray of 5.4 %, which is inside the 10 % bound. For three groups of steps a decade apart, a least-squares line moves τ by 0.22 times the bend and leaves a third of the bend at the middle group, so bends between 5.5 and 12 ps at τ = 40 ps shift τ by 3 to 6.5 % unnoticed. The same bend on the 62 ps latch of the design review's finding 14 moves τ by 2.1 %. The test of the 40 ps case is kept and marked as an expected failure.
+
+Offset bench
+------------
+
+The offset bench finds one mismatch sample's trip point by successive approximation inside one transient, with one clock cycle a bit. ngspice stops the transient 1.5 ns after every rising edge, where the decision has been made, the control block reads the sign of outp − outn, sets the input for the next cycle with `alter`, and resumes. The new input settles through the preamplifier during the 2.5 ns before the next edge, and no bit starts from an operating point, because at 250 MHz the reset does not settle the sources of M5 and M6 and a trial from a DC state would trip elsewhere.
+
+============  =========================================================================
+Cycles        Input
+============  =========================================================================
+0, 1          0, to settle
+2, 3          −100 mV and +100 mV, the ends of the range
+4 to 16       13 bits over ±100 mV (24 uV)
+17            the offset found, with the supply stepped from here on
+18 to 24      7 bits within ±4 mV of that offset (62.5 uV)
+============  =========================================================================
+
+Where the two ends of the range decide alike, the bench prints `bracket = 0` and stops, with no vos_mv and no vos_shift_mv, so that a stuck or wildly offset comparator is a missed row and not a number near the range end. vos_mv is the trip point found by the 13 bits.
+
+From cycle 17 on, the supply steps down by 100 mV 0.5 ns before each rising edge and comes back 0.3 ns after the falling edge, during reset. The clock's high level follows the supply (`Bclk` multiplies the supply by a unit pulse). vos_shift_mv is the stepped trip point less vos_mv. A stepped search that ends within 1 % of its window's edge prints no shift. Searching the step only near the unstepped result takes 8 cycles rather than 17, and the bench runs 25 cycles in all. It takes 9.4 s a sample at one core on the reduced R/C netlist.
+
+`python3 -m celregen.proof sky130 offset` prints vos_ratio, the sample's offset over the predicted sigma, so that signoff's sigma of the ratios is the measured sigma over the predicted one.
+
+The first cut on the reduced R/C netlist, from `signoff run signoff/comparator_sky130.toml --only spec,faults` on the working tree of this change (40 samples for the offset, the first 20 of them for the supply step):
+
+========  ===============  ================  ====================  ==================================
+Corner    sigma of vos_mv  mean ± 3 sigma    vos_ratio sigma       largest abs(vos_shift_mv)
+========  ===============  ================  ====================  ==================================
+tt        4.31 mV          −12.13, +13.73 mV 1.17                  0.84 mV
+ss_hot    4.26 mV                            1.13                  0.84 mV
+ff_cold   4.40 mV                            1.18                  0.66 mV
+========  ===============  ================  ====================  ==================================
+
+At tt the mean of vos_mv is 0.80 mV and the sigma of vos_shift_mv over 40 samples is 0.30 mV.
+
+A sigma from 40 samples lies within 0.78 and 1.22 times the true one (95 %).

@@ -95,7 +95,7 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      - 120
      - 12
      - 1,440
-     - estimate, 25 cycles: both range ends, two settling cycles and 13 bits, then the supply-step search as 7 bits within ±4 mV of the unstepped result after one settling cycle
+     - 9.4 measured at tt, 25 cycles: two settling cycles, both range ends and 13 bits, then the supply-step search as 7 bits within ±4 mV of the unstepped result after one settling cycle
    * - SKY130 noise, 5 corners
      - 5
      - 275
@@ -138,15 +138,15 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      - estimate
    * - faults: offset_3sigma 40 runs, supply_step 60, decision 5, LVS, guard ring
      - 105
-     - 3 and 25
-     - 445
-     - estimate: with M5 at half width every sample pins at the range ends (design review, finding 7), so an offset run stops after 3 cycles; 5 decision runs and 20 s of layout checks
+     - 9.4 and 20
+     - 1,060
+     - with M5 at half width the trip point moves to 45.6 mV, inside the search range, so every offset run takes its 25 cycles; 5 decision runs and 20 s of layout checks
    * - total
      -
      -
-     - 6,470
-     - 53.9 minutes on two cores
+     - 7,085
+     - 59.0 minutes on two cores
 
-CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The table leaves 10 core-seconds of that. Scaled by the R/C netlist's 1.55, the plan before this recount came to 62.6 minutes. The offset search was shortened to 25 cycles by searching the supply step only near the unstepped result, the fault runs are counted at the length at which they stop, and the error-detection loop is budgeted from its cycle count. No row and no sample was dropped. The SKY130 noise runs are the costliest line, and the noise bench must fit 275 s a run at one core when it lands, 15 s under the estimate from the cost of a cycle.
+CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The table now passes that by 605 core-seconds, because the half-width faults do not stop at the range ends as the earlier line assumed, and the benches still to land must recover it. Scaled by the R/C netlist's 1.55, the plan before this recount came to 62.6 minutes. The offset search was shortened to 25 cycles by searching the supply step only near the unstepped result, the fault runs are counted at the length at which they stop, and the error-detection loop is budgeted from its cycle count. No row and no sample was dropped. The SKY130 noise runs are the costliest line, and the noise bench must fit 275 s a run at one core when it lands, 15 s under the estimate from the cost of a cycle.
 
-Only the decision and current benches, the layout checks, the extraction, the tail-clock fault, the device tables and the mismatch fit exist so far.
+The decision, current and offset benches, the layout checks, the extraction, the four faults, the device tables, the mismatch fit and the sizer exist so far.

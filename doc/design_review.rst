@@ -36,7 +36,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - One Pelgrom line over 0.15 to 20 um2 predicts 7 mV for a 4/0.5 um nfet pair that the kit puts at 4 mV, so model_offset_sigma fails.
      - high
      - The mismatch law has small-width and short-length terms, fitted over the sizer's grid. The first cut's offset estimate in doc/first_cut.rst applies the kit's own geometry factor finger by finger.
-     - The fit and its tests in tests/test_mismatch.py: at nfet_01v8 4/0.5 um the law gives 3.90 mV against 3.70 mV from its own 200 pairs and 3.96 mV from the kit's parameters by hand. Not built yet: model_offset_sigma, which needs the sizer.
+     - The fit and its tests in tests/test_mismatch.py: at nfet_01v8 4/0.5 um the law gives 3.90 mV against 3.70 mV from its own 200 pairs and 3.96 mV from the kit's parameters by hand. model_offset_sigma holds at tt, ss_hot and ff_cold after R/C extraction (1.13 to 1.18, 40 samples each).
    * - 6
      - reset and alterparam reload the kit libraries, and a transistor-level error loop with one fault a core would take CI to 63 to 126 minutes on two cores.
      - high
@@ -46,17 +46,17 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - An offset search that ends at its range edge prints a normal-looking offset and a shift of 0, and with M5 at half width every sample pins, so both half-width faults error instead of failing.
      - high
      - The search decides at both range ends first and prints no value where they agree.
-     - Not built yet (offset bench).
+     - The offset bench decides both ends of ±100 mV first and prints neither vos_mv nor vos_shift_mv where they agree, and tests/test_proof.py prints no ratio for such a log. With M5 at half width the nominal trip point is 45.6 mV, inside the range, so the two half-width faults see a wide offset and a stepped search that leaves its ±4 mV window, not a pinned search.
    * - 8
      - A supply step moves the preamplifier output common mode and, through the latch pair's mismatch, the trip point by several mV against a ±1 mV row.
      - medium
      - The model predicts the shift and the sizer holds it as a constraint.
-     - The model predicts the shift (Comparator model) and the sizer holds it as a constraint, where it binds on SKY130. Not built yet: the offset bench that measures the shift.
+     - The offset bench measures the shift, and supply_step holds at tt, ss_hot and ff_cold (largest 0.84 mV in 20 samples). The model predicts it and the sizer holds it as a constraint, but the prediction at tt is 0.066 mV of sigma against 0.30 mV measured, a known miss (Comparator model).
    * - 9
      - Forty samples put the measured sigma within 0.78 to 1.22 of the true one, and trnoise differs from run to run.
      - medium
      - The offset is aimed at 3.7 mV, checked once with 300 samples, and the noise sources are trrandom.
-     - Not built yet (offset and noise benches).
+     - The offset is aimed at 3.7 mV in the sizer, and the first cut measures 4.26 to 4.40 mV over 40 samples. Not built yet: the 300-sample run outside CI and the noise bench.
    * - 10
      - A fault added while its target row is still pending is reported as failing without the fault too, and its item can't be listed.
      - medium

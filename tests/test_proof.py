@@ -79,3 +79,17 @@ def test_the_post_script_reads_the_run_folder_and_exits_non_zero_on_a_fault(tmp_
     assert done.returncode == 2 and "printed twice" in done.stderr
     done = run(["sky130", "current", str(CASES / "proof_current.txt")], {"SIGNOFF_CORNER": ""})
     assert done.returncode == 2 and "SIGNOFF_CORNER" in done.stderr
+
+
+def test_an_offset_sample_over_the_predicted_sigma(root):
+    found = proof.ratios("sky130", "offset", (CASES / "proof_offset.txt").read_text(), "tt", root)
+    assert found == {"vos_ratio": pytest.approx(-3.576660156 / 4.0, rel=1e-12)}
+
+
+def test_an_offset_search_whose_range_ends_agree_prints_no_ratio(root):
+    assert proof.ratios("sky130", "offset", (CASES / "proof_offset_pinned.txt").read_text(), "tt", root) == {}
+
+
+def test_two_offsets_in_one_log_fail(root):
+    with pytest.raises(proof.ProofError, match="vos_mv is printed twice"):
+        proof.ratios("sky130", "offset", (CASES / "proof_offset_twice.txt").read_text(), "tt", root)

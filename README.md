@@ -4,7 +4,7 @@ celregen sizes a clocked comparator, a resistively loaded preamplifier driving t
 
 ## What is proved today
 
-The SKY130 comparator is still a first cut sized by hand calculation (doc/first_cut.rst), because the sizer finds no design that meets the SKY130 specification with its margins: the predicted supply-step shift binds. The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst), and the model predicts every corner of the first cut (Comparator model).
+The SKY130 comparator is still a first cut sized by hand calculation (doc/first_cut.rst), because the sizer finds no design that meets the SKY130 specification with its margins: the predicted offset sigma binds, less than 1 % over its aim of 3.7 mV. The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst), and the model predicts every corner of the first cut (Comparator model).
 
 | Row | SKY130 | SG13G2 |
 |---|---|---|
@@ -42,7 +42,7 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 | `make netlists` | writes comparator.spice, comparator.sch (SKY130 only) and comparator.sym in designs/KIT from comparator.json (`celregen write --kit KIT`) |
 | `make tables` | sweeps every device of both kits at every corner into build/tables/KIT/CORNER.csv (`celregen tables --kit KIT`) |
 | `make mismatch` | fits Pelgrom's law to 200 pairs at each W and L into build/tables/KIT/mismatch.json (`celregen mismatch --kit KIT`) |
-| `celregen size --kit KIT` | searches the grid for the design of least current that meets the limits and writes designs/KIT/comparator.json; on SKY130 it refuses today, with supply_step binding (Comparator model) |
+| `celregen size --kit KIT` | searches the grid for the design of least current that meets the limits and writes designs/KIT/comparator.json; on SKY130 it refuses today, with offset_sigma binding by less than 1 % (Comparator model) |
 | `make predictions` | predicts every corner of both designs into build/predictions/KIT.json (`celregen predictions --kit sky130 sg13g2`) |
 | `celregen wiring --kit sky130` | writes designs/sky130/wiring.json, the wiring capacitance of each net, from the reduced R/C netlist |
 | `make plots` | draws the device figures of doc/devices.rst into doc/figures/ |
