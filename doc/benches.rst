@@ -109,3 +109,8 @@ ff_cold   4.40 mV                            1.18                  0.66 mV
 At tt the mean of vos_mv is 0.80 mV and the sigma of vos_shift_mv over 40 samples is 0.30 mV.
 
 A sigma from 40 samples lies within 0.78 and 1.22 times the true one (95 %).
+
+Kickback bench
+--------------
+
+Each input is driven from its source through 1 kOhm, and the input difference steps from 0 to +5 mV and to −5 mV, four cycles each. kick_mv is the largest peak-to-peak swing of v(inp) − v(inn) over the last cycle of each input, where the preamplifier has settled. On the first cut it is 7.6 mV at tt on the reduced R/C netlist (`signoff sim signoff/comparator_sky130.toml kickback --corner tt` on the working tree of this change), which misses the stretch row of 5 mV. The run takes 6.5 s at one core.

@@ -105,7 +105,7 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      - 5
      - 15
      - 75
-     - estimate
+     - 6.5 measured at tt
    * - error-detection loop at tt
      - 1
      - 550

@@ -46,7 +46,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - An offset search that ends at its range edge prints a normal-looking offset and a shift of 0, and with M5 at half width every sample pins, so both half-width faults error instead of failing.
      - high
      - The search decides at both range ends first and prints no value where they agree.
-     - The offset bench decides both ends of ±100 mV first and prints neither vos_mv nor vos_shift_mv where they agree, and tests/test_proof.py prints no ratio for such a log. With M5 at half width the nominal trip point is 45.6 mV, inside the range, so the two half-width faults see a wide offset and a stepped search that leaves its ±4 mV window, not a pinned search.
+     - The offset bench decides both ends of ±100 mV first and prints neither vos_mv nor vos_shift_mv where they agree, and tests/test_proof.py prints no ratio for such a log. With M5 at half width the nominal trip point is 45.6 mV, inside the range, so the two half-width faults see a wide offset and a stepped search that leaves its ±4 mV window, not a pinned search. signoff's fault check catches both (offset_3sigma and supply_step fail under the patch).
    * - 8
      - A supply step moves the preamplifier output common mode and, through the latch pair's mismatch, the trip point by several mV against a ±1 mV row.
      - medium
