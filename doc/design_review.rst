@@ -56,7 +56,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - Forty samples put the measured sigma within 0.78 to 1.22 of the true one, and trnoise differs from run to run.
      - medium
      - The offset is aimed at 3.7 mV, checked once with 300 samples, and the noise sources are trrandom.
-     - The offset is aimed at 3.7 mV in the sizer, and the first cut measures 4.26 to 4.40 mV over 40 samples. Not built yet: the 300-sample run outside CI and the noise bench.
+     - The offset is aimed at 3.7 mV in the sizer, and the first cut measures 4.26 to 4.40 mV over 40 samples. The 300-sample run at tt gives 4.52 mV, and the 40-sample sigma is 0.95 of it (Offset over 300 samples). Not built yet: the noise bench with trrandom sources.
    * - 10
      - A fault added while its target row is still pending is reported as failing without the fault too, and its item can't be listed.
      - medium
