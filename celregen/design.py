@@ -2,7 +2,7 @@ import json
 import math
 from pathlib import Path
 
-from .kits import kit as find_kit
+from .kits import kit as find_kit, read_json
 
 PORTS = ["vdd", "vss", "clk", "inp", "inn", "ibias", "outp", "outn"]
 TRANSISTOR_FIELDS = {"name": str, "model": str, "l_um": float, "fingers": int, "drain": str, "gate": str, "source": str, "body": str}
@@ -19,13 +19,7 @@ def design_path(kit_name, root="."):
 
 def load(path):
     path = Path(path)
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise DesignError(f"{path}: no such file") from None
-    except json.JSONDecodeError as error:
-        raise DesignError(f"{path}: not JSON ({error})") from None
-    return check(data, str(path))
+    return check(read_json(path, DesignError, "{path}: no such file"), str(path))
 
 
 def _field(entry, key, kind, where):

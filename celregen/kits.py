@@ -23,12 +23,12 @@ def number(value):
 
 
 def read_json(path, error, missing):
-    """The parsed file, or error(...) that says it is missing (with the hint) or not JSON."""
+    """The parsed file, or error(...) that says it is missing (missing names it as {path}) or not JSON."""
     path = Path(path)
     try:
         return json.loads(path.read_text())
     except FileNotFoundError:
-        raise error(f"{missing} {path}") from None
+        raise error(missing.format(path=path)) from None
     except json.JSONDecodeError as problem:
         raise error(f"{path}: not JSON ({problem})") from None
 

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import ngspice
-from .kits import ROOT, number
+from .kits import ROOT, number, read_json
 
 PAIRS = 200
 FINGERS = (1, 2, 4)
@@ -164,12 +164,7 @@ def build(kits, root=ROOT):
 def load(kit_name, root=ROOT, path=None):
     """The fitted laws of a kit: device -> {'vth': Law in mV, 'beta': Law in %}."""
     path = Path(path or fit_path(kit_name, root))
-    try:
-        data = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise MismatchError(f"no mismatch fit {path}; make mismatch builds it") from None
-    except json.JSONDecodeError as error:
-        raise MismatchError(f"{path}: not JSON ({error})") from None
+    data = read_json(path, MismatchError, "no mismatch fit {path}; make mismatch builds it")
     laws = {}
     try:
         for device, entry in data["devices"].items():

@@ -45,7 +45,7 @@ def wiring_path(kit_name, root=ROOT):
 
 def load_wiring(kit_name, root=ROOT):
     path = wiring_path(kit_name, root)
-    data = read_json(path, ModelError, "no wiring estimate")
+    data = read_json(path, ModelError, "no wiring estimate {path}")
     farads = data.get("farads")
     if not isinstance(farads, dict) or not all(isinstance(value, (int, float)) and value >= 0 for value in farads.values()):
         raise ModelError(f"{path}: no farads of each node")

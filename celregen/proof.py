@@ -20,7 +20,7 @@ class ProofError(Exception):
 
 def prediction(kit_name, corner, root=ROOT):
     path = predictions_path(kit_name, root)
-    data = read_json(path, ProofError, "make predictions writes no predictions yet:")
+    data = read_json(path, ProofError, "no predictions yet in {path}; make predictions writes them")
     corners = data.get("corners") if isinstance(data, dict) else None
     if not isinstance(corners, dict) or corner not in corners:
         raise ProofError(f"{path} has no prediction for the corner {corner!r}")

@@ -149,7 +149,7 @@ def resistors_path(kit_name, root=ROOT):
 
 def load_resistors(kit_name, corner_name, root=ROOT):
     path = resistors_path(kit_name, root)
-    data = read_json(path, TableError, "make tables builds the missing resistor table")
+    data = read_json(path, TableError, "no resistor table {path}; make tables builds it")
     if corner_name not in data:
         raise TableError(f"{path} has no corner {corner_name}")
     return data[corner_name]

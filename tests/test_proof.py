@@ -62,7 +62,7 @@ def test_a_corner_without_a_prediction_fails(root):
 
 
 def test_missing_predictions_fail(tmp_path):
-    with pytest.raises(proof.ProofError, match="no predictions yet"):
+    with pytest.raises(proof.ProofError, match="no predictions yet in"):
         proof.ratios("sky130", "current", current_log(100), "tt", tmp_path)
     with pytest.raises(proof.ProofError, match="no ratio is taken for the bench 'noise'"):
         proof.ratios("sky130", "noise", current_log(100), "tt", tmp_path)
