@@ -110,6 +110,17 @@ At tt the mean of vos_mv is 0.80 mV and the sigma of vos_shift_mv over 40 sample
 
 A sigma from 40 samples lies within 0.78 and 1.22 times the true one (95 %).
 
+The search was held to a second simulation of the same samples. benches/sky130/offset_bisection.sch bisects the trip point 18 times, each trial a transient of three clock cycles from the operating point at a constant input, read at the third decision, and then bisects again with the supply step on every cycle. Run outside CI with its deck in place of the offset bench (`signoff sim ... offset --corner tt --samples 2` in a copy of the project at commit 8b0383a), it gave:
+
+========  ===============  ==============  ====================  ===================
+Sample    vos_mv (bench)   bisection       vos_shift_mv (bench)  bisection
+========  ===============  ==============  ====================  ===================
+1         1.624            1.648           −0.469                −0.500
+2         −1.355           −1.347          +0.281                +0.279
+========  ===============  ==============  ====================  ===================
+
+Both agree within 0.1 mV, and the shifts have the same sign.
+
 Kickback bench
 --------------
 
