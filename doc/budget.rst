@@ -56,7 +56,7 @@ The decision bench spends almost all of its time in transients. Every search ste
 Whole CI run
 ------------
 
-`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 9241579, with an empty HOME, took 509 s in all: tables 35 s, mismatch fit 101 s, layout, extraction and benches 5 s, predictions 9 s, tests 129 s (of which the sizer's tests 60 s) and the sign-off 221 s (decision and current at five corners on the reduced R/C netlist with their proof ratios, DRC, LVS, extraction, the tail-clock fault and the tau-swap fault, whose decision runs at five corners took 121 s). Nothing else ran on the two cores.
+`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 496ded2, with an empty HOME, took 1,950 s in all: tables 49 s, mismatch fit 130 s, layout, extraction and benches 5 s, predictions 13 s, tests 137 s and the sign-off 1,608 s. Of the sign-off, the specification took 751 s (decision, current and kickback at five corners, and the offset bench's 120 samples) and the four faults 857 s, most of it the 100 offset runs of the two half-width faults. The same stages before the sign-off took 279 s at commit 9241579, so they vary by about a fifth from run to run on this machine. Nothing else ran on the two cores.
 
 Budget table
 ------------
@@ -74,8 +74,8 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
    * - install, tables, mismatch fit, layout, extraction, predictions, benches, tests
      -
      -
-     - 600
-     - at most 558 measured (279 s on two cores at commit 9241579 less the sign-off), with the sizer's resize of SG13G2 in the tests
+     - 700
+     - at most 668 measured (334 s on two cores at commit 496ded2 less the sign-off), with the sizer's resize of SG13G2 in the tests
    * - DRC, LVS, extraction
      -
      -
@@ -144,9 +144,9 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
    * - total
      -
      -
-     - 7,085
-     - 59.0 minutes on two cores
+     - 7,185
+     - 59.9 minutes on two cores
 
-CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The table now passes that by 605 core-seconds, because the half-width faults do not stop at the range ends as the earlier line assumed, and the benches still to land must recover it. Scaled by the R/C netlist's 1.55, the plan before this recount came to 62.6 minutes. The offset search was shortened to 25 cycles by searching the supply step only near the unstepped result, the fault runs are counted at the length at which they stop, and the error-detection loop is budgeted from its cycle count. No row and no sample was dropped. The SKY130 noise runs are the costliest line, and the noise bench must fit 275 s a run at one core when it lands, 15 s under the estimate from the cost of a cycle.
+CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The table now passes that by 705 core-seconds, because the half-width faults do not stop at the range ends as the earlier line assumed and the stages before the sign-off grew with the sizer's tests, and the benches still to land must recover it. Scaled by the R/C netlist's 1.55, the plan before this recount came to 62.6 minutes. The offset search was shortened to 25 cycles by searching the supply step only near the unstepped result, the fault runs are counted at the length at which they stop, and the error-detection loop is budgeted from its cycle count. No row and no sample was dropped. The SKY130 noise runs are the costliest line, and the noise bench must fit 275 s a run at one core when it lands, 15 s under the estimate from the cost of a cycle.
 
 The decision, current and offset benches, the layout checks, the extraction, the four faults, the device tables, the mismatch fit and the sizer exist so far.
