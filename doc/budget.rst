@@ -147,6 +147,6 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      - 7,185
      - 59.9 minutes on two cores
 
-CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The table now passes that by 705 core-seconds, because the half-width faults do not stop at the range ends as the earlier line assumed and the stages before the sign-off grew with the sizer's tests, and the benches still to land must recover it. Scaled by the R/C netlist's 1.55, the plan before this recount came to 62.6 minutes. The offset search was shortened to 25 cycles by searching the supply step only near the unstepped result, the fault runs are counted at the length at which they stop, and the error-detection loop is budgeted from its cycle count. No row and no sample was dropped. The SKY130 noise runs are the costliest line, and the noise bench must fit 275 s a run at one core when it lands, 15 s under the estimate from the cost of a cycle.
+CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The table now passes that by 705 core-seconds, because the half-width faults do not stop at the range ends as the earlier line assumed and the stages before the sign-off grew with the sizer's tests, and the benches still to land must recover it. Scaled by the R/C netlist's 1.55, the plan before this recount came to 62.6 minutes. The offset search was shortened to 25 cycles by searching the supply step only near the unstepped result, and the error-detection loop is budgeted from its cycle count. No row and no sample was dropped. The SKY130 noise runs are the costliest line, and the noise bench must fit 275 s a run at one core when it lands, 15 s under the estimate from the cost of a cycle.
 
 The decision, current and offset benches, the layout checks, the extraction, the four faults, the device tables, the mismatch fit and the sizer exist so far.
