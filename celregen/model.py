@@ -120,7 +120,8 @@ class Corner:
         output = vdd - half * self.load_ohm
         pair = self.point("MP1", vcm - tail, output - tail, tail)
         gain = pair["gm"] / (1 / self.load_ohm + pair["gds"])
-        return {"bias_v": gate, "tail_v": tail, "tail_a": 2 * half, "output_v": output, "gain": gain, "pair": pair}
+        return {"bias_v": gate, "tail_v": tail, "tail_a": 2 * half, "output_v": output, "gain": gain, "pair": pair,
+                "resistance": 1 / (1 / self.load_ohm + pair["gds"])}
 
     def metastable(self, preamplifier_v, vdd=None):
         """Both outputs at one voltage with the clock high: the current a side where NMOS and PMOS agree."""
@@ -246,6 +247,7 @@ class Corner:
         pair = pre["pair"]
         density = thermal * (2 * GAMMA / pair["gm"] + 2 / (pair["gm"] ** 2 * self.load_ohm))
         preamplifier_load = m1["cgg"] + pair["cdd"] + self.wiring.get("pp", 0.0)
+        settling = pre["resistance"] * preamplifier_load
         latch_density = thermal * 2 * GAMMA / saturated["gm"] / pre["gain"] ** 2
         reset = math.sqrt(2 * BOLTZMANN * temperature / cout) / gain
         noise = math.sqrt(density / (4 * self.load_ohm * preamplifier_load) + latch_density / (4 * tau) + reset ** 2)
@@ -260,7 +262,7 @@ class Corner:
                 "preamplifier_gain": pre["gain"], "offset_sigma_mv": offset * 1e3, "supply_step_sigma_mv": shift * 1e3,
                 "noise_uv": noise * 1e6, "idd_ua": supply * 1e6, "cout_ff": cout * 1e15, "gm_eff_us": gm_eff * 1e6,
                 "metastable_v": state["output_v"], "metastable_ua": state["current_a"] * 1e6,
-                "tail_ua": pre["tail_a"] * 1e6, "tail_v": pre["tail_v"], "preamplifier_v": pre["output_v"],
+                "settling_ps": settling * 1e12, "tail_ua": pre["tail_a"] * 1e6, "tail_v": pre["tail_v"], "preamplifier_v": pre["output_v"],
                 "load_ohm": self.load_ohm}
 
 

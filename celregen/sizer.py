@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import mismatch
 from .design import PORTS, check, design_path
-from .kits import ROOT, BIAS_CURRENT
+from .kits import ROOT, BIAS_CURRENT, CLOCK_PERIOD
 from .model import Corner, ModelError, load_wiring
 from .tables import RangeError, TableError, load_resistors, table_path, Table
 
@@ -17,15 +17,22 @@ OFFSET_AIM_MV = 3.7
 # a supply-step row holds every one of 20 samples, which a Gaussian shift meets with about 2.5 sigma to spare
 STEP_SAMPLES_SIGMA = 2.5
 HEADROOM_V = 0.05
-BIAS_FINGERS = 4
-LENGTH_BIAS_UM = 0.5
+# the preamplifier outputs settle from a 10 mV input to 5 uV of the next one, less the margin, in the
+# 0.6 of a clock period between an input change and the deciding edge; the decision bench reads
+# what is left as memory and prints no tau_ps from 5 uV up
+SETTLING_WINDOW_S = 0.6 * CLOCK_PERIOD
+SETTLING_TIME_CONSTANTS = math.log(10e-3 / (5e-6 / MARGIN))
+# the mirror runs at 1.25 uA a finger of 0.35 um, so that its saturation voltage fits under the input
+# pair's sources at ss_cold; at 5 uA a finger of 0.5 um it needed 0.17 V, more than any pair left it
+BIAS_FINGERS = 16
+LENGTH_BIAS_UM = 0.35
 
 # the grid: latch scale, tail current, input pair length and gm/ID, and the load's drop at tt
 LATCH_SCALES = (1.0, 1.5, 2.0, 3.0)
 TAILS_UA = (60, 80, 100, 120, 160)
 PAIR_LENGTHS_UM = (0.35, 0.5, 1.0)
-PAIR_GM_ID = (12, 18)
-DROPS_V = (0.3, 0.4, 0.5, 0.6)
+PAIR_GM_ID = (12, 15, 18, 21)
+DROPS_V = (0.2, 0.3, 0.4, 0.5, 0.6)
 
 # model figure of each row, and the factor that turns its limit into the predicted figure's limit
 FIGURES = {"tau": ("tau_ps", 1 / MARGIN), "td_1mv": ("td_1mv_ns", 1 / MARGIN), "current": ("idd_ua", 1 / MARGIN),
@@ -149,6 +156,10 @@ def misses(predictions, specification):
         (stretch if is_stretch else binding)[name] = max(worst, 0.0)
     if "headroom_v" in predictions.get("ss_cold", {}):
         binding["headroom"] = max(-predictions["ss_cold"]["headroom_v"], 0.0)
+    settling = [values["settling_ps"] for values in predictions.values() if "settling_ps" in values]
+    if settling:
+        limit = SETTLING_WINDOW_S * 1e12 / SETTLING_TIME_CONSTANTS
+        binding["settling"] = max(max(settling) / limit - 1, 0.0)
     return binding, stretch
 
 

@@ -31,7 +31,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - A device held at one gm/ID over corners falls off the table at 125 C and overstates gm by 23 % at ss_hot.
      - high
      - Mirrored devices keep their ID/W, the latch is solved at its metastable point, and a lookup outside the table refuses the grid point.
-     - The tables and their lookups: tests/test_tables.py holds lookups just inside and just outside each edge of a table, refuses a gm/ID met at several biases, and finds at held ID/W that gm at ss_hot is 1/1.22 of gm at tt for nfet_01v8 at L = 0.5 um. The model (celregen/model.py) solves the bias mirror, the preamplifier and the latch's metastable point at every corner, and model_tau (1.12 to 1.28) and model_current (1.00 to 1.07) hold at every corner after R/C extraction of the first cut. tests/test_model.py holds a length off the tables to a refusal, and tests/test_sizer.py a gm/ID off the tables to a refused grid point.
+     - The tables and their lookups: tests/test_tables.py holds lookups just inside and just outside each edge of a table, refuses a gm/ID met at several biases, and finds at held ID/W that gm at ss_hot is 1/1.22 of gm at tt for nfet_01v8 at L = 0.5 um. The model (celregen/model.py) solves the bias mirror, the preamplifier and the latch's metastable point at every corner, and model_tau (1.12 to 1.28) and model_current (1.00 to 1.07) hold at every corner after R/C extraction of the first cut. tests/test_model.py holds a length off the tables to a refusal, and tests/test_sizer.py a gm/ID off the tables to a refused grid point. On the sized SKY130 design, laid out and signed off once outside CI, model_current held (0.99 to 1.07) and model_tau missed at ff_cold (1.345), so that design is not the block yet (Comparator model, Sized SKY130 design).
    * - 5
      - One Pelgrom line over 0.15 to 20 um2 predicts 7 mV for a 4/0.5 um nfet pair that the kit puts at 4 mV, so model_offset_sigma fails.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - A supply step moves the preamplifier output common mode and, through the latch pair's mismatch, the trip point by several mV against a ±1 mV row.
      - medium
      - The model predicts the shift and the sizer holds it as a constraint.
-     - The offset bench measures the shift, and supply_step holds at tt, ss_hot and ff_cold (largest 0.84 mV in 20 samples). The model predicts it and the sizer holds it as a constraint, but the prediction at tt is 0.066 mV of sigma against 0.30 mV measured, a known miss (Comparator model).
+     - The offset bench measures the shift, and supply_step holds at tt, ss_hot and ff_cold (largest 0.84 mV in 20 samples). The model predicts it and the sizer holds it as a constraint, but the prediction at tt is 0.066 mV of sigma against 0.30 mV measured, a known miss (Comparator model). The sized SKY130 design, signed off once outside CI, shifted by 0.66 mV at most.
    * - 9
      - Forty samples put the measured sigma within 0.78 to 1.22 of the true one, and trnoise differs from run to run.
      - medium
@@ -71,12 +71,12 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - The sizer reruns with extracted wiring that is not among its inputs, so the resize test can't reproduce the committed design.
      - medium
      - designs/KIT/wiring.json is a committed input of the sizer, held within 20 % a node to the fresh extraction.
-     - designs/sky130/wiring.json, written by `celregen wiring --kit sky130` from the reduced R/C netlist, and tests/test_model.py, which holds every net and the coupling between the outputs within 20 % of the fresh extraction. Not built yet: the sizer that reads it.
+     - designs/sky130/wiring.json, written by `celregen wiring --kit sky130` from the reduced R/C netlist, and tests/test_model.py, which holds every net and the coupling between the outputs within 20 % of the fresh extraction. The sizer reads it, and tests/test_sizer.py resizes both kits from the built tables and the committed wiring and holds the result to the committed comparator.json. For SKY130 that test is a listed miss while the block is the first cut, since the sizer's design missed two proof rows.
    * - 13
      - Where M1 and M2 stay saturated at the metastable point, the capacitance at the sources of M5 and M6 slows the NMOS pair and τ comes out 1.6 times Cout/gm,eff.
      - medium
      - The model adds that node's pole.
-     - The model degenerates M5's transconductance by the admittance of its source node at the regeneration rate, which keeps τ = Cout/gm,eff, and M1 in triode makes that pole weak. model_tau holds at every corner (1.12 to 1.28 after R/C extraction), and tests/test_model.py holds τ between Cout/(gm3 + gm5) and 1.6 times it.
+     - The model degenerates M5's transconductance by the admittance of its source node at the regeneration rate, which keeps τ = Cout/gm,eff, and M1 in triode makes that pole weak. model_tau holds at every corner (1.12 to 1.28 after R/C extraction), and tests/test_model.py holds τ between Cout/(gm3 + gm5) and 1.6 times it. On the sized SKY130 design model_tau reached 1.345 at ff_cold.
 
 Changes after the first cut
 ---------------------------
@@ -116,7 +116,7 @@ The first cut changed four parts of the plan: the decision fit gained a memory t
      - At ss_cold an input pair denser than about 2 uA/um leaves the tail mirror out of saturation, so a model that keeps the mirror's ID/W predicts full current there.
      - medium
      - The sizer holds the tail's VDS at its saturation voltage plus 50 mV at ss_cold and takes the mirror's current from its own VDS. The tables reach down to a VDS of 50 mV.
-     - The tables' VDS grid starts at 50 mV (tests/test_tables.py). The sizer holds the tail's drain voltage 50 mV above 2·ID/gm at ss_cold, tests/test_sizer.py holds that check just inside and just past its edge, and model_current holds at ss_cold (1.01).
+     - The tables' VDS grid starts at 50 mV (tests/test_tables.py). The sizer holds the tail's drain voltage 50 mV above 2·ID/gm at ss_cold, tests/test_sizer.py holds that check just inside and just past its edge, and model_current holds at ss_cold (1.01). The first cut misses the check by 0.13 V at ss_cold, so the sizer's mirror runs at 1.25 uA a finger of 0.35 um instead of 5 uA a finger of 0.5 um. The sized design met model_current at ss_cold (1.03).
    * - 19
      - With R/C extraction the first cut's τ rose from 52.0 to 60.7 ps at ss_hot and from 51.1 to 60.0 ps at ss_cold, and the full R/C netlist ran the decision bench 7.7 times slower.
      - high

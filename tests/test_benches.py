@@ -1,14 +1,12 @@
 import json
 import math
-import os
 import re
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from celregen import benches, decision, kits
+from celregen import benches, decision, kits, weights
 from celregen.design import design_path, load
 
 ROOT = Path(__file__).parents[1]
@@ -21,26 +19,14 @@ pytestmark = pytest.mark.bench
 
 
 def simulate(folder, body):
-    folder.mkdir(parents=True, exist_ok=True)
-    init = ["set num_threads=1", *KIT.init_lines()]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    models = "\n".join(KIT.model_lines(KIT.corner(kits.NOMINAL)))
-    (folder / "run.sp").write_text(f"* {folder.name} at tt\n{models}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=300)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*error", line, re.I) and "measure" not in line]
-    assert done.returncode == 0 and not errors, f"ngspice failed: {errors[:2]}; see {folder / 'run.log'}"
-    return done.stdout
+    try:
+        return weights.simulate(folder, body, KIT)
+    except weights.WeightError as error:
+        pytest.fail(str(error))
 
 
 def decision_bench(folder, netlist):
-    deck = (BUILT / "decision.spice").read_text()
-    for name, path in (("comparator", netlist), ("conditions", BUILT / "conditions.spice")):
-        deck, found = re.subn(rf"(?m)^\.include\s+{name}\.spice\s*$", f'.include "{path}"', deck)
-        assert found == 1, f"the decision bench includes no {name}.spice"
-    values = decision.read(simulate(folder, deck))
-    return values, decision.figures(values)
+    return weights.decision_run(folder, netlist, KIT, BUILT)
 
 
 def latch_gates():
@@ -51,19 +37,9 @@ def latch_gates():
 def planted(folder):
     # a source in series with the gate of M1 alone, in a copy of the netlist
     first, _ = latch_gates()
-    lines = []
-    for line in NETLIST.read_text().splitlines():
-        if line.startswith(f"X{first['name']}_"):
-            words = line.split()
-            words[2] = f"{first['gate']}_planted"
-            line = " ".join(words)
-        elif line.startswith(".ends"):
-            lines.append(f"Vplanted {first['gate']}_planted {first['gate']} {PLANTED_VOLTS}")
-        lines.append(line)
-    assert any(f"{first['gate']}_planted" in line for line in lines[:-2]), f"no instance of {first['name']} in {NETLIST}"
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "comparator.spice"
-    path.write_text("\n".join(lines) + "\n")
+    path.write_text("\n".join(weights.plant(NETLIST.read_text().splitlines(), first, PLANTED_VOLTS)) + "\n")
     return path
 
 

@@ -12,7 +12,7 @@ KIT = kit("sky130")
 
 
 @pytest.fixture(scope="module")
-def first_cut():
+def sized():
     design = designs.load(designs.design_path("sky130", ROOT))
     corner = model.Corner(KIT, KIT.corner("tt"), design, model.load_wiring("sky130", ROOT))
     return design, corner, corner.predict(model.mismatch.load("sky130"))
@@ -22,8 +22,8 @@ def fingers(design, name):
     return next(entry["fingers"] for entry in design["transistors"] if entry["name"] == name)
 
 
-def test_preamplifier_gain_is_gm_times_the_load(first_cut):
-    design, corner, found = first_cut
+def test_preamplifier_gain_is_gm_times_the_load(sized):
+    design, corner, found = sized
     table = Table.load("sky130", "tt")
     tail, output = found["tail_v"], found["preamplifier_v"]
     gm = table.at("nfet_01v8", 0.5, KIT.common_mode - tail, output - tail, tail)["gm"] * fingers(design, "MP1")
@@ -33,15 +33,15 @@ def test_preamplifier_gain_is_gm_times_the_load(first_cut):
     assert found["preamplifier_gain"] == pytest.approx(gm * ohms, rel=0.05)
 
 
-def test_tail_current_is_the_mirror_ratio_of_the_bias(first_cut):
-    design, _, found = first_cut
+def test_tail_current_is_the_mirror_ratio_of_the_bias(sized):
+    design, _, found = sized
     mirrored = BIAS_CURRENT * fingers(design, "MT") / fingers(design, "MB") * 1e6
-    # the tail works at 0.15 V of drain voltage against the diode's 0.77 V, so it carries less
+    # the tail works at under a third of the diode's drain voltage, so it carries less
     assert 0.75 * mirrored < found["tail_ua"] < mirrored
 
 
-def test_tau_against_a_hand_calculation(first_cut):
-    design, corner, found = first_cut
+def test_tau_against_a_hand_calculation(sized):
+    design, corner, found = sized
     # gate capacitance of the cross-coupled gates at 8 fF/um2, the load, and the wiring at one output
     wiring = model.load_wiring("sky130", ROOT)
     gates = 8e-15 * (0.35 * fingers(design, "M4") + 0.15 * fingers(design, "M6"))
@@ -56,16 +56,25 @@ def test_tau_against_a_hand_calculation(first_cut):
     assert hand * 1e12 < found["tau_ps"] < 1.6 * hand * 1e12
 
 
-def test_supply_current_against_a_hand_sum(first_cut):
-    _, _, found = first_cut
+def test_preamplifier_settling_against_a_hand_calculation(sized):
+    design, corner, found = sized
+    # the load in parallel with nothing, into the latch gates at 8 fF/um2, the pair's drains at
+    # 0.6 fF a finger, and the wiring of one preamplifier output
+    wiring = model.load_wiring("sky130", ROOT)
+    capacitance = 8e-15 * 0.15 * fingers(design, "M1") + 0.6e-15 * fingers(design, "MP1") + wiring["pp"]
+    assert found["settling_ps"] * 1e-12 == pytest.approx(found["load_ohm"] * capacitance, rel=0.3)
+
+
+def test_supply_current_against_a_hand_sum(sized):
+    _, _, found = sized
     # tail, bias, and both outputs charged from the supply once a cycle
     dynamic = found["cout_ff"] * 1e-15 * 2 * KIT.supply / CLOCK_PERIOD
     hand = (found["tail_ua"] * 1e-6 + BIAS_CURRENT + dynamic) * 1e6
     assert found["idd_ua"] == pytest.approx(hand, rel=0.15)
 
 
-def test_swapped_tau_formula_is_far_off(first_cut):
-    _, corner, found = first_cut
+def test_swapped_tau_formula_is_far_off(sized):
+    _, corner, found = sized
     state = corner.metastable(found["preamplifier_v"])
     regeneration = corner.regeneration(state)
     assert regeneration["tau_s"] == pytest.approx(regeneration["cout_f"] / regeneration["gm_eff_s"], rel=1e-5)
@@ -75,8 +84,8 @@ def test_swapped_tau_formula_is_far_off(first_cut):
     ("MP1", 2.5, model.RangeError, "L=2.5 um of nfet_01v8 is not tabulated"),
     ("M5", 0.6, model.ModelError, "no metastable point inside the tables at tt"),
 ])
-def test_a_length_off_the_tables_is_refused_not_extrapolated(first_cut, name, length, error, message):
-    design, _, _ = first_cut
+def test_a_length_off_the_tables_is_refused_not_extrapolated(sized, name, length, error, message):
+    design, _, _ = sized
     changed = json.loads(json.dumps(design))
     for entry in changed["transistors"]:
         if entry["name"] == name:

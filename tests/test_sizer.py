@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -57,9 +58,15 @@ def test_an_impossible_specification_is_refused_with_the_row_that_binds(monkeypa
         sizer.size(sky130, progress=lambda line: None, specification=specification)
 
 
-def test_a_resize_reproduces_the_committed_sg13g2_design():
-    best, _, _ = sizer.size(kit("sg13g2"), progress=lambda line: None)
-    committed = json.loads(design_path("sg13g2", ROOT).read_text())
+# listed miss: the sized SKY130 design met every binding row after extraction but missed
+# model_offset_sigma and model_tau, so the committed block is still the first cut (Comparator model, Sizer)
+@pytest.mark.parametrize("name", [
+    pytest.param("sky130", marks=pytest.mark.xfail(reason="the committed SKY130 design is the first cut", strict=True)),
+    "sg13g2",
+])
+def test_a_resize_reproduces_the_committed_design(name):
+    best, _, _ = sizer.size(kit(name), progress=lambda line: None)
+    committed = json.loads(design_path(name, ROOT).read_text())
     assert best["design"] == committed
 
 
@@ -68,3 +75,14 @@ def test_the_tail_headroom_at_ss_cold_just_inside_and_just_past(headroom, missed
     # headroom_v is the tail's drain voltage less its saturation voltage and the 50 mV kept above it
     binding, _ = sizer.misses({"ss_cold": {"headroom_v": headroom}}, [])
     assert binding["headroom"] == missed
+
+
+@pytest.mark.parametrize("factor, missed", [(0.999, 0.0), (1.001, pytest.approx(0.001))])
+def test_the_preamplifier_settling_just_inside_and_just_past(factor, missed):
+    # the time constant at which a 10 mV input leaves 5 uV less the margin at the deciding edge
+    limit = 0.6 * 4e-9 / math.log(10e-3 * sizer.MARGIN / 5e-6) * 1e12
+    predictions = {"tt": {"settling_ps": 100.0}, "ss_hot": {"settling_ps": factor * limit}}
+    binding, _ = sizer.misses(predictions, [])
+    assert binding["settling"] == missed
+    reversed_order = {"ss_hot": predictions["ss_hot"], "tt": predictions["tt"]}
+    assert sizer.misses(reversed_order, [])[0]["settling"] == missed
