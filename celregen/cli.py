@@ -41,10 +41,7 @@ def main(argv=None):
             from .writers import write_spice
             from .xschem import write_schematic, write_symbol
             print(f"wrote {write_spice(args.kit, args.root)}")
-            if find_kit(args.kit).symbols:
-                print(f"wrote {write_schematic(args.kit, args.root)}")
-            else:
-                print(f"no schematic for {args.kit}: the kit's xschem symbols are not described in celregen/kits.py yet")
+            print(f"wrote {write_schematic(args.kit, args.root)}")
             print(f"wrote {write_symbol(args.kit, args.root)}")
         elif args.command == "tables":
             from . import tables as device_tables

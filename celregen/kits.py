@@ -71,6 +71,9 @@ class Kit:
     res_names: dict = field(default_factory=dict)
     symbols: str = ""
     symbol_pins: dict = field(default_factory=dict)
+    # instance attributes of the kit's own xschem symbols, as their format lines read them
+    symbol_transistor: str = ""
+    symbol_resistor: str = ""
 
     @property
     def root(self):
@@ -199,6 +202,8 @@ KITS = {
         res_names={"typical": "nom"},
         symbols="sky130_fd_pr",
         symbol_pins={"drain": "D", "gate": "G", "source": "S", "body": "B", "plus": "P", "minus": "M"},
+        symbol_transistor="W={w} L={l} nf=1 mult=1 ad={area} as={area} pd={perimeter} ps={perimeter} model={model} spiceprefix=X",
+        symbol_resistor="L={l} mult=1 model={model} spiceprefix=X",
     ),
     "sg13g2": Kit(
         name="sg13g2",
@@ -236,6 +241,11 @@ KITS = {
         passive_lines=("* passives of the corner",
                        ".lib {kit}/libs.tech/ngspice/models/cornerRES.lib res_{res_param}"),
         res_names={"typical": "typ"},
+        symbols="sg13g2_pr",
+        # the resistor symbols have no body pin; the body is an attribute
+        symbol_pins={"drain": "D", "gate": "G", "source": "S", "body": "B", "plus": "P", "minus": "M"},
+        symbol_transistor="w={w}u l={l}u ng=1 m=1 model={model} spiceprefix=X",
+        symbol_resistor="w=0.5e-6 l={l}e-6 m=1 b=0 body={body} model={model} spiceprefix=X",
     ),
 }
 

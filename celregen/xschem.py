@@ -128,11 +128,11 @@ def schematic_lines(design, command):
     for row, device in enumerate(design["transistors"]):
         symbol = f"{kit.symbols}/{device['model']}.sym"
         pins = symbol_pins(library / symbol)
+        attributes = kit.symbol_transistor.format(w=number(width), l=number(device["l_um"]), area=area,
+                                                  perimeter=perimeter, model=device["model"])
         for finger in range(device["fingers"]):
             x, y = finger * 4 * PITCH, (row + 2) * 4 * PITCH
-            lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={device['name']}_{finger} W={number(width)} "
-                         f"L={number(device['l_um'])} nf=1 mult=1 ad={area} as={area} pd={perimeter} ps={perimeter} "
-                         f"model={device['model']} spiceprefix=X}}")
+            lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={device['name']}_{finger} {attributes}}}")
             for terminal in ("drain", "gate", "source", "body"):
                 dx, dy = pins[kit.symbol_pins[terminal]]
                 label(x + dx, y + dy, device[terminal])
@@ -140,9 +140,13 @@ def schematic_lines(design, command):
         symbol = f"{kit.symbols}/{resistor['model']}.sym"
         pins = symbol_pins(library / symbol)
         x, y = index * 4 * PITCH, (len(design["transistors"]) + 3) * 4 * PITCH
-        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={resistor['name']} L={number(resistor['l_um'])} mult=1 "
-                     f"model={resistor['model']} spiceprefix=X}}")
+        attributes = kit.symbol_resistor.format(l=number(resistor["l_um"]), model=resistor["model"], body=resistor["body"])
+        lines.append(f"C {{{symbol}}} {x} {y} 0 0 {{name={resistor['name']} {attributes}}}")
         for terminal in ("plus", "minus", "body"):
+            if kit.symbol_pins[terminal] not in pins:
+                if terminal == "body" and "{body}" in kit.symbol_resistor:
+                    continue
+                raise DesignError(f"{symbol} has no pin {kit.symbol_pins[terminal]} for the {terminal}")
             dx, dy = pins[kit.symbol_pins[terminal]]
             label(x + dx, y + dy, resistor[terminal])
     return lines

@@ -131,9 +131,9 @@ def test_committed_symbol_is_current(tmp_path):
     assert "format=\"@name @pinlist @symname\"" in text or "@pinlist" in text
 
 
-def netlist_schematic(source, folder):
+def netlist_schematic(source, folder, kit_name="sky130"):
     from celregen.benches import xschem_home
-    kit = kits.kit("sky130")
+    kit = kits.kit(kit_name)
     done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(kit.root / "libs.tech/xschem/xschemrc"),
                            "--tcl", "set undo_type memory; set top_is_subckt 1", "-o", str(folder),
                            "--netlist_filename", "schematic.spice", source.name],
@@ -145,8 +145,11 @@ def netlist_schematic(source, folder):
     return netlist
 
 
-def compare(first, second, folder):
-    setup = kits.kit("sky130").root / "libs.tech/netgen/sky130A_setup.tcl"
+SETUPS = {"sky130": "sky130A_setup.tcl", "sg13g2": "ihp-sg13g2_setup.tcl"}
+
+
+def compare(first, second, folder, kit_name="sky130"):
+    setup = kits.kit(kit_name).root / "libs.tech/netgen" / SETUPS[kit_name]
     done = subprocess.run(["netgen", "-batch", "lvs", f"{first} comparator", f"{second} comparator", str(setup),
                            str(folder / "lvs.out")], cwd=folder, capture_output=True, text=True, timeout=300)
     report = folder / "lvs.out"
@@ -154,13 +157,16 @@ def compare(first, second, folder):
     return report.read_text()
 
 
-def test_the_schematic_netlists_to_the_written_netlist(tmp_path):
-    netlist = netlist_schematic(ROOT / "designs/sky130/comparator.sch", tmp_path)
-    assert "Final result: Circuits match uniquely." in compare(ROOT / "designs/sky130/comparator.spice", netlist, tmp_path)
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_the_schematic_netlists_to_the_written_netlist(tmp_path, kit_name):
+    netlist = netlist_schematic(ROOT / f"designs/{kit_name}/comparator.sch", tmp_path, kit_name)
+    report = compare(ROOT / f"designs/{kit_name}/comparator.spice", netlist, tmp_path, kit_name)
+    assert "Final result: Circuits match uniquely." in report
 
 
-def test_a_schematic_with_one_pin_moved_does_not_match(tmp_path):
-    lines = (ROOT / "designs/sky130/comparator.sch").read_text().splitlines()
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_a_schematic_with_one_pin_moved_does_not_match(tmp_path, kit_name):
+    lines = (ROOT / f"designs/{kit_name}/comparator.sch").read_text().splitlines()
     # the gate of M5's first finger moved from outp to outn; its labels follow it as drain, gate, source, body
     first = next(index for index, line in enumerate(lines) if "{name=M5_0 " in line)
     assert lines[first + 2].endswith("lab=outp}")
@@ -170,6 +176,21 @@ def test_a_schematic_with_one_pin_moved_does_not_match(tmp_path):
     (tmp_path / "moved").mkdir()
     copy = tmp_path / "moved" / "comparator.sch"
     copy.write_text(moved)
-    shutil.copy(ROOT / "designs/sky130/comparator.sym", copy.parent)
-    netlist = netlist_schematic(copy, tmp_path)
-    assert "Final result: Circuits match uniquely." not in compare(ROOT / "designs/sky130/comparator.spice", netlist, tmp_path)
+    shutil.copy(ROOT / f"designs/{kit_name}/comparator.sym", copy.parent)
+    netlist = netlist_schematic(copy, tmp_path, kit_name)
+    report = compare(ROOT / f"designs/{kit_name}/comparator.spice", netlist, tmp_path, kit_name)
+    assert "Final result: Circuits match uniquely." not in report
+
+
+def test_a_sg13g2_schematic_with_one_length_changed_does_not_match(tmp_path):
+    lines = (ROOT / "designs/sg13g2/comparator.sch").read_text().splitlines()
+    first = next(index for index, line in enumerate(lines) if "{name=M5_0 " in line)
+    assert " l=0.13u " in lines[first]
+    lines[first] = lines[first].replace(" l=0.13u ", " l=0.18u ")
+    (tmp_path / "changed").mkdir()
+    copy = tmp_path / "changed" / "comparator.sch"
+    copy.write_text("\n".join(lines) + "\n")
+    shutil.copy(ROOT / "designs/sg13g2/comparator.sym", copy.parent)
+    netlist = netlist_schematic(copy, tmp_path, "sg13g2")
+    report = compare(ROOT / "designs/sg13g2/comparator.spice", netlist, tmp_path, "sg13g2")
+    assert "Final result: Circuits match uniquely." not in report

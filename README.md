@@ -41,7 +41,7 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 
 | Command | Does |
 |---|---|
-| `make netlists` | writes comparator.spice, comparator.sch (SKY130 only) and comparator.sym in designs/KIT from comparator.json (`celregen write --kit KIT`) |
+| `make netlists` | writes comparator.spice, the xschem schematic comparator.sch and symbol comparator.sym in designs/KIT from comparator.json (`celregen write --kit KIT`) |
 | `make tables` | sweeps every device of both kits at every corner into build/tables/KIT/CORNER.csv (`celregen tables --kit KIT`) |
 | `make mismatch` | fits Pelgrom's law to 200 pairs at each W and L into build/tables/KIT/mismatch.json (`celregen mismatch --kit KIT`) |
 | `celregen size --kit KIT` | searches the grid for the design of least current that meets the limits and writes designs/KIT/comparator.json; the SKY130 design it finds is not committed yet, because its offset model misses (Comparator model) |
