@@ -79,16 +79,17 @@ def check(data, where="comparator.json"):
 
 
 def write_wiring(kit, root="."):
-    from .reduce import parse, wiring_of
+    from .reduce import gate_resistance, parse, wiring_of
     source = Path(root, "build", "layout", kit.name, "comparator_rc.spice")
     try:
         netlist = parse(source.read_text(), str(source))
     except FileNotFoundError:
         raise DesignError(f"no extracted netlist {source}; make extract writes it") from None
     farads = {name: float(f"{value:.4g}") for name, value in sorted(wiring_of(netlist).items())}
+    ohms = {net: float(f"{gate_resistance(netlist, net, other):.4g}") for net, other in (("outn", "outp"), ("outp", "outn"))}
     target = Path(root, "designs", kit.name, "wiring.json")
     target.write_text(json.dumps({"generated_by": f"celregen wiring --kit {kit.name} from {source}",
-                                  "farads": farads}, indent=1) + "\n")
+                                  "farads": farads, "gate_ohms": ohms}, indent=1) + "\n")
     return target
 
 

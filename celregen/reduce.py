@@ -382,3 +382,42 @@ def wiring_of(netlist):
         key = ":".join(sorted((first, second)))
         found[key] = found.get(key, 0.0) + farads
     return found
+
+
+def gate_resistance(netlist, net, other):
+    """The resistance from the drains on `net` of the devices gated by `other` to the gates on `net`,
+    each gate weighted by its area: the R of the RC that the regeneration loop sees at each output."""
+    drivers, gates = set(), {}
+    for _, nodes, _, parameters, _ in netlist.devices:
+        if len(nodes) != 4:
+            continue
+        drain, gate, source, _ = nodes
+        if net_of(gate) == other:
+            drivers.update(node for node in (drain, source) if net_of(node) == net)
+        if net_of(gate) == net:
+            gates[gate] = gates.get(gate, 0.0) + parameters.get("w", 0.0) * parameters.get("l", 0.0)
+    if not drivers or not gates or not sum(gates.values()):
+        raise ReduceError(f"no regeneration loop through {net}: it has no drain gated by {other} or no gate")
+
+    # the net's resistor graph with every driver tied into one grounded node
+    pieces = sorted({node for a, b, _ in netlist.resistors for node in (a, b) if net_of(a) == net} | set(gates))
+    free = [node for node in pieces if node not in drivers]
+    index = {node: position for position, node in enumerate(free)}
+    laplacian = np.zeros((len(free), len(free)))
+    for a, b, ohms in netlist.resistors:
+        if net_of(a) != net or net_of(b) != net:
+            continue
+        for first, second in ((a, b), (b, a)):
+            if first in index:
+                laplacian[index[first], index[first]] += 1 / ohms
+                if second in index:
+                    laplacian[index[first], index[second]] -= 1 / ohms
+    loaded = [node for node in gates if node in index]
+    if not loaded:
+        return 0.0
+    try:
+        inverse = np.linalg.inv(laplacian)
+    except np.linalg.LinAlgError:
+        raise ReduceError(f"a gate of {net} has no resistive path to its drivers") from None
+    area = sum(gates.values())
+    return float(sum(gates[node] * inverse[index[node], index[node]] for node in loaded) / area)

@@ -31,7 +31,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - A device held at one gm/ID over corners falls off the table at 125 C and overstates gm by 23 % at ss_hot.
      - high
      - Mirrored devices keep their ID/W, the latch is solved at its metastable point, and a lookup outside the table refuses the grid point.
-     - The tables and their lookups: tests/test_tables.py holds lookups just inside and just outside each edge of a table, refuses a gm/ID met at several biases, and finds at held ID/W that gm at ss_hot is 1/1.22 of gm at tt for nfet_01v8 at L = 0.5 um. The model (celregen/model.py) solves the bias mirror, the preamplifier and the latch's metastable point at every corner, and model_tau (1.12 to 1.28) and model_current (1.00 to 1.07) hold at every corner after R/C extraction of the first cut. tests/test_model.py holds a length off the tables to a refusal, and tests/test_sizer.py a gm/ID off the tables to a refused grid point. On the sized SKY130 design, laid out and signed off once outside CI, model_current held (0.99 to 1.07) and model_tau missed at ff_cold (1.345), so that design is not the block yet (Comparator model, Sized SKY130 design).
+     - The tables and their lookups: tests/test_tables.py holds lookups just inside and just outside each edge of a table, refuses a gm/ID met at several biases, and finds at held ID/W that gm at ss_hot is 1/1.22 of gm at tt for nfet_01v8 at L = 0.5 um. The model (celregen/model.py) solves the bias mirror, the preamplifier and the latch's metastable point at every corner, and model_tau (1.03 to 1.06, with the gate resistance of the loop in the model) and model_current (1.00 to 1.07) hold at every corner after R/C extraction of the first cut. tests/test_model.py holds a length off the tables to a refusal, and tests/test_sizer.py a gm/ID off the tables to a refused grid point. On the sized SKY130 design, laid out and signed off once outside CI, model_current held (0.99 to 1.07) and model_tau missed at ff_cold (1.345), so that design is not the block yet (Comparator model, Sized SKY130 design).
    * - 5
      - One Pelgrom line over 0.15 to 20 um2 predicts 7 mV for a 4/0.5 um nfet pair that the kit puts at 4 mV, so model_offset_sigma fails.
      - high
@@ -76,7 +76,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - Where M1 and M2 stay saturated at the metastable point, the capacitance at the sources of M5 and M6 slows the NMOS pair and τ comes out 1.6 times Cout/gm,eff.
      - medium
      - The model adds that node's pole.
-     - The model degenerates M5's transconductance by the admittance of its source node at the regeneration rate, which keeps τ = Cout/gm,eff, and M1 in triode makes that pole weak. model_tau holds at every corner (1.12 to 1.28 after R/C extraction), and tests/test_model.py holds τ between Cout/(gm3 + gm5) and 1.6 times it. On the sized SKY130 design model_tau reached 1.345 at ff_cold.
+     - The model degenerates M5's transconductance by the admittance of its source node at the regeneration rate, which keeps τ = Cout/gm,eff, and M1 in triode makes that pole weak. model_tau holds at every corner (1.03 to 1.06 after R/C extraction, with the loop's gate resistance), and tests/test_model.py holds τ between Cout/(gm3 + gm5) and 1.6 times it. On the sized SKY130 design model_tau reached 1.345 at ff_cold, with the model of that time, which had no gate resistance.
 
 Changes after the first cut
 ---------------------------

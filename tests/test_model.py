@@ -77,7 +77,22 @@ def test_swapped_tau_formula_is_far_off(sized):
     _, corner, found = sized
     state = corner.metastable(found["preamplifier_v"])
     regeneration = corner.regeneration(state)
-    assert regeneration["tau_s"] == pytest.approx(regeneration["cout_f"] / regeneration["gm_eff_s"], rel=1e-5)
+    plain = regeneration["cout_f"] / regeneration["gm_eff_s"]
+    # tau·(tau − tau0) = tau0·R·C, so tau lies between tau0 and tau0 + R·C
+    tau, delay = regeneration["tau_s"], regeneration["gate_delay_s"]
+    assert tau * (tau - plain) == pytest.approx(plain * delay, rel=1e-4)
+    assert plain < tau < plain + delay
+
+
+def test_the_gate_delay_is_the_wiring_resistance_times_the_loop_gates(sized):
+    _, corner, found = sized
+    state = corner.metastable(found["preamplifier_v"])
+    wiring = model.load_wiring("sky130", ROOT)
+    # about 270 ohms into 18 fF of M3 and M5 gates at tt, near 5 ps
+    gates = state["M3"]["cgg"] + state["M5"]["cgg"]
+    hand = (wiring.gate_ohms["outp"] + wiring.gate_ohms["outn"]) / 2 * gates
+    assert corner.regeneration(state)["gate_delay_s"] == pytest.approx(hand, rel=1e-9)
+    assert 2e-12 < hand < 10e-12
 
 
 @pytest.mark.parametrize("name, length, error, message", [
@@ -103,6 +118,9 @@ def test_wiring_matches_the_fresh_extraction():
     nodes = [name for name in committed if ":" not in name] + ["outn:outp"]
     for name in nodes:
         assert committed[name] == pytest.approx(fresh.get(name, 0.0), rel=0.2), name
+    netlist = reduce.parse(path.read_text(), str(path))
+    for net, other in (("outp", "outn"), ("outn", "outp")):
+        assert committed.gate_ohms[net] == pytest.approx(reduce.gate_resistance(netlist, net, other), rel=0.2), net
 
 
 def test_missing_or_garbled_wiring_fails(tmp_path):
@@ -112,3 +130,7 @@ def test_missing_or_garbled_wiring_fails(tmp_path):
     (tmp_path / "designs" / "sky130" / "wiring.json").write_text('{"farads": {"outp": -1}}')
     with pytest.raises(model.ModelError, match="no farads"):
         model.load_wiring("sky130", tmp_path)
+    for ohms in ('', ', "gate_ohms": {"outp": 270}', ', "gate_ohms": {"outp": 270, "outn": "x"}'):
+        (tmp_path / "designs" / "sky130" / "wiring.json").write_text('{"farads": {"outp": 1e-15}' + ohms + '}')
+        with pytest.raises(model.ModelError, match="no gate_ohms"):
+            model.load_wiring("sky130", tmp_path)

@@ -150,3 +150,37 @@ def test_a_garbled_or_incomplete_record_fails(tmp_path):
         rc_compare.misses(rc_compare.read(record(tmp_path, rows("n/a")))[1])
     with pytest.raises(rc_compare.CompareError, match="no comparison record"):
         rc_compare.read(tmp_path / "none.csv")
+
+
+def loop(resistors, devices=None):
+    """A cross-coupled pair's outp net: a drain at outp__1, gates further along the resistors."""
+    lines = [".subckt comparator outp outn vss vdd"]
+    lines += devices or ["X0 outp__1 outn xp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15",
+                         "X1 outn outp__3 xn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15",
+                         "X2 outn outp__4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.45"]
+    lines += [f"R{index} {a} {b} {ohms}" for index, (a, b, ohms) in enumerate(resistors)]
+    return reduce.parse("\n".join(lines + [".ends"]))
+
+
+def test_the_gate_resistance_weights_each_gate_by_its_area():
+    # outp__3 sits 100 + 50 ohms from the drain, outp__4 100 + 200; areas 0.15 and 0.45 um2
+    netlist = loop([("outp__1", "outp__2", 100), ("outp__2", "outp__3", 50), ("outp__2", "outp__4", 200)])
+    expected = (0.15 * 150 + 0.45 * 300) / 0.6
+    assert reduce.gate_resistance(netlist, "outp", "outn") == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_two_paths_to_one_gate_in_either_order(order):
+    # 300 ohms in parallel with 600 ohms from the drain to both gates at outp__3
+    devices = ["X0 outp__1 outn xp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15",
+               "X1 outn outp__3 xn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15"]
+    netlist = loop([("outp__1", "outp__3", 300), ("outp__1", "outp__3", 600)][::order], devices)
+    assert reduce.gate_resistance(netlist, "outp", "outn") == pytest.approx(200.0, rel=1e-9)
+
+
+def test_a_loop_without_a_driver_or_a_path_fails():
+    with pytest.raises(reduce.ReduceError, match="no drain gated by outp"):
+        reduce.gate_resistance(loop([("outp__1", "outp__3", 100)]), "outp", "outp")
+    cut = loop([("outp__1", "outp__2", 100), ("outp__3", "outp__4", 50)])
+    with pytest.raises(reduce.ReduceError, match="no resistive path"):
+        reduce.gate_resistance(cut, "outp", "outn")
