@@ -142,12 +142,12 @@ A second reading of the plan raised four cases. Each was tried with the shortest
      - Not built yet. The noise bench must inject one Gaussian charge per clock edge across the outputs, sized from kT and the capacitance across M7, and the sizer's noise model must add each node's sensitivity times its kT/C. Both stand in the reasons of the noise and model_noise rows of signoff/pending.
    * - 2
      - On SG13G2 every performance row is stretch, so a sizer that only holds binding rows picks the cheapest useless design, and one that holds stretch rows finds none where τ misses at ss_cold.
-     - Not tried, since the sizer does not exist.
-     - Not built yet. The sizer must hold stretch performance rows as constraints, and where no grid point meets one at a corner, minimise that miss first, hold the others, then minimise current and print the miss. The rule stands in the reason of celregen:sizer:comparator.
+     - Not tried by simulation. On SG13G2 the sizer's least stretch miss is τ at ss_cold, 156.5 ps against 60 ps.
+     - The sizer ranks designs by their binding misses, then by their largest stretch miss, then by supply current (celregen/sizer.py), and tests/test_sizer.py holds that order with two designs given in either order. It does not yet hold the other stretch rows while it minimises the largest one.
    * - 3
      - No check reads the sizer's A and t0 or its predicted supply-step shift, so a gain ten times too high passes model_tau, error_rate and td_1mv.
-     - Not tried, since the sizer does not exist.
-     - Not built yet. A project test at tt must compare the input that the sizer's A, t0 and τ predict for the measured 1 mV decision time with 1 mV, and the predicted with the measured sigma of the supply-step shift, each within a factor of 2. The rule stands in the reason of celregen:sizer:comparator.
+     - Held for the supply step: the predicted sigma at tt is 0.066 mV against 0.30 mV measured (Comparator model).
+     - tests/test_benches.py holds the input that A, t0 and τ predict for the measured 1 mV decision time on the schematic at tt within a factor of 2 of 1 mV (1.00 mV with the loop's gate resistance in the model, 0.49 mV without it). The supply-step sigma has no test yet, and its miss by a factor of 4.5 stands in the reason of celregen:sizer:comparator.
    * - 4
      - The crossings are run with the shortest bench, the current bench, which cannot see a latch that no longer decides.
      - Held. With M3 to M7 as regular devices at ss_cold, the current bench printed 113.5 uA, a pass, while the decision bench printed neither tau_ps nor td_1mv_ns (signoff sim, schematic, in a copy of the project).

@@ -113,8 +113,6 @@ def test_predicted_decision_time_against_the_bench(runs):
     assert 0.5 < predicted_tt()["td_1mv_ns"] / measured < 2
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the model's A, t0 and tau put the input that gives the measured "
-                   "1 mV decision time at 0.49 mV on the schematic at tt, just past a factor of 2")
 def test_gain_and_start_give_back_the_1mv_input(runs):
     values, found = runs["clean"]
     prediction = predicted_tt()
