@@ -217,7 +217,7 @@ def size(kit, root=ROOT, progress=print, specification=None):
     if max(best["binding"].values(), default=0.0) > 0:
         row = max(best["binding"], key=best["binding"].get)
         raise SizerError(f"no grid point of {kit.name} meets the specification; {row} binds, "
-                         f"{best['binding'][row] * 100:.0f} % over its limit in the nearest design")
+                         f"{best['binding'][row] * 100:.2g} % over its limit in the nearest design")
     return best, len(entries), refused
 
 

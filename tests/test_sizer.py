@@ -58,8 +58,8 @@ def test_an_impossible_specification_is_refused_with_the_row_that_binds(monkeypa
         sizer.size(sky130, progress=lambda line: None, specification=specification)
 
 
-# listed miss: the sized SKY130 design met every binding row after extraction but missed
-# model_offset_sigma and model_tau, so the committed block is still the first cut (Comparator model, Sizer)
+# listed miss: a sized SKY130 design met every binding row after extraction but missed model_offset_sigma,
+# so the committed block is still the first cut, and the sizer now refuses SKY130 by 0.001 % on tau (Comparator model, Sizer)
 @pytest.mark.parametrize("name", [
     pytest.param("sky130", marks=pytest.mark.xfail(reason="the committed SKY130 design is the first cut", strict=True)),
     "sg13g2",

@@ -4,7 +4,7 @@ celregen sizes a clocked comparator, a resistively loaded preamplifier driving t
 
 ## What is proved today
 
-The SKY130 comparator is still a first cut sized by hand calculation (doc/first_cut.rst). The sizer now finds a SKY130 design, and that design met every binding row after layout and R/C extraction, but its measured offset was 1.5 to 1.7 times the predicted one and τ at ff_cold 1.345 times, outside the proof band, so it is not yet the block (Comparator model, Sized SKY130 design). The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst), and the model predicts every corner of the first cut (Comparator model).
+The SKY130 comparator is still a first cut sized by hand calculation (doc/first_cut.rst). A design that the sizer found for SKY130 met every binding row after layout and R/C extraction, but its measured offset was 1.5 to 1.7 times the predicted one, outside the proof band, so it is not the block (Comparator model, Sized SKY130 design). With the loop's gate resistance now in the model, the sizer refuses SKY130 on the first cut's wiring, because τ at ss_hot lands 0.001 % above its 50 ps aim in the nearest design. The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst), and the model predicts every corner of the first cut (Comparator model).
 
 | Row | SKY130 | SG13G2 |
 |---|---|---|
@@ -44,7 +44,7 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 | `make netlists` | writes comparator.spice, the xschem schematic comparator.sch and symbol comparator.sym in designs/KIT from comparator.json (`celregen write --kit KIT`) |
 | `make tables` | sweeps every device of both kits at every corner into build/tables/KIT/CORNER.csv (`celregen tables --kit KIT`) |
 | `make mismatch` | fits Pelgrom's law to 200 pairs at each W and L into build/tables/KIT/mismatch.json (`celregen mismatch --kit KIT`) |
-| `celregen size --kit KIT` | searches the grid for the design of least current that meets the limits and writes designs/KIT/comparator.json; the SKY130 design it finds is not committed yet, because its offset model misses (Comparator model) |
+| `celregen size --kit KIT` | searches the grid for the design of least current that meets the limits and writes designs/KIT/comparator.json; on SKY130 it refuses today, with tau binding by 0.001 % (Comparator model) |
 | `python3 -m celregen.weights DESIGN WORK` | plants 1 mV at the gates of MP1, M1, M5 and M3 in turn and prints each one's shift of the trip point at tt, the latch weights that the offset model needs |
 | `make predictions` | predicts every corner of both designs into build/predictions/KIT.json (`celregen predictions --kit sky130 sg13g2`) |
 | `celregen wiring --kit sky130` | writes designs/sky130/wiring.json, the wiring capacitance of each net, from the reduced R/C netlist |
