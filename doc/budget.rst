@@ -56,7 +56,7 @@ The decision bench spends almost all of its time in transients. Every search ste
 Whole CI run
 ------------
 
-`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 496ded2, with an empty HOME, took 1,950 s in all: tables 49 s, mismatch fit 130 s, layout, extraction and benches 5 s, predictions 13 s, tests 137 s and the sign-off 1,608 s. Of the sign-off, the specification took 751 s (decision, current and kickback at five corners, and the offset bench's 120 samples) and the four faults 857 s, most of it the 100 offset runs of the two half-width faults. The same stages before the sign-off took 279 s at commit 9241579, so they vary by about a fifth from run to run on this machine. Nothing else ran on the two cores.
+`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 31e494e, with an empty HOME, took 1,152 s in all: tables 29 s, mismatch fit 76 s, layout, extraction and benches 4 s, predictions 7 s, tests 166 s (both kits resized by the sizer) and the sign-off 861 s, of which the specification took 417 s and the four faults 443 s. The same stages ran about 1.7 times faster than at commit 496ded2, on the same two cores, so the machine's speed varies between sessions and the budget below keeps the slower figures. At commit 496ded2 the run took 1,950 s in all: tables 49 s, mismatch fit 130 s, layout, extraction and benches 5 s, predictions 13 s, tests 137 s and the sign-off 1,608 s. Of the sign-off, the specification took 751 s (decision, current and kickback at five corners, and the offset bench's 120 samples) and the four faults 857 s, most of it the 100 offset runs of the two half-width faults. The same stages before the sign-off took 279 s at commit 9241579, so they vary by about a fifth from run to run on this machine. Nothing else ran on the two cores.
 
 Budget table
 ------------
