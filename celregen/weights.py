@@ -1,12 +1,11 @@
 import json
 import os
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import decision, kits
+from .benches import BenchError, decision_run
 from .design import DesignError, load
 from .writers import spice_lines
 
@@ -16,33 +15,6 @@ DEVICES = ("MP1", "M1", "M5", "M3")
 
 class WeightError(Exception):
     pass
-
-
-def simulate(folder, body, kit):
-    """One ngspice run at tt in its own folder, on one thread; the log is kept beside the deck."""
-    folder.mkdir(parents=True, exist_ok=True)
-    init = ["set num_threads=1", *kit.init_lines()]
-    (folder / ".spiceinit").write_text("\n".join(init) + "\n")
-    models = "\n".join(kit.model_lines(kit.corner(kits.NOMINAL)))
-    (folder / "run.sp").write_text(f"* {folder.name} at tt\n{models}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=300)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*error", line, re.I) and "measure" not in line]
-    if done.returncode != 0 or errors:
-        raise WeightError(f"ngspice failed: {errors[:2]}; see {folder / 'run.log'}")
-    return done.stdout
-
-
-def decision_run(folder, netlist, kit, built=kits.ROOT / "build/benches/sky130"):
-    """The decision bench on one netlist at tt: the values it printed and the figures of its post script."""
-    deck = Path(built, "decision.spice").read_text()
-    for name, path in (("comparator", netlist), ("conditions", Path(built, "conditions.spice"))):
-        deck, found = re.subn(rf"(?m)^\.include\s+{name}\.spice\s*$", f'.include "{path}"', deck)
-        if found != 1:
-            raise WeightError(f"the decision bench includes no {name}.spice")
-    values = decision.read(simulate(folder, deck, kit))
-    return values, decision.figures(values)
 
 
 def plant(lines, device, volts):
@@ -101,7 +73,7 @@ def main(argv=None):
     try:
         design = load(Path(argv[0]))
         shifts = measure(design, argv[1])
-    except (OSError, json.JSONDecodeError, kits.KitError, DesignError, WeightError, decision.LogError) as error:
+    except (OSError, json.JSONDecodeError, kits.KitError, DesignError, WeightError, BenchError, decision.LogError) as error:
         print(f"celregen.weights: {error}", file=sys.stderr)
         return 2
     for name, shift in shifts.items():

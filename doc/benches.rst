@@ -125,3 +125,27 @@ Kickback bench
 --------------
 
 Each input is driven from its source through 1 kOhm, and the input difference steps from 0 to +5 mV and to −5 mV, four cycles each. kick_mv is the largest peak-to-peak swing of v(inp) − v(inn) over the last cycle of each input, where the preamplifier has settled. On the first cut it is 7.6 mV at tt on the reduced R/C netlist (`signoff sim signoff/comparator_sky130.toml kickback --corner tt` on the working tree of this change), which misses the stretch row of 5 mV. The run takes 6.5 s at one core.
+
+Crossings
+---------
+
+The corners of the limits file are the ones that CI runs. The crossings beyond them are run once outside CI with the decision bench, on the reduced R/C netlist, by `python3 -m celregen.crossings`. It runs the bench at each crossing with that crossing's models, passives, temperature and supply (the clock's high level follows the supply, and the input common mode stays at 0.9 V), judges tau and td_1mv against the locked limits, and writes doc/crossings.csv with the fingerprint of the netlist it ran on. A crossing where either 1 mV step decides the wrong way prints no td_1mv_ns and no tau_ps, and is a miss. tests/test_crossings.py holds the record to the present layout, so a layout change needs a new run.
+
+=========================  =======  ======  =======  ========  =========  ==========  ========
+Crossing                   Process  Supply  Temp.    Passives  τ (ps)     td_1mv      trip_uv
+=========================  =======  ======  =======  ========  =========  ==========  ========
+slow, cold, high supply    ss       1.98 V  −40 C    high      34.1       0.254 ns    852
+fast, hot, low supply      ff       1.62 V  125 C    low       43.3       0.304 ns    −282
+slow, cold, low passives   ss       1.62 V  −40 C    low       56.1       0.425 ns    2,158
+slow, hot, low passives    ss       1.62 V  125 C    low       57.0       0.396 ns    67
+fast, cold, high passives  ff       1.98 V  −40 C    high      26.2       0.179 ns    93
+fast, hot, high passives   ff       1.98 V  125 C    high      35.2       0.248 ns    −151
+sf                         sf       1.8 V   27 C     typical   37.8       0.269 ns    438
+fs                         fs       1.8 V   27 C     typical   37.7       0.266 ns    −46
+sf, cold, low supply       sf       1.62 V  −40 C    typical   45.1       0.330 ns    1,202
+fs, cold, low supply       fs       1.62 V  −40 C    typical   41.9       0.275 ns    5
+sf, hot, high supply       sf       1.98 V  125 C    typical   37.7       0.269 ns    127
+fs, hot, high supply       fs       1.98 V  125 C    typical   39.6       0.294 ns    −159
+=========================  =======  ======  =======  ========  =========  ==========  ========
+
+Every crossing decides both signs and meets both rows (`python3 -m celregen.crossings` in the working tree of the commit that adds it, on the first-cut layout with fingerprint 6f643bedddcb0f75). The slowest is ss at 1.62 V and 125 C with low passives, at 57.0 ps against 60 ps. The trip point without mismatch leaves the ±500 uV that the project holds at three crossings, 2,158 uV at ss, 1.62 V, −40 C with low passives, 1,202 uV at sf, 1.62 V, −40 C and 852 uV at ss, 1.98 V, −40 C. At the sign-off corners the same layout gives 92 uV at tt and 998 uV at ss_cold (the CI run at commit 31e494e). The systematic offset belongs to the matched layout, which is not built yet. The twelve runs took 41 s on six cores.

@@ -151,4 +151,4 @@ A second reading of the plan raised four cases. Each was tried with the shortest
    * - 4
      - The crossings are run with the shortest bench, the current bench, which cannot see a latch that no longer decides.
      - Held. With M3 to M7 as regular devices at ss_cold, the current bench printed 113.5 uA, a pass, while the decision bench printed neither tau_ps nor td_1mv_ns (signoff sim, schematic, in a copy of the project).
-     - Not run yet. Every crossing runs the decision bench, and requires correct decisions of both signs as well as the tau and td_1mv limits. The rule stands in the reason of celregen:crossings:sky130.
+     - Every crossing runs the decision bench on the reduced R/C netlist (`python3 -m celregen.crossings`), which requires correct decisions of both signs as well as the tau and td_1mv limits. All twelve crossings met both rows, the slowest at 57.0 ps (Testbenches, Crossings), and tests/test_crossings.py holds the record to the present layout.

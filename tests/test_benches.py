@@ -20,13 +20,13 @@ pytestmark = pytest.mark.bench
 
 def simulate(folder, body):
     try:
-        return weights.simulate(folder, body, KIT)
-    except weights.WeightError as error:
+        return benches.simulate(folder, body, KIT)
+    except benches.BenchError as error:
         pytest.fail(str(error))
 
 
 def decision_bench(folder, netlist):
-    return weights.decision_run(folder, netlist, KIT, BUILT)
+    return benches.decision_run(folder, netlist, KIT, BUILT)
 
 
 def latch_gates():

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from celregen import weights
+from celregen import benches, weights
+from celregen.kits import kit
 from celregen.design import design_path, load
 
 ROOT = Path(__file__).parents[1]
@@ -49,8 +50,8 @@ def test_a_missing_or_garbled_design_fails(tmp_path, text):
 
 def test_a_bench_without_the_comparator_include_fails(tmp_path):
     (tmp_path / "decision.spice").write_text("* no include\n.include conditions.spice\n")
-    with pytest.raises(weights.WeightError, match="includes no comparator.spice"):
-        weights.decision_run(tmp_path / "run", tmp_path / "comparator.spice", None, tmp_path)
+    with pytest.raises(benches.BenchError, match="includes no comparator.spice"):
+        benches.decision_run(tmp_path / "run", tmp_path / "comparator.spice", kit("sky130"), tmp_path)
 
 
 @pytest.mark.bench
