@@ -53,6 +53,7 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 | `make extract` | extracts the layout with every resistor (`signoff extract`) and reduces it to the netlist that is signed off, build/layout/sky130/comparator_rc.spice (`python3 -m celregen.reduce`) |
 | `python3 -m celregen.rc_compare` | holds the reduced netlist to signoff's full one at tt and ss_hot and writes doc/rc_comparison.csv; run it after every layout change |
 | `python3 -m celregen.crossings` | runs the decision bench at the twelve crossings that CI does not run and writes doc/crossings.csv; run it after every layout change |
+| `python3 -m celregen.noise [LOG]` | fits a probit to the S-curve that a noise run prints and gives vn_uv with its standard error; the noise bench that will call it is not built yet |
 | `make benches` | netlists the xschem testbenches with the SKY130 conditions into build/benches/sky130/ (`celregen benches --kit sky130`) |
 | `make test` | builds the tables and the fit if they are missing, then runs the pytest tests |
 | `make signoff` | builds everything and runs the sign-off |
