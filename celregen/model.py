@@ -215,6 +215,25 @@ class Corner:
             tau = updated
         return {"tau_s": tau, "cout_f": cout, "gm_eff_s": gm_eff, "gate_delay_s": delay}
 
+    def step_moves(self, pre, weights):
+        """Each latch device's move of the trip point at the input, per volt of its threshold error,
+        when the supply and the preamplifier outputs step down together."""
+        stepped = self.metastable(pre["output_v"] - STEP, self.vdd - STEP)
+        reset_stepped = self.vdd - STEP - stepped["M3"]["vth"]
+        lt_stepped = stepped["tail_v"]
+        integrating = self.point("M1", pre["output_v"] - STEP - lt_stepped,
+                                 max(reset_stepped - stepped["M5"]["vth"] - lt_stepped, self.lowest_vds), lt_stepped)
+        moved = {"M5": stepped["M5"]["gm"] / integrating["gm"], "M3": stepped["M3"]["gm"] / integrating["gm"]}
+        return {name: (moved[name] - weights[name]) / pre["gain"] for name in moved}
+
+    def latch_weights(self, pre, state):
+        """M3 and M5 against M1 while M1 integrates the input, and that point of M1."""
+        m3, m5 = state["M3"], state["M5"]
+        reset_v = self.vdd - m3["vth"]
+        lt = state["tail_v"]
+        saturated = self.point("M1", pre["output_v"] - lt, max(reset_v - m5["vth"] - lt, self.lowest_vds), lt)
+        return {"M1": 1.0, "M5": m5["gm"] / saturated["gm"], "M3": m3["gm"] / saturated["gm"]}, saturated
+
     def predict(self, laws, step=True):
         pre = self.preamplifier()
         state = self.metastable(pre["output_v"])
@@ -225,8 +244,7 @@ class Corner:
         # integration phase: from the reset level the outputs fall to the metastable point on the current
         # of M1 saturated, which integrates the input; regeneration then adds M1's own current
         reset_v = self.vdd - m3["vth"]
-        lt = state["tail_v"]
-        saturated = self.point("M1", pre["output_v"] - lt, max(reset_v - m5["vth"] - lt, self.lowest_vds), lt)
+        weights, saturated = self.latch_weights(pre, state)
         start = cout * max(reset_v - state["output_v"], 0.0) / saturated["id"]
         gain = pre["gain"] * (saturated["gm"] * start / cout + m1["gm"] / gm_eff)
         swing = self.vdd / 2
@@ -242,7 +260,6 @@ class Corner:
 
         half = pre["tail_a"] / 2
         preamplifier_sigma = spread("MP1", pre["pair"], half)
-        weights = {"M1": 1.0, "M5": m5["gm"] / saturated["gm"], "M3": m3["gm"] / saturated["gm"]}
         terms = {"M1": spread("M1", saturated, saturated["id"]),
                  "M5": weights["M5"] * spread("M5", m5, state["current_a"]),
                  "M3": weights["M3"] * spread("M3", m3, state["current_a"])}
@@ -252,14 +269,8 @@ class Corner:
         # supply step: the preamplifier outputs follow the supply, and the weights move with them
         shift = math.nan
         if step:
-            stepped = self.metastable(pre["output_v"] - STEP, self.vdd - STEP)
-            reset_stepped = self.vdd - STEP - stepped["M3"]["vth"]
-            lt_stepped = stepped["tail_v"]
-            integrating = self.point("M1", pre["output_v"] - STEP - lt_stepped,
-                                     max(reset_stepped - stepped["M5"]["vth"] - lt_stepped, self.lowest_vds), lt_stepped)
-            moved = {"M5": stepped["M5"]["gm"] / integrating["gm"], "M3": stepped["M3"]["gm"] / integrating["gm"]}
-            shift = math.sqrt(sum(((moved[name] - weights[name]) * terms[name] / weights[name]) ** 2 for name in moved))
-            shift = shift / pre["gain"]
+            moves = self.step_moves(pre, weights)
+            shift = math.sqrt(sum((moves[name] * terms[name] / weights[name]) ** 2 for name in moves))
 
         # noise: the preamplifier's over the bandwidth of its own pole, the latch pair's over the latch's,
         # and the reset kT/C left between the outputs

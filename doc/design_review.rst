@@ -51,7 +51,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - A supply step moves the preamplifier output common mode and, through the latch pair's mismatch, the trip point by several mV against a ±1 mV row.
      - medium
      - The model predicts the shift and the sizer holds it as a constraint.
-     - The offset bench measures the shift, and supply_step holds at tt, ss_hot and ff_cold (largest 0.84 mV in 20 samples). The model predicts it and the sizer holds it as a constraint, but the prediction at tt is 0.066 mV of sigma against 0.30 mV measured, a known miss (Comparator model). The sized SKY130 design, signed off once outside CI, shifted by 0.66 mV at most.
+     - The offset bench measures the shift, and supply_step holds at tt, ss_hot and ff_cold (largest 0.84 mV in 20 samples). The model predicts it and the sizer holds it as a constraint, but the prediction at tt is 0.066 mV of sigma against 0.30 mV measured, a known miss (Comparator model). The sized SKY130 design, signed off once outside CI, shifted by 0.66 mV at most. tests/test_benches.py plants ±20 mV at the gates of M5 and runs the offset bench on the schematic at tt: the trip point moves by −0.166 V a volt, as the decision bench finds, but the supply step moves it by +0.017 V a volt where the model predicts −0.0055, the other sign and a third. That test is a listed miss.
    * - 9
      - Forty samples put the measured sigma within 0.78 to 1.22 of the true one, and trnoise differs from run to run.
      - medium

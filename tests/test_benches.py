@@ -120,3 +120,52 @@ def test_gain_and_start_give_back_the_1mv_input(runs):
     swing = KIT.supply / 2
     implied = swing / gain * math.exp(-(found["td_1mv_ns"] * 1e-9 - start) / tau)
     assert 0.5e-3 < implied < 2e-3
+
+
+PLANTED_M5_VOLTS = 20e-3
+
+
+def offset_bench(folder, netlist):
+    deck = (BUILT / "offset.spice").read_text()
+    for name, path in (("comparator", netlist), ("conditions", BUILT / "conditions.spice")):
+        deck, found = re.subn(rf"(?m)^\.include\s+{name}\.spice\s*$", f'.include "{path}"', deck)
+        assert found == 1, f"the offset bench includes no {name}.spice"
+    printed = dict(re.findall(r"(?m)^\s*(vos_mv|vos_shift_mv)\s*=\s*(\S+)\s*$", simulate(folder, deck)))
+    assert set(printed) == {"vos_mv", "vos_shift_mv"}, f"the offset bench printed {sorted(printed)}"
+    return {name: float(value) * 1e-3 for name, value in printed.items()}
+
+
+@pytest.fixture(scope="module")
+def planted_m5(tmp_path_factory):
+    # a threshold error of either sign on M5 alone, planted in series with its gates
+    benches.netlist(KIT, ["offset"])
+    fifth = next(device for device in load(design_path("sky130", ROOT))["transistors"] if device["name"] == "M5")
+    work = tmp_path_factory.mktemp("planted_m5")
+
+    def run(volts):
+        folder = work / f"{volts:+g}"
+        folder.mkdir()
+        netlist = folder / "comparator.spice"
+        netlist.write_text("\n".join(weights.plant(NETLIST.read_text().splitlines(), fifth, volts)) + "\n")
+        return offset_bench(folder / "run", netlist)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        plus, minus = pool.map(run, (PLANTED_M5_VOLTS, -PLANTED_M5_VOLTS))
+    return {name: (plus[name] - minus[name]) / (2 * PLANTED_M5_VOLTS) for name in plus}
+
+
+def test_the_offset_bench_sees_m5_as_the_decision_bench_does(planted_m5):
+    # the trip point's move per volt at M5's gates, from the decision bench by python3 -m celregen.weights
+    assert planted_m5["vos_mv"] == pytest.approx(-0.1652, rel=0.1)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the supply step moves the trip point by +0.017 V a volt "
+                   "of M5's threshold error, where the model predicts -0.0055, the other sign and a third")
+def test_the_supply_step_follows_the_model_at_m5(planted_m5):
+    from celregen import model
+    corner = model.Corner(KIT, KIT.corner("tt"), load(design_path("sky130", ROOT)), model.load_wiring("sky130", ROOT))
+    preamplifier = corner.preamplifier()
+    latch, _ = corner.latch_weights(preamplifier, corner.metastable(preamplifier["output_v"]))
+    predicted = corner.step_moves(preamplifier, latch)["M5"]
+    assert planted_m5["vos_shift_mv"] * predicted > 0
+    assert 0.5 < planted_m5["vos_shift_mv"] / predicted < 2
