@@ -71,7 +71,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - The sizer reruns with extracted wiring that is not among its inputs, so the resize test can't reproduce the committed design.
      - medium
      - designs/KIT/wiring.json is a committed input of the sizer, held within 20 % a node to the fresh extraction.
-     - designs/sky130/wiring.json, written by `celregen wiring --kit sky130` from the reduced R/C netlist, and tests/test_model.py, which holds every net and the coupling between the outputs within 20 % of the fresh extraction. The sizer reads it, and tests/test_sizer.py resizes both kits from the built tables and the committed wiring and holds the result to the committed comparator.json. For SKY130 that test is a listed miss while the block is the first cut, since the sizer's design missed two proof rows.
+     - designs/sky130/wiring.json, written by `celregen wiring --kit sky130` from the reduced R/C netlist, and tests/test_model.py, which holds every net and the coupling between the outputs within 20 % of the fresh extraction. The sizer reads it, and tests/test_sizer.py resizes both kits from the built tables and the committed wiring and holds the result to the committed comparator.json. For SKY130 that test is a listed miss while the block is the first cut: a sized design missed model_offset_sigma after extraction, and with the loop's gate resistance in the model the sizer now refuses SKY130, τ binding by 0.001 %.
    * - 13
      - Where M1 and M2 stay saturated at the metastable point, the capacitance at the sources of M5 and M6 slows the NMOS pair and τ comes out 1.6 times Cout/gm,eff.
      - medium

@@ -9,11 +9,11 @@ The SKY130 comparator is still a first cut sized by hand calculation (doc/first_
 | Row | SKY130 | SG13G2 |
 |---|---|---|
 | tau, td_1mv, current | met at every corner after R/C extraction, on a reduced netlist held within 0.4 % of signoff's full one (Extraction) | sized and predicted (designs/sg13g2), no bench run yet |
-| model_tau, model_current | met at every corner after R/C extraction: measured over predicted is 1.03 to 1.06 for τ, with the wiring's gate resistance in the loop, and 1.00 to 1.07 for the current | no bench run yet |
+| model_tau, model_current | met at every corner after R/C extraction: measured over predicted is 1.03 to 1.06 for τ, with the wiring's gate resistance in the loop, and 1.00 to 1.07 for the current (the CI run at commit 5e5ae86) | no bench run yet |
 | offset_sigma, offset_3sigma, supply_step | met after R/C extraction at their corners: sigma 4.26 to 4.40 mV, mean ± 3 sigma within −12.1 and +13.7 mV, shift at most 0.84 mV (Testbenches) | no bench run yet |
 | model_offset_sigma | met at tt, ss_hot and ff_cold (1.13 to 1.18) | no bench run yet |
 | kickback (stretch) | measured, 7.6 mV at tt against 5 mV | no bench run yet |
-| noise, model_noise | no bench yet | no bench yet |
+| noise, model_noise | no bench yet; a prototype outside the project gave 434 ± 27 uV at tt on the schematic, past the 400 uV limit, where the model predicts 312 uV | no bench yet |
 | error_rate | no error-detection loop yet | not a row |
 | area | 558.7 um2 (stretch) | no layout yet |
 
