@@ -90,18 +90,22 @@ def simulate(folder, body, kit, corner=None):
     return done.stdout
 
 
-def decision_run(folder, netlist, kit, built=ROOT / "build/benches/sky130", corner=None):
-    """The decision bench on one netlist, at tt unless a corner is given, with that corner's supply:
-    the values it printed and the figures of its post script."""
+def run(bench, folder, netlist, kit, built=ROOT / "build/benches/sky130", corner=None):
+    """One netlisted bench on one netlist, at tt unless a corner is given, with that corner's supply: its log."""
     corner = corner or kit.corner(NOMINAL)
     folder.mkdir(parents=True, exist_ok=True)
     values = kit.conditions() | {"vdd": corner.vdd}
     conditions = folder / "conditions.spice"
-    conditions.write_text("\n".join(conditions_lines(kit, "celregen.benches.decision_run", values)) + "\n")
-    deck = Path(built, "decision.spice").read_text()
+    conditions.write_text("\n".join(conditions_lines(kit, "celregen.benches.run", values)) + "\n")
+    deck = Path(built, f"{bench}.spice").read_text()
     for name, path in (("comparator", netlist), ("conditions", conditions)):
         deck, found = re.subn(rf"(?m)^\.include\s+{name}\.spice\s*$", f'.include "{path}"', deck)
         if found != 1:
-            raise BenchError(f"the decision bench includes no {name}.spice")
-    values = decision.read(simulate(folder, deck, kit, corner))
+            raise BenchError(f"the {bench} bench includes no {name}.spice")
+    return simulate(folder, deck, kit, corner)
+
+
+def decision_run(folder, netlist, kit, built=ROOT / "build/benches/sky130", corner=None):
+    """The decision bench's values and the figures of its post script."""
+    values = decision.read(run("decision", folder, netlist, kit, built, corner))
     return values, decision.figures(values)

@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+from .kits import read_printed
+
 STEPS = {"p1mv": 1e-3, "m1mv": -1e-3, "p100uv": 1e-4, "m100uv": -1e-4, "p10uv": 1e-5, "m10uv": -1e-5}
 STRAY = 0.1
 MEMORY_SHARE = 0.5
@@ -18,20 +20,7 @@ class LogError(Exception):
 
 
 def read(text):
-    values = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        if name in values:
-            raise LogError(f"{name} is printed twice")
-        try:
-            values[name] = float(word)
-        except ValueError:
-            raise LogError(f"{name} is {word!r}, not a number") from None
-        if not math.isfinite(values[name]):
-            raise LogError(f"{name} is {word}")
+    values = read_printed(text, LINE, LogError)
     if "bracket" not in values:
         raise LogError("no decision run: the search range was never tried")
     if values["bracket"] and "trip_uv" not in values:

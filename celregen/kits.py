@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import tomllib
 from dataclasses import dataclass, field
@@ -20,6 +21,26 @@ class KitError(Exception):
 
 def number(value):
     return f"{value:.6g}"
+
+
+def read_printed(text, pattern, error):
+    """Each `name = number` line of an ngspice log that pattern matches (its groups: name, value);
+    error(...) for a name printed twice or a value that is not a finite number."""
+    values = {}
+    for line in text.splitlines():
+        match = pattern.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        if name in values:
+            raise error(f"{name} is printed twice")
+        try:
+            values[name] = float(word)
+        except ValueError:
+            raise error(f"{name} is {word!r}, not a number") from None
+        if not math.isfinite(values[name]):
+            raise error(f"{name} is {word}")
+    return values
 
 
 def read_json(path, error, missing):

@@ -131,9 +131,9 @@ class Corner:
         half = self.current("MT", gate, tail) / 2
         output = vdd - half * self.load_ohm
         pair = self.point("MP1", vcm - tail, output - tail, tail)
-        gain = pair["gm"] / (1 / self.load_ohm + pair["gds"])
-        return {"bias_v": gate, "tail_v": tail, "tail_a": 2 * half, "output_v": output, "gain": gain, "pair": pair,
-                "resistance": 1 / (1 / self.load_ohm + pair["gds"])}
+        resistance = 1 / (1 / self.load_ohm + pair["gds"])
+        return {"bias_v": gate, "tail_v": tail, "tail_a": 2 * half, "output_v": output, "gain": pair["gm"] * resistance,
+                "pair": pair, "resistance": resistance}
 
     def metastable(self, preamplifier_v, vdd=None):
         """Both outputs at one voltage with the clock high: the current a side where NMOS and PMOS agree."""
@@ -190,8 +190,7 @@ class Corner:
 
     def gate_delay(self, state):
         """R·C of the gates that each output drives through the wiring's resistance."""
-        ohms = getattr(self.wiring, "gate_ohms", {})
-        resistance = (ohms.get("outp", 0.0) + ohms.get("outn", 0.0)) / 2
+        resistance = (self.wiring.gate_ohms["outp"] + self.wiring.gate_ohms["outn"]) / 2
         return resistance * (state["M3"]["cgg"] + state["M5"]["cgg"])
 
     def regeneration(self, state):
@@ -219,19 +218,16 @@ class Corner:
         """Each latch device's move of the trip point at the input, per volt of its threshold error,
         when the supply and the preamplifier outputs step down together."""
         stepped = self.metastable(pre["output_v"] - STEP, self.vdd - STEP)
-        reset_stepped = self.vdd - STEP - stepped["M3"]["vth"]
-        lt_stepped = stepped["tail_v"]
-        integrating = self.point("M1", pre["output_v"] - STEP - lt_stepped,
-                                 max(reset_stepped - stepped["M5"]["vth"] - lt_stepped, self.lowest_vds), lt_stepped)
-        moved = {"M5": stepped["M5"]["gm"] / integrating["gm"], "M3": stepped["M3"]["gm"] / integrating["gm"]}
-        return {name: (moved[name] - weights[name]) / pre["gain"] for name in moved}
+        moved, _ = self.latch_weights(pre["output_v"] - STEP, stepped, self.vdd - STEP)
+        return {name: (moved[name] - weights[name]) / pre["gain"] for name in ("M5", "M3")}
 
-    def latch_weights(self, pre, state):
+    def latch_weights(self, preamplifier_v, state, vdd=None):
         """M3 and M5 against M1 while M1 integrates the input, and that point of M1."""
+        vdd = self.vdd if vdd is None else vdd
         m3, m5 = state["M3"], state["M5"]
-        reset_v = self.vdd - m3["vth"]
+        reset_v = vdd - m3["vth"]
         lt = state["tail_v"]
-        saturated = self.point("M1", pre["output_v"] - lt, max(reset_v - m5["vth"] - lt, self.lowest_vds), lt)
+        saturated = self.point("M1", preamplifier_v - lt, max(reset_v - m5["vth"] - lt, self.lowest_vds), lt)
         return {"M1": 1.0, "M5": m5["gm"] / saturated["gm"], "M3": m3["gm"] / saturated["gm"]}, saturated
 
     def predict(self, laws, step=True):
@@ -244,7 +240,7 @@ class Corner:
         # integration phase: from the reset level the outputs fall to the metastable point on the current
         # of M1 saturated, which integrates the input; regeneration then adds M1's own current
         reset_v = self.vdd - m3["vth"]
-        weights, saturated = self.latch_weights(pre, state)
+        weights, saturated = self.latch_weights(pre["output_v"], state)
         start = cout * max(reset_v - state["output_v"], 0.0) / saturated["id"]
         gain = pre["gain"] * (saturated["gm"] * start / cout + m1["gm"] / gm_eff)
         swing = self.vdd / 2

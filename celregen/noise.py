@@ -1,10 +1,14 @@
 import math
+import os
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.optimize import minimize
 from scipy.stats import norm
+
+from .kits import read_printed
 
 LEVELS = 7
 LINE = re.compile(r"\s*(?:const\.)?(bracket|per|centre_uv|spread_uv|density_nv|cside_ff|guess_uv|level_\d|ones_\d)\s*=\s*(\S+)\s*$")
@@ -15,20 +19,7 @@ class NoiseError(Exception):
 
 
 def read(text):
-    values = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match:
-            continue
-        name, word = match.groups()
-        if name in values:
-            raise NoiseError(f"{name} is printed twice")
-        try:
-            values[name] = float(word)
-        except ValueError:
-            raise NoiseError(f"{name} is {word!r}, not a number") from None
-        if not math.isfinite(values[name]):
-            raise NoiseError(f"{name} is {word}")
+    values = read_printed(text, LINE, NoiseError)
     if "bracket" not in values:
         raise NoiseError("no noise run: the trip point search never decided its range ends")
     if values["bracket"]:
@@ -108,8 +99,6 @@ def figures(values):
 
 
 def main(argv=None):
-    from pathlib import Path
-    import os
     argv = sys.argv[1:] if argv is None else argv
     path = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", ""), "run.log")
     try:

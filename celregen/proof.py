@@ -1,4 +1,3 @@
-import math
 import os
 import re
 import sys
@@ -6,12 +5,12 @@ from pathlib import Path
 
 from . import decision
 from .design import predictions_path
-from .kits import ROOT, read_json
+from .kits import ROOT, read_json, read_printed
 
 # bench: the measured figure and the ratio printed for it
 RATIOS = {"decision": ("tau_ps", "tau_ratio", "tau_ps"), "current": ("idd_ua", "idd_ratio", "idd_ua"),
           "offset": ("vos_mv", "vos_ratio", "offset_sigma_mv")}
-PRINTED = {name: re.compile(rf"\s*(?:const\.)?{name}\s*=\s*(\S+)\s*$") for name in ("idd_ua", "vos_mv")}
+PRINTED = {name: re.compile(rf"\s*(?:const\.)?({name})\s*=\s*(\S+)\s*$") for name in ("idd_ua", "vos_mv")}
 
 
 class ProofError(Exception):
@@ -33,19 +32,7 @@ def measured(bench, text):
         figures = decision.figures(decision.read(text))
         return figures, figures.get("tau_ps")
     name = RATIOS[bench][0]
-    found = []
-    for line in text.splitlines():
-        match = PRINTED[name].match(line)
-        if match:
-            try:
-                found.append(float(match[1]))
-            except ValueError:
-                raise ProofError(f"{name} is {match[1]!r}, not a number") from None
-    if len(found) > 1:
-        raise ProofError(f"{name} is printed twice")
-    if found and not math.isfinite(found[0]):
-        raise ProofError(f"{name} is {found[0]}")
-    return {}, found[0] if found else None
+    return {}, read_printed(text, PRINTED[name], ProofError).get(name)
 
 
 def ratios(kit_name, bench, text, corner, root=ROOT):

@@ -126,11 +126,11 @@ PLANTED_M5_VOLTS = 20e-3
 
 
 def offset_bench(folder, netlist):
-    deck = (BUILT / "offset.spice").read_text()
-    for name, path in (("comparator", netlist), ("conditions", BUILT / "conditions.spice")):
-        deck, found = re.subn(rf"(?m)^\.include\s+{name}\.spice\s*$", f'.include "{path}"', deck)
-        assert found == 1, f"the offset bench includes no {name}.spice"
-    printed = dict(re.findall(r"(?m)^\s*(vos_mv|vos_shift_mv)\s*=\s*(\S+)\s*$", simulate(folder, deck)))
+    try:
+        log = benches.run("offset", folder, netlist, KIT, BUILT)
+    except benches.BenchError as error:
+        pytest.fail(str(error))
+    printed = dict(re.findall(r"(?m)^\s*(vos_mv|vos_shift_mv)\s*=\s*(\S+)\s*$", log))
     assert set(printed) == {"vos_mv", "vos_shift_mv"}, f"the offset bench printed {sorted(printed)}"
     return {name: float(value) * 1e-3 for name, value in printed.items()}
 
@@ -165,7 +165,7 @@ def test_the_supply_step_follows_the_model_at_m5(planted_m5):
     from celregen import model
     corner = model.Corner(KIT, KIT.corner("tt"), load(design_path("sky130", ROOT)), model.load_wiring("sky130", ROOT))
     preamplifier = corner.preamplifier()
-    latch, _ = corner.latch_weights(preamplifier, corner.metastable(preamplifier["output_v"]))
+    latch, _ = corner.latch_weights(preamplifier["output_v"], corner.metastable(preamplifier["output_v"]))
     predicted = corner.step_moves(preamplifier, latch)["M5"]
     assert planted_m5["vos_shift_mv"] * predicted > 0
     assert 0.5 < planted_m5["vos_shift_mv"] / predicted < 2
