@@ -32,9 +32,15 @@ def decided(values, name, step):
     return f"td_{name}" in values and values.get(f"end_{name}", 0) * step > 0
 
 
-def fit(points, memory=0.0):
-    """Least squares of decision time against ln(|step| - memory): (tau, time at 1 V, largest distance from the line)."""
-    xs = [math.log(abs(step) - memory) for step, _ in points]
+def effective(step, memory, error):
+    """The input a step sees: its size less the memory, and less the trip point error on its own side."""
+    return abs(step) - memory - error * math.copysign(1.0, step)
+
+
+def fit(points, memory=0.0, error=0.0):
+    """Least squares of decision time against the log of each step's effective input: (tau, time at 1 V,
+    largest distance from the line)."""
+    xs = [math.log(effective(step, memory, error)) for step, _ in points]
     ys = [time for _, time in points]
     mean_x, mean_y = sum(xs) / len(xs), sum(ys) / len(ys)
     slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sum((x - mean_x) ** 2 for x in xs)
@@ -49,34 +55,16 @@ def inputs_at_trip(values, tau, intercept):
                  for name in ("after_low", "after_high"))
 
 
-def measured_memory(values, tau, intercept):
-    """Memory at the trip point, positive where the latch repeats its last decision."""
+def measured(values, tau, intercept):
+    """Memory at the trip point, positive where the latch repeats its last decision, and the trip point's
+    error, positive where the bench's trip point lies above the middle of the two runs at it."""
     after_low, after_high = inputs_at_trip(values, tau, intercept)
-    return (after_high - after_low) / 2
+    return (after_high - after_low) / 2, -(after_low + after_high) / 2
 
 
-def settled_memory(values, points):
-    """The memory at which the line fitted with it reads that same memory off the runs at the trip point."""
-    smallest = min(abs(step) for step, _ in points)
-
-    def excess(memory):
-        tau, intercept, _ = fit(points, memory)
-        if tau <= 0:
-            return None
-        return measured_memory(values, tau, intercept) - memory
-
-    # bracket, then bisect: the plain iteration oscillates and can diverge above about 5 uV
-    high = smallest * (1 - 1e-6)
-    low = -smallest
-    for _ in range(BRACKETS):
-        if (found := excess(low)) is None:
-            return None
-        if found > 0:
-            break
-        low *= 2
-    else:
-        return None
-    if (found := excess(high)) is None or found >= 0:
+def bisect(excess, low, high):
+    """The root of a falling function between low and high, or None where it has no sign change there."""
+    if (found := excess(low)) is None or found <= 0 or (found := excess(high)) is None or found >= 0:
         return None
     for _ in range(ITERATIONS):
         middle = (low + high) / 2
@@ -89,6 +77,44 @@ def settled_memory(values, points):
         if high - low <= SETTLED:
             return (low + high) / 2
     return None
+
+
+def settled(values, points):
+    """The memory and trip point error at which the line fitted with them reads the same two back off the
+    runs at the trip point; both are measured there, so that only tau and the intercept are fitted."""
+    smallest = min(abs(step) for step, _ in points)
+
+    def error_for(memory):
+        room = (smallest - memory) * (1 - 1e-6)
+
+        def excess(error):
+            tau, intercept, _ = fit(points, memory, error)
+            return None if tau <= 0 else measured(values, tau, intercept)[1] - error
+
+        return bisect(excess, -room, room)
+
+    def excess(memory):
+        error = error_for(memory)
+        if error is None:
+            return None
+        tau, intercept, _ = fit(points, memory, error)
+        return None if tau <= 0 else measured(values, tau, intercept)[0] - memory
+
+    # bracket, then bisect: the plain iteration oscillates and can diverge above about 5 uV
+    high = smallest * (1 - 1e-6)
+    low = -smallest
+    for _ in range(BRACKETS):
+        if (found := excess(low)) is None:
+            return None
+        if found > 0:
+            break
+        low *= 2
+    else:
+        return None
+    memory = bisect(excess, low, high)
+    if memory is None:
+        return None
+    return memory, error_for(memory)
 
 
 def figures(values):
@@ -106,21 +132,19 @@ def figures(values):
                                          for name in ("after_low", "after_high")):
         return found
     points = [(step, values[f"td_{name}"]) for name, step in STEPS.items()]
-    memory = settled_memory(values, points)
-    if memory is None:
+    found_both = settled(values, points)
+    if found_both is None:
         return found
-    tau, intercept, stray = fit(points, memory)
-    found["memory_uv"] = measured_memory(values, tau, intercept) * 1e6
+    memory, error = found_both
+    tau, intercept, stray = fit(points, memory, error)
+    found["memory_uv"] = measured(values, tau, intercept)[0] * 1e6
     if memory >= MEMORY_SHARE * min(abs(step) for step in STEPS.values()):
         return found
     found["memory_fit_uv"] = memory * 1e6
+    found["trip_error_uv"] = error * 1e6
     found["tau_stray_pct"] = stray / tau * 100
     if stray <= STRAY * tau:
         found["tau_ps"] = tau * 1e12
-
-    # the trip point error that the 10 uV pair still sees
-    skew = values["td_p10uv"] - values["td_m10uv"]
-    found["trip_error_uv"] = 10 * math.tanh(skew / (2 * tau))
     return found
 
 

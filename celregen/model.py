@@ -6,6 +6,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from . import mismatch
+from .latch import Latch, TransientError
 from .kits import BIAS_CURRENT, CLOCK_PERIOD, LOAD, ROOT, kit as find_kit, read_json
 from .tables import RangeError, Table, TableError, load_resistors
 
@@ -96,9 +97,12 @@ class Corner:
         for key in ("id", "gm", "gds", "gmbs", "cgg", "cgd", "cdd"):
             found[key] = found[key] * scale
         if vds < self.lowest_vds:
-            # below the lowest tabulated drain voltage the channel is taken as a resistor
-            found["id"] = found["id"] * max(vds, 0.0) / self.lowest_vds
-            found["gds"] = found["id"] / max(vds, 1e-9) if vds > 0 else found["gds"]
+            # below the lowest tabulated drain voltage the channel is taken as a resistor, whose current
+            # and transconductances scale with its drain voltage
+            share = max(vds, 0.0) / self.lowest_vds
+            for key in ("id", "gm", "gmbs"):
+                found[key] = found[key] * share
+            found["gds"] = found["id"] / vds if vds > 0 else found["gds"]
         return found
 
     def current(self, name, vgs, vds, vsb=0.0):
@@ -214,23 +218,19 @@ class Corner:
             tau = updated
         return {"tau_s": tau, "cout_f": cout, "gm_eff_s": gm_eff, "gate_delay_s": delay}
 
-    def step_moves(self, pre, weights):
-        """Each latch device's move of the trip point at the input, per volt of its threshold error,
-        when the supply and the preamplifier outputs step down together."""
-        stepped = self.metastable(pre["output_v"] - STEP, self.vdd - STEP)
-        moved, _ = self.latch_weights(pre["output_v"] - STEP, stepped, self.vdd - STEP)
-        return {name: (moved[name] - weights[name]) / pre["gain"] for name in ("M5", "M3")}
-
-    def latch_weights(self, preamplifier_v, state, vdd=None):
-        """M3 and M5 against M1 while M1 integrates the input, and that point of M1."""
-        vdd = self.vdd if vdd is None else vdd
-        m3, m5 = state["M3"], state["M5"]
-        reset_v = vdd - m3["vth"]
+    def saturated_m1(self, preamplifier_v, state):
+        """M1 while it integrates the input, saturated between the reset level and the metastable point."""
         lt = state["tail_v"]
-        saturated = self.point("M1", preamplifier_v - lt, max(reset_v - m5["vth"] - lt, self.lowest_vds), lt)
-        return {"M1": 1.0, "M5": m5["gm"] / saturated["gm"], "M3": m3["gm"] / saturated["gm"]}, saturated
+        reset_v = self.vdd - state["M3"]["vth"]
+        return self.point("M1", preamplifier_v - lt, max(reset_v - state["M5"]["vth"] - lt, self.lowest_vds), lt)
 
-    def predict(self, laws, step=True):
+    def latch_weights(self, pre, step=0.0):
+        try:
+            return Latch(self, pre, step).weights()
+        except TransientError as error:
+            raise ModelError(str(error)) from None
+
+    def predict(self, laws, step=True, with_offset=True):
         pre = self.preamplifier()
         state = self.metastable(pre["output_v"])
         regen = self.regeneration(state)
@@ -240,13 +240,13 @@ class Corner:
         # integration phase: from the reset level the outputs fall to the metastable point on the current
         # of M1 saturated, which integrates the input; regeneration then adds M1's own current
         reset_v = self.vdd - m3["vth"]
-        weights, saturated = self.latch_weights(pre["output_v"], state)
+        saturated = self.saturated_m1(pre["output_v"], state)
         start = cout * max(reset_v - state["output_v"], 0.0) / saturated["id"]
         gain = pre["gain"] * (saturated["gm"] * start / cout + m1["gm"] / gm_eff)
         swing = self.vdd / 2
         decision = start + tau * math.log(swing / (gain * 1e-3))
 
-        # offset, each latch device weighted by its transconductance against M1's while M1 integrates the input
+        # offset: the input pair, and each latch device at its weight from the latch transient
         def spread(name, point, current):
             part = self.parts[name]
             law = laws[part.model]
@@ -254,19 +254,20 @@ class Corner:
             beta = law["beta"].sigma(self.kit.finger_width_um, part.l_um) / math.sqrt(part.fingers) * 1e-2
             return math.hypot(vth, beta * current / point["gm"])
 
-        half = pre["tail_a"] / 2
-        preamplifier_sigma = spread("MP1", pre["pair"], half)
-        terms = {"M1": spread("M1", saturated, saturated["id"]),
-                 "M5": weights["M5"] * spread("M5", m5, state["current_a"]),
-                 "M3": weights["M3"] * spread("M3", m3, state["current_a"])}
-        latch_sigma = math.sqrt(sum(value ** 2 for value in terms.values()))
-        offset = math.hypot(preamplifier_sigma, latch_sigma / pre["gain"])
+        offset = shift = math.nan
+        weights = {}
+        if with_offset:
+            spreads = {"M1": spread("M1", saturated, saturated["id"]), "M5": spread("M5", m5, state["current_a"]),
+                       "M3": spread("M3", m3, state["current_a"])}
+            weights = self.latch_weights(pre)
+            latch_sigma = math.sqrt(sum((weights[name] * spreads[name]) ** 2 for name in spreads))
+            offset = math.hypot(spread("MP1", pre["pair"], pre["tail_a"] / 2), latch_sigma)
 
-        # supply step: the preamplifier outputs follow the supply, and the weights move with them
-        shift = math.nan
-        if step:
-            moves = self.step_moves(pre, weights)
-            shift = math.sqrt(sum((moves[name] * terms[name] / weights[name]) ** 2 for name in moves))
+            # supply step: the supply, the clock's high level and the preamplifier outputs step down before
+            # the deciding edge, and the weights move with them
+            if step:
+                stepped = self.latch_weights(pre, STEP)
+                shift = math.sqrt(sum(((stepped[name] - weights[name]) * spreads[name]) ** 2 for name in spreads))
 
         # noise: the preamplifier's over the bandwidth of its own pole, the latch pair's over the latch's,
         # and the reset kT/C left between the outputs
@@ -287,7 +288,8 @@ class Corner:
         supply = pre["tail_a"] + BIAS_CURRENT + charge / CLOCK_PERIOD
 
         return {"tau_ps": tau * 1e12, "td_1mv_ns": decision * 1e9, "t0_ps": start * 1e12, "gain": gain,
-                "preamplifier_gain": pre["gain"], "offset_sigma_mv": offset * 1e3, "supply_step_sigma_mv": shift * 1e3,
+                "preamplifier_gain": pre["gain"], "offset_sigma_mv": offset * 1e3,
+                "weights": {name: float(value) for name, value in weights.items()}, "supply_step_sigma_mv": shift * 1e3,
                 "noise_uv": noise * 1e6, "idd_ua": supply * 1e6, "cout_ff": cout * 1e15, "gm_eff_us": gm_eff * 1e6,
                 "metastable_v": state["output_v"], "metastable_ua": state["current_a"] * 1e6,
                 "settling_ps": settling * 1e12, "tail_ua": pre["tail_a"] * 1e6, "tail_v": pre["tail_v"], "preamplifier_v": pre["output_v"],

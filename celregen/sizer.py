@@ -27,8 +27,10 @@ SETTLING_TIME_CONSTANTS = math.log(10e-3 / (5e-6 / MARGIN))
 BIAS_FINGERS = 16
 LENGTH_BIAS_UM = 0.35
 
-# the grid: latch scale, tail current, input pair length and gm/ID, and the load's drop at tt
-LATCH_SCALES = (1.0, 1.5, 2.0, 3.0)
+# the grid: latch scale, fingers of M5 and M6 at scale 1, tail current, input pair length and gm/ID,
+# and the load's drop at tt
+LATCH_SCALES = (1.0, 1.5, 2.0, 2.5, 3.0)
+CROSS_FINGERS = (4, 6)
 TAILS_UA = (60, 80, 100, 120, 160)
 PAIR_LENGTHS_UM = (0.35, 0.5, 1.0)
 PAIR_GM_ID = (12, 15, 18, 21)
@@ -53,6 +55,7 @@ class SizerError(Exception):
 @dataclass(frozen=True)
 class Point:
     scale: float
+    cross: int
     tail_ua: int
     pair_l_um: float
     pair_gm_id: float
@@ -96,8 +99,8 @@ def design_for(kit, point, pair_fingers, load_um):
         device("M2", "latch input, outp side", switch, shortest[switch], latch(8), "xp", "pn", "lt", "vss"),
         device("M3", "latch pull-up, outn", p, shortest[p], latch(6), "outn", "outp", "vdd", "vdd"),
         device("M4", "latch pull-up, outp", p, shortest[p], latch(6), "outp", "outn", "vdd", "vdd"),
-        device("M5", "latch cross-coupled, outn", n, shortest[n], latch(4), "outn", "outp", "xn", "vss"),
-        device("M6", "latch cross-coupled, outp", n, shortest[n], latch(4), "outp", "outn", "xp", "vss"),
+        device("M5", "latch cross-coupled, outn", n, shortest[n], latch(point.cross), "outn", "outp", "xn", "vss"),
+        device("M6", "latch cross-coupled, outp", n, shortest[n], latch(point.cross), "outp", "outn", "xp", "vss"),
         device("M7", "reset switch", p, shortest[p], 6, "outn", "clk", "outp", "vdd"),
         device("M8", "clocked latch tail", switch, shortest[switch], latch(8), "lt", "clk", "vss", "vss"),
     ]
@@ -124,24 +127,44 @@ def candidate(kit, point, tt_table, tt_resistors):
     return design_for(kit, point, pair_fingers, load_um)
 
 
-def evaluate(kit, design, corners, wiring, laws, specification, enough=None):
-    """Predictions corner by corner, stopping once a binding row is missed, or once the stretch miss
-    already passes `enough`, since no later corner can make a design better."""
-    stepped = {corner for name, figure, _, names, _ in specification if figure == "supply_step_sigma_mv" for corner in names}
+OFFSET_FIGURES = ("offset_sigma_mv", "supply_step_sigma_mv")
+
+
+def evaluate(kit, design, corners, wiring, laws, specification):
+    """Predictions corner by corner without the latch transient, stopping once a binding row is missed."""
     found = {}
     for corner in corners:
         model = Corner(kit, corner, design, wiring)
-        found[corner.name] = model.predict(laws, step=corner.name in stepped)
+        found[corner.name] = model.predict(laws, with_offset=False)
         if corner.name == "ss_cold":
             pre = model.preamplifier()
             tail = model.point("MT", pre["bias_v"], pre["tail_v"])
             found[corner.name]["headroom_v"] = pre["tail_v"] - 2 * tail["id"] / tail["gm"] - HEADROOM_V
-        binding, stretch = misses(found, specification)
+        binding, _ = misses(found, specification)
         if max(binding.values(), default=0.0) > 0:
             return found, False
-        if enough is not None and max(stretch.values(), default=0.0) > enough:
-            return found, False
     return found, True
+
+
+def evaluate_offset(kit, entry, corners, wiring, laws, specification):
+    """The offset and supply-step rows from the latch transient, at their corners only, stopping once one
+    binding row is missed; the sigma is found before the step, which costs two transients a corner."""
+    offset_corners = {corner for name, figure, _, names, _ in specification if figure == "offset_sigma_mv" for corner in names}
+    stepped = {corner for name, figure, _, names, _ in specification if figure == "supply_step_sigma_mv" for corner in names}
+    found = {name: dict(values) for name, values in entry["predictions"].items()}
+    by_name = {corner.name: corner for corner in corners}
+    for step in (False, True):
+        for name in sorted(offset_corners | stepped if step else offset_corners, key=list(by_name).index):
+            if step and name not in stepped:
+                continue
+            figures = Corner(kit, by_name[name], entry["design"], wiring).predict(laws, step=step)
+            found[name].update({key: figures[key] for key in ("offset_sigma_mv", "weights")})
+            if step:
+                found[name]["supply_step_sigma_mv"] = figures["supply_step_sigma_mv"]
+            binding, _ = misses(found, specification)
+            if max(binding.values(), default=0.0) > 0:
+                return found
+    return found
 
 
 def misses(predictions, specification):
@@ -149,7 +172,9 @@ def misses(predictions, specification):
     over the corners predicted so far."""
     binding, stretch = {}, {}
     for name, figure, limit, corners, is_stretch in specification:
-        values = [predictions[corner][figure] for corner in corners if corner in predictions]
+        # the transient's figures are missing or nan until they are predicted
+        values = [predictions[corner][figure] for corner in corners
+                  if corner in predictions and not math.isnan(predictions[corner].get(figure, math.nan))]
         if not values:
             continue
         worst = max(values) / limit - 1
@@ -190,30 +215,48 @@ def size(kit, root=ROOT, progress=print, specification=None):
     wiring = load_wiring(kit.name, root)
     corners = kit.corners(root)
     specification = specification or rows(kit, root)
-    grid = list(itertools.product(LATCH_SCALES, TAILS_UA, PAIR_LENGTHS_UM, PAIR_GM_ID, DROPS_V))
-    entries, refused, best = [], {}, None
+    grid = list(itertools.product(LATCH_SCALES, CROSS_FINGERS, TAILS_UA, PAIR_LENGTHS_UM, PAIR_GM_ID, DROPS_V))
+    entries, refused = [], {}
     for order, values in enumerate(grid):
         point = Point(*values)
         if order % 60 == 0:
             progress(f"sizer: {kit.name} point {order + 1} of {len(grid)}, {len(entries)} sized, {len(refused)} refused")
         try:
             design = candidate(kit, point, tt_table, tt_resistors)
-            enough = max(best["stretch"].values(), default=0.0) if best and best["complete"] else None
-            predictions, complete = evaluate(kit, design, corners, wiring, laws, specification, enough)
+            predictions, complete = evaluate(kit, design, corners, wiring, laws, specification)
         except (ModelError, RangeError) as error:
             refused[point] = str(error)
             continue
         binding, stretch = misses(predictions, specification)
-        entry = {"order": order, "point": point, "design": design, "predictions": predictions, "complete": complete,
-                 "binding": binding, "stretch": stretch, "current": current(predictions)}
-        entries.append(entry)
-        if complete:
-            best = choose([entry] + ([best] if best else []))
+        entries.append({"order": order, "point": point, "design": design, "predictions": predictions,
+                        "complete": complete, "binding": binding, "stretch": stretch, "current": current(predictions)})
     if not entries:
         reason = next(iter(refused.values()), "the grid is empty")
         raise SizerError(f"no grid point of {kit.name} has an operating point inside the tables; the first: {reason}")
+
+    # the offset rows can only add to a design's misses, so its rank without them bounds it from below,
+    # and the search ends at the first design whose bound is no better than the best one found
+    best, transients = None, 0
+    for entry in sorted(entries, key=lambda entry: (rank(entry), entry["order"])):
+        if best is not None and (rank(entry), entry["order"]) >= (rank(best), best["order"]):
+            break
+        if not entry["complete"]:
+            best = choose([entry] + ([best] if best else []))
+            continue
+        if transients % 10 == 0:
+            progress(f"sizer: {kit.name} offset of design {transients + 1}, {entry['current']:.0f} uA")
+        transients += 1
+        try:
+            predictions = evaluate_offset(kit, entry, corners, wiring, laws, specification)
+        except ModelError as error:
+            refused[entry["point"]] = str(error)
+            continue
+        binding, stretch = misses(predictions, specification)
+        entry = dict(entry, predictions=predictions, binding=binding, stretch=stretch)
+        best = choose([entry] + ([best] if best else []))
     if best is None:
-        best = choose(entries)
+        raise SizerError(f"no grid point of {kit.name} has a latch transient inside the tables; "
+                         f"the first: {next(iter(refused.values()))}")
     if max(best["binding"].values(), default=0.0) > 0:
         row = max(best["binding"], key=best["binding"].get)
         raise SizerError(f"no grid point of {kit.name} meets the specification; {row} binds, "

@@ -45,7 +45,9 @@ Steps and memory
 
 Around the trip point the bench runs ±1 mV, ±100 uV and ±10 uV, each after a decision the other way, and then the trip point itself after a low decision (after_low) and after a high decision (after_high). The deck runs at reltol of 1e-5 and vntol of 1 nV, because the default tolerances leave about 1.7 mV on the outputs against a regeneration that starts at tens of microvolts.
 
-The reset leaves a small memory of the previous decision at the sources of M5 and M6. A memory m, counted positive where the latch repeats its last decision, lowers the effective input of every step to |ΔV| − m, because every step follows a decision the other way. The memory is measured, not fitted. From the fitted line, each run at the trip point gives the signed input that it saw, and m is half the difference between the run after a high decision and the run after a low one (their mean is the remaining trip-point error). The line depends on m and m on the line, so the post script solves for the m at which the two agree, by bisection. Only t1 and τ are fitted. A fit with m free would pass exactly through the three step sizes and hide any bend in m, so the stray bound would see nothing.
+The reset leaves a small memory of the previous decision at the sources of M5 and M6. A memory m, counted positive where the latch repeats its last decision, lowers the effective input of every step to |ΔV| − m, because every step follows a decision the other way. The trip point that the bench found may also lie off the middle of the trip points after a low and after a high decision, by an error e, which lowers the effective input of the positive steps and raises that of the negative ones. Both are measured, not fitted. From the fitted line, each run at the trip point gives the signed input that it saw, m is half the difference between the run after a high decision and the run after a low one, and e is minus their mean. The line depends on m and e, and they depend on the line, so the post script solves for the pair at which the two agree, by nested bisection. Only t1 and τ are fitted. A fit with m free would pass exactly through the three step sizes and hide any bend in m, so the stray bound would see nothing. The error e can only tilt the two signs apart, so it cannot hide a bend that both signs share.
+
+The error matters where the latch's trip point depends on its history. The block as sized now, after R/C extraction at ss_hot, has a memory of −21.7 uV, and the running-clock search, whose steps assume no memory, left its trip point 14.2 uV off the middle. The ±10 uV pair then decided 46 ps apart, and a fit that took the trip point as exact strayed by 49.5 % and printed no tau_ps. With e measured the stray is 0.9 % and τ is 48.2 ps, against 49.6 ps from the growth rate (the sign-off run of this change, kept as tests/cases/decision_ss_hot_trip_error.txt).
 
 The post script, `python3 -m celregen.decision`, prints:
 
@@ -58,7 +60,7 @@ memory_uv       the memory read off the final line
 memory_fit_uv   the memory used in the fit
 tau_stray_pct   the largest distance of a step from the line, in % of τ
 tau_ps          the fitted τ, printed only when the stray is at most 10 % of τ
-trip_error_uv   the trip-point error that the 10 uV pair still sees
+trip_error_uv   the trip-point error e used in the fit
 ==============  ==============================================================================
 
 A negative memory only enlarges the effective inputs. A positive memory of half the smallest step (5 uV) or more prints memory_uv but no memory_fit_uv and no tau_ps, because the 10 uV steps would then be decided by less than their own size. When a run at the trip point is missing or undecided, nothing is printed that needs the memory, so only td_1mv_ns and tau_growth_ps remain. A step that decides the wrong way or does not decide also prints no tau_ps. A log that ends early, prints a value twice or prints a garbled value makes the post script exit with status 2.
@@ -134,18 +136,18 @@ The corners of the limits file are the ones that CI runs. The crossings beyond t
 =========================  =======  ======  =======  ========  =========  ==========  ========
 Crossing                   Process  Supply  Temp.    Passives  τ (ps)     td_1mv      trip_uv
 =========================  =======  ======  =======  ========  =========  ==========  ========
-slow, cold, high supply    ss       1.98 V  −40 C    high      34.1       0.254 ns    852
-fast, hot, low supply      ff       1.62 V  125 C    low       43.3       0.304 ns    −282
-slow, cold, low passives   ss       1.62 V  −40 C    low       56.1       0.425 ns    2,158
-slow, hot, low passives    ss       1.62 V  125 C    low       57.0       0.396 ns    67
-fast, cold, high passives  ff       1.98 V  −40 C    high      26.2       0.179 ns    93
-fast, hot, high passives   ff       1.98 V  125 C    high      35.2       0.248 ns    −151
-sf                         sf       1.8 V   27 C     typical   37.8       0.269 ns    438
-fs                         fs       1.8 V   27 C     typical   37.7       0.266 ns    −46
-sf, cold, low supply       sf       1.62 V  −40 C    typical   45.1       0.330 ns    1,202
-fs, cold, low supply       fs       1.62 V  −40 C    typical   41.9       0.275 ns    5
-sf, hot, high supply       sf       1.98 V  125 C    typical   37.7       0.269 ns    127
-fs, hot, high supply       fs       1.98 V  125 C    typical   39.6       0.294 ns    −159
+slow, cold, high supply    ss       1.98 V  −40 C    high      27.9       0.224 ns    229
+fast, hot, low supply      ff       1.62 V  125 C    low       35.6       0.262 ns    −127
+slow, cold, low passives   ss       1.62 V  −40 C    low       47.2       0.370 ns    672
+slow, hot, low passives    ss       1.62 V  125 C    low       47.5       0.349 ns    −7
+fast, cold, high passives  ff       1.98 V  −40 C    high      21.4       0.156 ns    −21
+fast, hot, high passives   ff       1.98 V  125 C    high      28.5       0.212 ns    3
+sf                         sf       1.8 V   27 C     typical   31.0       0.238 ns    111
+fs                         fs       1.8 V   27 C     typical   30.9       0.229 ns    −57
+sf, cold, low supply       sf       1.62 V  −40 C    typical   37.7       0.294 ns    394
+fs, cold, low supply       fs       1.62 V  −40 C    typical   34.9       0.245 ns    −28
+sf, hot, high supply       sf       1.98 V  125 C    typical   30.6       0.232 ns    15
+fs, hot, high supply       fs       1.98 V  125 C    typical   32.1       0.248 ns    −22
 =========================  =======  ======  =======  ========  =========  ==========  ========
 
-Every crossing decides both signs and meets both rows (`python3 -m celregen.crossings` in the working tree of the commit that adds it, on the first-cut layout with fingerprint 6f643bedddcb0f75). The slowest is ss at 1.62 V and 125 C with low passives, at 57.0 ps against 60 ps. The trip point without mismatch leaves the ±500 uV that the project holds at three crossings, 2,158 uV at ss, 1.62 V, −40 C with low passives, 1,202 uV at sf, 1.62 V, −40 C and 852 uV at ss, 1.98 V, −40 C. At the sign-off corners the same layout gives 92 uV at tt and 998 uV at ss_cold (the CI run at commit 31e494e). The systematic offset belongs to the matched layout, which is not built yet. The twelve runs took 41 s on six cores.
+Every crossing decides both signs and meets both rows (`python3 -m celregen.crossings` on the working tree of the change that made the sized design the block, layout fingerprint 1393fae1b7465f74). The slowest is ss at 1.62 V and 125 C with low passives, at 47.5 ps against 60 ps. The trip point without mismatch leaves the ±500 uV that the project holds at one crossing, 672 uV at ss, 1.62 V, −40 C with low passives. At the sign-off corners the same layout gives −8 uV at tt and 382 uV at ss_cold. The systematic offset belongs to the matched layout, which is not built yet. The first cut's layout gave 2,158 uV at the worst crossing and 57.0 ps at the slowest.

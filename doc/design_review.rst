@@ -31,7 +31,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - A device held at one gm/ID over corners falls off the table at 125 C and overstates gm by 23 % at ss_hot.
      - high
      - Mirrored devices keep their ID/W, the latch is solved at its metastable point, and a lookup outside the table refuses the grid point.
-     - The tables and their lookups: tests/test_tables.py holds lookups just inside and just outside each edge of a table, refuses a gm/ID met at several biases, and finds at held ID/W that gm at ss_hot is 1/1.22 of gm at tt for nfet_01v8 at L = 0.5 um. The model (celregen/model.py) solves the bias mirror, the preamplifier and the latch's metastable point at every corner, and model_tau (1.03 to 1.06, with the gate resistance of the loop in the model) and model_current (1.00 to 1.07) hold at every corner after R/C extraction of the first cut. tests/test_model.py holds a length off the tables to a refusal, and tests/test_sizer.py a gm/ID off the tables to a refused grid point. On the sized SKY130 design, laid out and signed off once outside CI, model_current held (0.99 to 1.07) and model_tau missed at ff_cold (1.345), so that design is not the block yet (Comparator model, Sized SKY130 design).
+     - The tables and their lookups: tests/test_tables.py holds lookups just inside and just outside each edge of a table, refuses a gm/ID met at several biases, and finds at held ID/W that gm at ss_hot is 1/1.22 of gm at tt for nfet_01v8 at L = 0.5 um. The model (celregen/model.py) solves the bias mirror, the preamplifier and the latch's metastable point at every corner, and model_tau (0.955 to 1.009) and model_current (0.979 to 1.048) hold at every corner on the sized block after R/C extraction (Comparator model). tests/test_model.py holds a length off the tables to a refusal, tests/test_sizer.py a gm/ID off the tables to a refused grid point, and tests/test_latch.py a latch transient that leaves the tables to a refused design.
    * - 5
      - One Pelgrom line over 0.15 to 20 um2 predicts 7 mV for a 4/0.5 um nfet pair that the kit puts at 4 mV, so model_offset_sigma fails.
      - high
@@ -51,7 +51,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - A supply step moves the preamplifier output common mode and, through the latch pair's mismatch, the trip point by several mV against a ±1 mV row.
      - medium
      - The model predicts the shift and the sizer holds it as a constraint.
-     - The offset bench measures the shift, and supply_step holds at tt, ss_hot and ff_cold (largest 0.84 mV in 20 samples). The model predicts it and the sizer holds it as a constraint, but the prediction at tt is 0.066 mV of sigma against 0.30 mV measured, a known miss (Comparator model). The sized SKY130 design, signed off once outside CI, shifted by 0.66 mV at most. tests/test_benches.py plants ±20 mV at the gates of M5 and runs the offset bench on the schematic at tt: the trip point moves by −0.166 V a volt, as the decision bench finds, but the supply step moves it by +0.017 V a volt where the model predicts −0.0055, the other sign and a third. That test is a listed miss.
+     - The offset bench measures the shift, and supply_step holds at tt, ss_hot and ff_cold on the sized block (largest 0.84 mV in 20 samples). The model runs its latch transient with the supply, the clock's high level and the preamplifier outputs stepped down 0.5 ns before the deciding edge, and the sizer holds the predicted sigma as a constraint. It predicts 0.21, 0.19 and 0.14 mV of sigma against 0.33, 0.28 and 0.32 mV measured, so it still gives 0.45 to 0.69 of the shift (Comparator model). tests/test_benches.py plants ±20 mV at the gates of M5 and runs the offset bench on the schematic at tt: the trip point moves as the decision bench finds, the latch transient's weight of M5 lies within 20 % of it, and the supply step moves it in the sense and within a factor 2 of the transient's prediction.
    * - 9
      - Forty samples put the measured sigma within 0.78 to 1.22 of the true one, and trnoise differs from run to run.
      - medium
@@ -71,12 +71,12 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - The sizer reruns with extracted wiring that is not among its inputs, so the resize test can't reproduce the committed design.
      - medium
      - designs/KIT/wiring.json is a committed input of the sizer, held within 20 % a node to the fresh extraction.
-     - designs/sky130/wiring.json, written by `celregen wiring --kit sky130` from the reduced R/C netlist, and tests/test_model.py, which holds every net and the coupling between the outputs within 20 % of the fresh extraction. The sizer reads it, and tests/test_sizer.py resizes both kits from the built tables and the committed wiring and holds the result to the committed comparator.json. For SKY130 that test is a listed miss while the block is the first cut: a sized design missed model_offset_sigma after extraction, and with the loop's gate resistance in the model the sizer now refuses SKY130, τ binding by 0.001 %.
+     - designs/sky130/wiring.json, written by `celregen wiring --kit sky130` from the reduced R/C netlist, and tests/test_model.py, which holds every net, the coupling between the outputs and the loop's gate resistance within 20 % of the fresh extraction. The sizer reads it, and tests/test_sizer.py resizes both kits from the built tables and the committed wiring and holds the result to the committed comparator.json. The SKY130 block is the design that its own extracted wiring leads the sizer back to.
    * - 13
      - Where M1 and M2 stay saturated at the metastable point, the capacitance at the sources of M5 and M6 slows the NMOS pair and τ comes out 1.6 times Cout/gm,eff.
      - medium
      - The model adds that node's pole.
-     - The model degenerates M5's transconductance by the admittance of its source node at the regeneration rate, which keeps τ = Cout/gm,eff, and M1 in triode makes that pole weak. model_tau holds at every corner (1.03 to 1.06 after R/C extraction, with the loop's gate resistance), and tests/test_model.py holds τ between Cout/(gm3 + gm5) and 1.6 times it. On the sized SKY130 design model_tau reached 1.345 at ff_cold, with the model of that time, which had no gate resistance.
+     - The model degenerates M5's transconductance by the admittance of its source node at the regeneration rate, which keeps τ = Cout/gm,eff, and M1 in triode makes that pole weak. model_tau holds at every corner on the sized block after R/C extraction (0.955 to 1.009, with the loop's gate resistance), and tests/test_model.py holds τ between the hand value of Cout/(gm3 + gm5) slowed by the gate resistance and 1.6 times it.
 
 Changes after the first cut
 ---------------------------
@@ -95,8 +95,8 @@ The first cut changed four parts of the plan: the decision fit gained a memory t
    * - 14
      - A fit td = t1 − τ·ln(abs(ΔV) − m) with m free passes exactly through the three step sizes, so a slow start (both 1 mV points 6 ps late) turns a 62 ps latch into 59.1 ps with 0 % stray.
      - high
-     - m is measured from the runs at the trip point after a low and after a high decision, and only t1 and τ are fitted.
-     - tests/test_decision.py, with the 6 ps bend and m = 0 at 62 ps (τ within 2.1 %) and at 40 ps. The 40 ps case is a known miss, kept as an expected failure: τ comes out 3.3 % low with a stray of 5.4 %, inside the 10 % bound (Testbenches, section Tests and known misses).
+     - m is measured from the runs at the trip point after a low and after a high decision, and only t1 and τ are fitted. The trip point's error, which the same two runs give, is measured with it.
+     - tests/test_decision.py, with the 6 ps bend and m = 0 at 62 ps (τ within 2.1 %) and at 40 ps, and the sized block's ss_hot log, whose 14 uV trip point error bent the fit by 50 % before the error was measured. The 40 ps case is a known miss, kept as an expected failure: τ comes out 3.3 % low with a stray of 5.4 %, inside the 10 % bound (Testbenches, section Tests and known misses).
    * - 15
      - The budget leaves out the SG13G2 decision, current and noise runs and the cost of R/C extraction, so CI would take 58 to 60 minutes on two cores.
      - high

@@ -6,11 +6,11 @@ The comparator is signed off after R/C extraction. signoff extracts the layout w
 =========================================  ===========================================================  =========  =====
 File                                       Written by                                                   Resistors  Nodes
 =========================================  ===========================================================  =========  =====
-build/extracted/comparator.spice           `signoff extract signoff/comparator_sky130.toml comparator -D reduced=`  1,981      572
-build/layout/sky130/comparator_rc.spice    `python3 -m celregen.reduce sky130 FULL REDUCED`             130        57
+build/extracted/comparator.spice           `signoff extract signoff/comparator_sky130.toml comparator -D reduced=`  6,140      1,620
+build/layout/sky130/comparator_rc.spice    `python3 -m celregen.reduce sky130 FULL REDUCED`             142        59
 =========================================  ===========================================================  =========  =====
 
-The configuration's variable `reduced` names the project's netlist, and `-D reduced=` empties it, so that signoff extracts and simulates its own full netlist instead. Both netlists carry 68.22 fF of wiring capacitance.
+The configuration's variable `reduced` names the project's netlist, and `-D reduced=` empties it, so that signoff extracts and simulates its own full netlist instead. Both netlists carry 150.78 fF of wiring capacitance on the sized block.
 
 Reduction
 ---------
@@ -26,17 +26,17 @@ The first two steps hold the resistance that the latch current meets at a source
 Held to the full netlist
 ------------------------
 
-`python3 -m celregen.rc_compare` runs the decision and current benches at tt and ss_hot on both netlists, one core a run, and writes doc/rc_comparison.csv with a fingerprint of the full netlist. tests/test_reduce.py fails when the fingerprint differs from a fresh extraction, so the comparison is rerun whenever the layout changes, and it fails when a figure is off by more than 2 % (τ and td_1mv) or 1 % (current). It is not run in CI, because the full netlist costs about 270 core-seconds for these four runs. The record of the present layout:
+`python3 -m celregen.rc_compare` runs the decision and current benches at tt and ss_hot on both netlists, one core a run, and writes doc/rc_comparison.csv with a fingerprint of the full netlist. tests/test_reduce.py fails when the fingerprint differs from a fresh extraction, so the comparison is rerun whenever the layout changes, and it fails when a figure is off by more than 2 % (τ and td_1mv) or 1 % (current). It is not run in CI, because the full netlist costs about 1,700 core-seconds for these four runs on the sized block. The record of the present layout, from `python3 -m celregen.rc_compare` on the working tree of the change that made the sized design the block, with other runs on the machine, so the seconds are high:
 
 ==========  ======  ===========  ===========  ============  ===========  ==========
 Figure      Corner  Reduced      Full         Difference    Reduced (s)  Full (s)
 ==========  ======  ===========  ===========  ============  ===========  ==========
-tau_ps      tt      37.04        37.18        −0.37 %       19.6         105.8
-td_1mv_ns   tt      0.2559       0.2566       −0.25 %       19.6         105.8
-tau_ps      ss_hot  58.13        58.29        −0.28 %       18.6         109.2
-td_1mv_ns   ss_hot  0.3832       0.3841       −0.23 %       18.6         109.2
-idd_ua      tt      142.36       142.30       +0.04 %       6.5          28.3
-idd_ua      ss_hot  136.32       136.30       +0.02 %       6.2          26.6
+tau_ps      tt      30.37        30.37        −0.01 %       45.3         962.5
+td_1mv_ns   tt      0.2242       0.2254       −0.51 %       45.3         962.5
+tau_ps      ss_hot  48.20        48.26        −0.12 %       34.4         389.7
+td_1mv_ns   ss_hot  0.3354       0.3362       −0.25 %       34.4         389.7
+idd_ua      tt      195.06       194.52       +0.28 %       12.2         192.3
+idd_ua      ss_hot  190.78       190.55       +0.12 %       9.5          199.9
 ==========  ======  ===========  ===========  ============  ===========  ==========
 
 Where the resistance costs τ

@@ -1,19 +1,21 @@
 Offset over 300 samples
 =======================
 
-The sign-off judges the offset rows on 40 mismatch samples a corner, and a sigma from 40 samples lies within 0.78 and 1.22 times the true sigma (95 %). The first cut's offset bench was therefore run once outside CI with 300 samples at tt, on the reduced R/C netlist, with `taskset -c 2-7 signoff sim signoff/comparator_sky130.toml offset --corner tt --samples 300` in a copy of the project at commit ce31590. The 300 runs took 8.5 minutes on six cores.
+The sign-off judges the offset rows on 40 mismatch samples a corner, and a sigma from 40 samples lies within 0.78 and 1.22 times the true sigma (95 %). The block's offset bench was therefore run once outside CI with 300 samples at tt, on the reduced R/C netlist, with `taskset -c 2-7 signoff sim signoff/comparator_sky130.toml offset --corner tt --samples 300` on the working tree of the change that made the sized design the block. The 300 runs took about 14 minutes on six cores, with other runs on the machine.
 
 ========================  ===============  ================
 Figure                    300 samples      40 samples (CI)
 ========================  ===============  ================
-mean of vos_mv            0.07 mV          0.80 mV
-sigma of vos_mv           4.52 mV          4.31 mV
-mean − 3 sigma            −13.50 mV        −12.13 mV
-mean + 3 sigma            +13.63 mV        +13.73 mV
-sigma of vos_shift_mv     0.29 mV          0.30 mV
-largest abs(vos_shift_mv) 0.84 mV          0.84 mV
-predicted sigma           3.70 mV          3.70 mV
-measured over predicted   1.22             1.17
+mean of vos_mv            0.28 mV          −0.48 mV
+sigma of vos_mv           3.74 mV          4.15 mV
+mean − 3 sigma            −10.95 mV        −12.93 mV
+mean + 3 sigma            +11.51 mV        +11.96 mV
+sigma of vos_shift_mv     0.29 mV          0.33 mV (20)
+largest abs(vos_shift_mv) 1.09 mV          0.84 mV (20)
+predicted sigma           3.31 mV          3.31 mV
+measured over predicted   1.13             1.25
 ========================  ===============  ================
 
-The 40-sample sigma is 0.95 of the 300-sample one, inside the 95 % interval. Every one of the 300 supply-step shifts lies within ±1 mV. The model's offset sigma is 1.22 times short of the 300-sample figure, which is inside the band of model_offset_sigma but near its upper edge of 1.3333, so a sizer that aims at 3.7 mV of predicted sigma would give about 4.5 mV. The offset_sigma row's limit is 5 mV.
+The 40-sample sigma is 1.11 of the 300-sample one, inside the 95 % interval. The model's offset sigma is 1.13 times short of the 300-sample figure, and the sizer's aim of 3.7 mV of predicted sigma therefore gives about 4.2 mV against the 5 mV limit. One of the 300 supply-step shifts, −1.09 mV in sample 153, lies outside ±1 mV. The supply_step row takes 20 samples, so with one sample in 300 past the limit it would fail about one run in 15 under other seeds. The predicted sigma of the shift is 0.21 mV, 0.71 of the measured one.
+
+The first cut gave 4.52 mV over 300 samples (4.31 mV over 40), against 3.70 mV predicted by the metastable-point weights of that time, with every shift inside ±1 mV (the run at commit ce31590).

@@ -69,9 +69,10 @@ def synthetic(tau, bend):
         time = 1e-10 - tau * math.log(abs(step)) + (bend if abs(step) == 1e-4 else 0.0)
         values[f"td_{name}"] = time
         values[f"end_{name}"] = math.copysign(0.9, step)
-    for name in ("after_low", "after_high"):
-        values[f"td_{name}"] = 1e-10 - tau * math.log(0.2e-6)
-        values[f"end_{name}"] = 0.9
+    # the runs at the trip point decide each way from a picovolt, so the memory and trip error are nil
+    for name, sign in (("after_low", 1), ("after_high", -1)):
+        values[f"td_{name}"] = 1e-10 - tau * math.log(1e-12)
+        values[f"end_{name}"] = sign * 0.9
     return values
 
 
@@ -118,6 +119,16 @@ def test_a_positive_memory_of_half_the_smallest_step_prints_no_tau(case, printed
         assert found["tau_ps"] == pytest.approx(40, rel=0.02)
     else:
         assert found["memory_uv"] >= 5
+
+
+def test_real_log_with_a_history_dependent_trip_point_at_ss_hot():
+    # the sized block after R/C extraction: the running-clock search left its trip point 14 uV off the middle
+    # of the runs after a low and after a high decision, which bent the fit by 50 % while the error was fitted
+    found = figures_of("decision_ss_hot_trip_error.txt")
+    assert found["trip_error_uv"] == pytest.approx(14.22, abs=0.01)
+    assert found["memory_fit_uv"] == pytest.approx(-21.67, abs=0.01)
+    assert found["tau_ps"] == pytest.approx(48.20, abs=0.01)
+    assert found["tau_ps"] == pytest.approx(found["tau_growth_ps"], rel=0.05)
 
 
 def test_unequal_memories_in_either_order_give_one_memory():

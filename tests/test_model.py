@@ -1,4 +1,5 @@
 import json
+import math
 from pathlib import Path
 
 import pytest
@@ -52,7 +53,10 @@ def test_tau_against_a_hand_calculation(sized):
     state = corner.metastable(found["preamplifier_v"])
     current = state["current_a"]
     gm = current * (state["M3"]["gm"] / state["M3"]["id"] + state["M5"]["gm"] / state["M5"]["id"])
-    hand = found["cout_ff"] * 1e-15 / gm
+    plain = found["cout_ff"] * 1e-15 / gm
+    # the loop's gate resistance into the gates of M3 and M5 slows it to tau·(tau − plain) = plain·R·C
+    delay = (wiring.gate_ohms["outp"] + wiring.gate_ohms["outn"]) / 2 * (state["M3"]["cgg"] + state["M5"]["cgg"])
+    hand = (plain + math.sqrt(plain ** 2 + 4 * plain * delay)) / 2
     assert hand * 1e12 < found["tau_ps"] < 1.6 * hand * 1e12
 
 

@@ -45,11 +45,11 @@ def test_a_figure_just_inside_and_just_past_its_limit(value, missed):
 def test_a_gm_id_off_the_table_refuses_the_grid_point():
     sky130 = kit("sky130")
     with pytest.raises(RangeError, match="gm/ID 40 /V is outside"):
-        sizer.candidate(sky130, sizer.Point(1.0, 80, 0.5, 40, 0.3), Table.load("sky130", "tt"), load_resistors("sky130", "tt"))
+        sizer.candidate(sky130, sizer.Point(1.0, 4, 80, 0.5, 40, 0.3), Table.load("sky130", "tt"), load_resistors("sky130", "tt"))
 
 
 def test_an_impossible_specification_is_refused_with_the_row_that_binds(monkeypatch):
-    for name, values in (("LATCH_SCALES", (1.0,)), ("TAILS_UA", (80,)), ("PAIR_LENGTHS_UM", (0.5,)),
+    for name, values in (("LATCH_SCALES", (1.0,)), ("CROSS_FINGERS", (4,)), ("TAILS_UA", (80,)), ("PAIR_LENGTHS_UM", (0.5,)),
                          ("PAIR_GM_ID", (12,)), ("DROPS_V", (0.3,))):
         monkeypatch.setattr(sizer, name, values)
     sky130 = kit("sky130")
@@ -58,12 +58,7 @@ def test_an_impossible_specification_is_refused_with_the_row_that_binds(monkeypa
         sizer.size(sky130, progress=lambda line: None, specification=specification)
 
 
-# listed miss: a sized SKY130 design met every binding row after extraction but missed model_offset_sigma,
-# so the committed block is still the first cut, and the sizer now refuses SKY130 by 0.001 % on tau (Comparator model, Sizer)
-@pytest.mark.parametrize("name", [
-    pytest.param("sky130", marks=pytest.mark.xfail(reason="the committed SKY130 design is the first cut", strict=True)),
-    "sg13g2",
-])
+@pytest.mark.parametrize("name", ["sky130", "sg13g2"])
 def test_a_resize_reproduces_the_committed_design(name):
     best, _, _ = sizer.size(kit(name), progress=lambda line: None)
     committed = json.loads(design_path(name, ROOT).read_text())
@@ -86,3 +81,42 @@ def test_the_preamplifier_settling_just_inside_and_just_past(factor, missed):
     assert binding["settling"] == missed
     reversed_order = {"ss_hot": predictions["ss_hot"], "tt": predictions["tt"]}
     assert sizer.misses(reversed_order, [])[0]["settling"] == missed
+
+
+def ranked(order, current, offset_mv):
+    design = {"transistors": [], "order": order}
+    return {"order": order, "point": order, "design": design, "complete": True, "current": current,
+            "predictions": {"tt": {"idd_ua": current, "offset_sigma_mv": offset_mv}}}
+
+
+@pytest.mark.parametrize("currents, offsets, chosen, transients", [
+    ((100, 110, 120), (3.0, 3.0, 3.0), 0, 1),
+    ((100, 110, 120), (3.8, 3.0, 3.0), 1, 2),
+    ((100, 110, 120), (3.8, 3.8, 3.0), 2, 3),
+    ((120, 110, 100), (3.0, 3.0, 3.8), 1, 2),
+    ((120, 110, 100), (3.8, 3.8, 3.8), None, 3),
+])
+def test_the_offset_is_found_in_order_of_current_until_a_design_meets_it(monkeypatch, currents, offsets, chosen, transients):
+    # three designs that meet every other row, with their offsets held back until they are asked for
+    specification = [("current", "idd_ua", 250.0, ("tt",), False), ("offset_sigma", "offset_sigma_mv", 3.7, ("tt",), False)]
+    designs = [ranked(order, current, offset) for order, (current, offset) in enumerate(zip(currents, offsets))]
+    monkeypatch.setattr(sizer, "LATCH_SCALES", (0, 1, 2))
+    for name in ("CROSS_FINGERS", "TAILS_UA", "PAIR_LENGTHS_UM", "PAIR_GM_ID", "DROPS_V"):
+        monkeypatch.setattr(sizer, name, (0,))
+    monkeypatch.setattr(sizer, "candidate", lambda kit, point, table, resistors: designs[point.scale]["design"])
+    held = lambda design: {"tt": {"idd_ua": designs[design["order"]]["current"], "offset_sigma_mv": float("nan")}}
+    monkeypatch.setattr(sizer, "evaluate", lambda kit, design, corners, wiring, laws, spec: (held(design), True))
+    evaluated = []
+
+    def offset(kit, entry, corners, wiring, laws, spec):
+        evaluated.append(entry["order"])
+        return designs[entry["order"]]["predictions"]
+
+    monkeypatch.setattr(sizer, "evaluate_offset", offset)
+    if min(offsets) > 3.7:
+        with pytest.raises(sizer.SizerError, match="offset_sigma binds, 2.7 % over"):
+            sizer.size(kit("sky130"), progress=lambda line: None, specification=specification)
+        assert len(evaluated) == transients
+        return
+    best, _, _ = sizer.size(kit("sky130"), progress=lambda line: None, specification=specification)
+    assert best["order"] == chosen and len(evaluated) == transients

@@ -1,0 +1,187 @@
+import numpy as np
+from scipy.integrate import solve_ivp
+
+from .kits import CLOCK_EDGE, CLOCK_PERIOD, LOAD
+from .tables import RangeError
+
+# the differential state: one output, the source of M5 on its side, and the preamplifier output driving that side
+SOURCES = ("input", "M1", "M5", "M3")
+RESET_STEP = 5e-12
+EVALUATION_STEP = 1e-12
+EVALUATION = 0.4e-9
+# the supply step of the offset bench comes this long before the deciding edge
+STEP_LEAD = 0.5e-9
+
+
+class TransientError(Exception):
+    pass
+
+
+class Latch:
+    """The latch through one reset and one evaluation, from the device tables.
+
+    The common-mode transient runs first: outputs, the sources of M5 and M6, the latch tail and the
+    preamplifier outputs, with the clock's feedthrough into the outputs and the tail. The differential
+    response around that trajectory is then integrated for a unit input and for 1 V at the gate of M1,
+    M5 and M3 on one side; each response at the end of the evaluation, where one growing mode is left,
+    over that of the input is the device's weight at the input."""
+
+    def __init__(self, corner, preamplifier, step=0.0):
+        self.corner = corner
+        self.nominal = corner.vdd
+        self.step = step
+        self.reset = CLOCK_PERIOD / 2
+        self.nominal_preamplifier_v = preamplifier["output_v"]
+        self.gain = preamplifier["gain"]
+        self.resistance = preamplifier["resistance"]
+        wiring = corner.wiring
+        self.wires = {"out": wiring.get("outp", 0.0), "between": wiring.get("outn:outp", 0.0),
+                      "x": wiring.get("xp", 0.0), "lt": wiring.get("lt", 0.0),
+                      "p": preamplifier["pair"]["cdd"] + wiring.get("pp", 0.0),
+                      "p_x": wiring.get("pp:xn", 0.0), "p_lt": wiring.get("lt:pp", 0.0),
+                      "clk_out": wiring.get("clk:outp", 0.0), "clk_lt": wiring.get("clk:lt", 0.0),
+                      "out_vdd": wiring.get("outp:vdd", 0.0)}
+
+    def supply(self, time):
+        """The supply, stepped down in one clock edge before the deciding edge; the clock's high level follows it."""
+        return self.nominal - self.step * min(max((time - self.reset + STEP_LEAD) / CLOCK_EDGE, 0.0), 1.0)
+
+    def supply_slope(self, time):
+        return -self.step / CLOCK_EDGE if 0.0 <= time - self.reset + STEP_LEAD < CLOCK_EDGE else 0.0
+
+    def clock_high(self, time):
+        return min(self.supply(time), self.corner.highest_vgs)
+
+    def clock(self, time):
+        return min(max((time - self.reset) / CLOCK_EDGE + 0.5, 0.0), 1.0) * self.clock_high(time)
+
+    def clock_slope(self, time):
+        return self.clock_high(time) / CLOCK_EDGE if abs(time - self.reset) < CLOCK_EDGE / 2 else 0.0
+
+    def point(self, name, vgs, vds, vsb=0.0):
+        corner = self.corner
+        found = corner.point(name, min(max(vgs, 0.0), corner.highest_vgs), min(max(vds, 0.0), corner.highest_vds),
+                             min(max(vsb, 0.0), corner.highest_vsb))
+        if vgs <= 0 or vds <= 0:
+            found = dict(found, id=0.0)
+        return found
+
+    def current(self, name, vgs, vds, vsb=0.0):
+        corner = self.corner
+        if vgs <= 0 or vds <= 0:
+            return 0.0
+        return corner.current(name, min(vgs, corner.highest_vgs), min(vds, corner.highest_vds),
+                              min(max(vsb, 0.0), corner.highest_vsb))
+
+    def devices(self, time, output, source, tail, gate):
+        clock, vdd = self.clock(time), self.supply(time)
+        return {"M3": self.point("M3", vdd - output, vdd - output),
+                "M5": self.point("M5", output - source, output - source, source),
+                "M1": self.point("M1", gate - tail, source - tail, tail),
+                "M8": self.point("M8", clock, tail),
+                "M7": self.point("M7", output - clock, self.corner.lowest_vds)}
+
+    # common mode
+    def common_mass(self, found):
+        m3, m5, m1, m8, m7 = (found[name] for name in ("M3", "M5", "M1", "M8", "M7"))
+        gs5, gs1, gs3 = m5["cgg"] - m5["cgd"], m1["cgg"] - m1["cgd"] + self.wires["p_lt"], m3["cgg"] - m3["cgd"]
+        gd1 = m1["cgd"] + self.wires["p_x"]
+        mass = np.zeros((4, 4))
+        mass[0, 0] = LOAD + self.wires["out"] + m3["cdd"] + m5["cdd"] + m3["cgd"] + m5["cgd"] + gs3 + gs5 + m7["cgg"] / 2
+        mass[0, 1] = mass[1, 0] = -gs5
+        mass[1, 1] = self.wires["x"] + m5["cdd"] - m5["cgd"] + gs5 + m1["cdd"] + self.wires["p_x"]
+        mass[1, 3] = mass[3, 1] = -gd1
+        # the tail is shared by both sides
+        mass[2, 2] = self.wires["lt"] + m8["cdd"] + 2 * gs1 + 2 * (m1["cdd"] - m1["cgd"])
+        mass[2, 3] = -2 * gs1
+        mass[3, 2] = -gs1
+        mass[3, 3] = self.wires["p"] + gd1 + gs1
+        feed = np.array([m7["cgg"] / 2 + self.wires["clk_out"], 0.0, m8["cgd"] + self.wires["clk_lt"], 0.0])
+        # the pull-up's gate and drain, the reset switch's drains and the wiring tie each output to the supply
+        supply = np.array([gs3 + m3["cdd"] + m7["cdd"] + self.wires["out_vdd"], 0.0, 0.0, 0.0])
+        return mass, feed, supply
+
+    def slope(self, time, state):
+        output, source, tail, gate = state
+        vdd = self.supply(time)
+        into_output = self.current("M3", vdd - output, vdd - output) - self.current("M5", output - source, output - source, source)
+        through_m1 = self.current("M1", gate - tail, source - tail, tail)
+        into_source = self.current("M5", output - source, output - source, source) - through_m1
+        into_tail = 2 * through_m1 - self.current("M8", self.clock(time), tail)
+        # the loads follow the supply
+        into_gate = (self.nominal_preamplifier_v - self.nominal + vdd - gate) / self.resistance
+        mass, feed, supply = self.common_mass(self.devices(time, output, source, tail, gate))
+        currents = np.array([into_output, into_source, into_tail, into_gate])
+        return np.linalg.solve(mass, currents + feed * self.clock_slope(time) + supply * self.supply_slope(time))
+
+    def trajectory(self):
+        """From the state a decision leaves (both outputs shorted at half the supply, sources and tail at
+        ground) through the reset and the evaluation."""
+        # the supply's step and the clock's edge each start a span of their own
+        bounds = [0.0, self.reset - STEP_LEAD, self.reset - CLOCK_EDGE / 2, self.reset + EVALUATION]
+        if STEP_LEAD < CLOCK_EDGE:
+            raise TransientError("the supply step must come before the clock edge")
+        state = [self.nominal / 2, 0.0, 0.0, self.nominal_preamplifier_v]
+        times, states = [np.array([0.0])], [np.array(state)[:, None]]
+        for begin, end, longest in zip(bounds, bounds[1:], (50e-12, 5e-12, 2e-12)):
+            try:
+                span = solve_ivp(self.slope, (begin, end), state, method="BDF", max_step=longest, rtol=1e-5, atol=1e-6)
+            except (RangeError, np.linalg.LinAlgError) as error:
+                raise TransientError(f"the latch transient at {self.corner.corner.name} failed: {error}") from None
+            if not span.success:
+                raise TransientError(f"the latch transient at {self.corner.corner.name} did not finish: {span.message}")
+            times.append(span.t[1:])
+            states.append(span.y[:, 1:])
+            state = span.y[:, -1]
+        return np.concatenate(times), np.concatenate(states, axis=1)
+
+    # differential
+    def responses(self):
+        """The output's response to each of SOURCES at the end of the evaluation."""
+        times, states = self.trajectory()
+        edge = self.reset - CLOCK_EDGE
+        grid = np.concatenate([np.arange(0.0, edge, RESET_STEP), np.arange(edge, self.reset + EVALUATION, EVALUATION_STEP)])
+        trajectory = [np.interp(grid, times, row) for row in states]
+        response = np.zeros((3, len(SOURCES)))
+        previous_mass = None
+        for index in range(1, len(grid)):
+            time, step = grid[index], grid[index] - grid[index - 1]
+            output, source, tail, gate = (row[index] for row in trajectory)
+            found = self.devices(time, output, source, tail, gate)
+            m3, m5, m1, m7 = found["M3"], found["M5"], found["M1"], found["M7"]
+            gs5, gs1, gs3 = m5["cgg"] - m5["cgd"], m1["cgg"] - m1["cgd"] + self.wires["p_lt"], m3["cgg"] - m3["cgd"]
+            gd1 = m1["cgd"] + self.wires["p_x"]
+            mass = np.zeros((3, 3))
+            # the gate-drain capacitances of the cross-coupled pairs see the output swing twice
+            mass[0, 0] = LOAD + self.wires["out"] + self.wires["between"] + m3["cdd"] + m5["cdd"] + 3 * (m3["cgd"] + m5["cgd"]) \
+                + gs3 + gs5 + m7["cdd"]
+            mass[0, 1] = mass[1, 0] = gs5
+            mass[1, 1] = self.wires["x"] + m5["cdd"] - m5["cgd"] + gs5 + m1["cdd"] + self.wires["p_x"]
+            mass[1, 2] = mass[2, 1] = -gd1
+            mass[2, 2] = self.wires["p"] + gd1 + gs1
+            reset_switch = m7["gds"] if output - self.clock(time) > 0 else 0.0
+            conductance = np.zeros((3, 3))
+            conductance[0, 0] = m3["gm"] + m5["gm"] - m3["gds"] - m5["gds"] - 2 * reset_switch
+            conductance[0, 1] = m5["gm"] + m5["gds"] + m5["gmbs"]
+            conductance[1, 0] = -m5["gm"] + m5["gds"]
+            conductance[1, 1] = -(m5["gm"] + m5["gds"] + m5["gmbs"] + m1["gds"])
+            conductance[1, 2] = -m1["gm"]
+            conductance[2, 2] = -1 / self.resistance
+            drive = np.zeros((3, len(SOURCES)))
+            drive[2, 0] = self.gain / self.resistance
+            drive[1, 1] = -m1["gm"]
+            drive[0, 2], drive[1, 2] = -m5["gm"], m5["gm"]
+            drive[0, 3] = -m3["gm"]
+            if previous_mass is None:
+                previous_mass = mass
+            # backward Euler on the charges, which the stiff reset switch needs
+            response = np.linalg.solve(mass - step * conductance, previous_mass @ response + step * drive)
+            previous_mass = mass
+        return dict(zip(SOURCES, response[0]))
+
+    def weights(self):
+        """Each device's shift of the trip point at the input per volt at its gate."""
+        found = self.responses()
+        if not abs(found["input"]) > 0:
+            raise TransientError(f"the latch does not respond to its input at {self.corner.corner.name}")
+        return {name: abs(found[name] / found["input"]) for name in SOURCES[1:]}

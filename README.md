@@ -4,18 +4,20 @@ celregen sizes a clocked comparator, a resistively loaded preamplifier driving t
 
 ## What is proved today
 
-The SKY130 comparator is still a first cut sized by hand calculation (doc/first_cut.rst). A design that the sizer found for SKY130 met every binding row after layout and R/C extraction, but its measured offset was 1.5 to 1.7 times the predicted one, outside the proof band, so it is not the block (Comparator model, Sized SKY130 design). With the loop's gate resistance now in the model, the sizer refuses SKY130 on the first cut's wiring, because τ at ss_hot lands 0.001 % above its 50 ps aim in the nearest design. The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst), and the model predicts every corner of the first cut (Comparator model).
+The SKY130 comparator is the sizer's design (latch at twice the first cut's fingers with 12 fingers in M5 and M6, a 120 uA tail, input pair at L 0.5 um and gm/ID 18, 6 um loads), laid out in Magic from designs/sky130/comparator.json and judged by signoff after R/C extraction, where every row that has a bench is met (SIGNOFF OPEN, with the noise and error-rate rows still pending). Its wiring, written back into designs/sky130/wiring.json, makes the sizer choose the same design again. The offset model weighs each latch device by a transient of the latch run from the device tables (Comparator model). The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst).
+
+The figures below are from `signoff run signoff/comparator_sky130.toml --only spec` on the working tree of the change that made this design the block.
 
 | Row | SKY130 | SG13G2 |
 |---|---|---|
-| tau, td_1mv, current | met at every corner after R/C extraction, on a reduced netlist held within 0.4 % of signoff's full one (Extraction) | sized and predicted (designs/sg13g2), no bench run yet |
-| model_tau, model_current | met at every corner after R/C extraction: measured over predicted is 1.03 to 1.06 for τ, with the wiring's gate resistance in the loop, and 1.00 to 1.07 for the current (the CI run at commit 5e5ae86) | no bench run yet |
-| offset_sigma, offset_3sigma, supply_step | met after R/C extraction at their corners: sigma 4.26 to 4.40 mV, mean ± 3 sigma within −12.1 and +13.7 mV, shift at most 0.84 mV (Testbenches) | no bench run yet |
-| model_offset_sigma | met at tt, ss_hot and ff_cold (1.13 to 1.18) | no bench run yet |
-| kickback (stretch) | measured, 7.6 mV at tt against 5 mV | no bench run yet |
-| noise, model_noise | no bench yet; a prototype outside the project gave 434 ± 27 uV at tt on the schematic, past the 400 uV limit, where the model predicts 312 uV | no bench yet |
+| tau, td_1mv, current | met at every corner after R/C extraction: τ 21.3 to 48.2 ps, td_1mv 0.162 to 0.349 ns, 164 to 244 uA | sized and predicted (designs/sg13g2); the decision and current benches ran once outside CI on the schematic (Comparator model) |
+| model_tau, model_current | met at every corner after R/C extraction: 0.955 to 1.009 for τ and 0.979 to 1.048 for the current | no sign-off configuration yet |
+| offset_sigma, offset_3sigma, supply_step | met at their corners: sigma 3.95 to 4.18 mV over 40 samples, mean ± 3 sigma within −12.9 and +12.0 mV, shift at most 0.84 mV | no bench run yet |
+| model_offset_sigma | met at tt, ss_hot and ff_cold, 1.22 to 1.33, close to the band's upper edge of 1.3333 | no bench run yet |
+| kickback (stretch) | met, at most 4.92 mV | no bench run yet |
+| noise, model_noise | no bench yet; a prototype outside the project gave 434 ± 27 uV at tt on the first cut's schematic, past the 400 uV limit | no bench yet |
 | error_rate | no error-detection loop yet | not a row |
-| area | 558.7 um2 (stretch) | no layout yet |
+| area (stretch) | met, 1,485 um2 | no layout yet |
 
 signoff/pending lists every row that is open, with its reason, and this table follows it as rows are met.
 
@@ -44,8 +46,8 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 | `make netlists` | writes comparator.spice, the xschem schematic comparator.sch and symbol comparator.sym in designs/KIT from comparator.json (`celregen write --kit KIT`) |
 | `make tables` | sweeps every device of both kits at every corner into build/tables/KIT/CORNER.csv (`celregen tables --kit KIT`) |
 | `make mismatch` | fits Pelgrom's law to 200 pairs at each W and L into build/tables/KIT/mismatch.json (`celregen mismatch --kit KIT`) |
-| `celregen size --kit KIT` | searches the grid for the design of least current that meets the limits and writes designs/KIT/comparator.json; on SKY130 it refuses today, with tau binding by 0.001 % (Comparator model) |
-| `python3 -m celregen.weights DESIGN WORK` | plants 1 mV at the gates of MP1, M1, M5 and M3 in turn and prints each one's shift of the trip point at tt, the latch weights that the offset model needs |
+| `celregen size --kit KIT` | searches the grid for the design of least current that meets the limits and writes designs/KIT/comparator.json |
+| `python3 -m celregen.weights DESIGN WORK` | plants 1 mV at the gates of MP1, M1, M5 and M3 in turn and prints each one's shift of the trip point at tt, the latch weights that the offset model's latch transient is checked against |
 | `make predictions` | predicts every corner of both designs into build/predictions/KIT.json (`celregen predictions --kit sky130 sg13g2`) |
 | `celregen wiring --kit sky130` | writes designs/sky130/wiring.json, the wiring capacitance of each net, from the reduced R/C netlist |
 | `make plots` | draws the device figures of doc/devices.rst into doc/figures/ |
