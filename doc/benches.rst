@@ -126,7 +126,11 @@ Both agree within 0.1 mV, and the shifts have the same sign.
 Kickback bench
 --------------
 
-Each input is driven from its source through 1 kOhm, and the input difference steps from 0 to +5 mV and to −5 mV, four cycles each. kick_mv is the largest peak-to-peak swing of v(inp) − v(inn) over the last cycle of each input, where the preamplifier has settled. On the first cut it is 7.6 mV at tt on the reduced R/C netlist (`signoff sim signoff/comparator_sky130.toml kickback --corner tt` on the working tree of this change), which misses the stretch row of 5 mV. The run takes 6.5 s at one core.
+Each input is driven from its source through 1 kOhm, and the input difference steps from 0 to +5 mV and to −5 mV, four cycles each. kick_mv is the largest peak-to-peak swing of v(inp) − v(inn) over the last cycle of each input, where the preamplifier has settled. Each window runs from a rising clock edge to 50 ps before the next input step. The windows first ran to the next rising edge, 100 ps past the start of the step, so the step itself was read as a kick. That gave 7.6 mV on the first cut and 4.7 mV on the sized block at tt, where the disturbance is 1.4 mV.
+
+On the reduced R/C netlist the bench gives 1.37, 1.20, 0.82, 1.70 and 2.07 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot (celregen.benches.run on the working tree of the change that moved the windows), against the stretch row's 5 mV. A run takes 15 to 17 s at one core.
+
+The kick is held to a hand calculation at tt in tests/test_kickback.py. When the clock rises, lt and both x nodes fall by about 0.88 V together. This pushes the preamplifier outputs down by about 220 mV and the inputs by 33 mV, equally on both sides, so none of it reaches v(inp) − v(inn). The differential part comes from the decision. The losing output discharges through its cross-coupled NMOS into its x node and on through the latch input device, which sits in triode once lt is at ground. Taken where the outputs have parted by the metastable level, the discharge is C_out·V_m/(2τ) = 74.1 fF × 0.854 V / (2 × 19.6 ps) = 1.61 mA, and across the 52.3 ohm channel of M1 it parts the x nodes by 84 mV. The 11.7 fF gate-drain capacitance of M1 against the 55.6 fF of its gate node (24.1 fF of M1 and 31.5 fF of the drain of MP2) passes 17.6 mV of that to pp − pn, and the 11.7 fF gate-drain capacitance of MP2 against its 140 fF gate passes 1.48 mV on to v(inp) − v(inn). The schematic's transient at tt agrees along the way, with 88 to 93 mV between the x nodes and 18.5 mV peak to peak on pp − pn, and the bench gives 1.52 mV on the schematic, 1.03 times the hand figure (`python3 -m pytest -q tests/test_kickback.py`).
 
 Crossings
 ---------

@@ -146,9 +146,9 @@ A second reading of the plan raised four cases. Each was tried with the shortest
      - The sizer ranks designs by their binding misses, then by their largest stretch miss, then by supply current (celregen/sizer.py), and tests/test_sizer.py holds that order with two designs given in either order. It does not yet hold the other stretch rows while it minimises the largest one.
    * - 3
      - No check reads the sizer's A and t0 or its predicted supply-step shift, so a gain ten times too high passes model_tau, error_rate and td_1mv.
-     - Held for the supply step: the predicted sigma at tt is 0.066 mV against 0.30 mV measured (Comparator model).
-     - tests/test_benches.py holds the input that A, t0 and τ predict for the measured 1 mV decision time on the schematic at tt within a factor of 2 of 1 mV (1.00 mV with the loop's gate resistance in the model, 0.49 mV without it). The supply-step sigma has no test yet, and its miss by a factor of 4.5 stands in the reason of celregen:sizer:comparator.
+     - Held for the supply step with the model of that time: the predicted sigma at tt was 0.066 mV against 0.30 mV measured. The latch transient now predicts 0.21 mV against 0.33 mV over 20 samples and 0.29 mV over 300 (Comparator model, Offset over 300 samples).
+     - tests/test_benches.py holds the input that A, t0 and τ predict for the measured 1 mV decision time on the schematic at tt within a factor of 2 of 1 mV, and holds the transient's move of M5's weight under the supply step to the offset bench with ±20 mV planted at M5, in sense and within a factor of 2. The predicted sigma of the shift is not held by a test, and it stands at 0.45 to 0.69 of the measured one in the reason of celregen:doc:design_review.
    * - 4
      - The crossings are run with the shortest bench, the current bench, which cannot see a latch that no longer decides.
      - Held. With M3 to M7 as regular devices at ss_cold, the current bench printed 113.5 uA, a pass, while the decision bench printed neither tau_ps nor td_1mv_ns (signoff sim, schematic, in a copy of the project).
-     - Every crossing runs the decision bench on the reduced R/C netlist (`python3 -m celregen.crossings`), which requires correct decisions of both signs as well as the tau and td_1mv limits. All twelve crossings met both rows, the slowest at 57.0 ps (Testbenches, Crossings), and tests/test_crossings.py holds the record to the present layout.
+     - Every crossing runs the decision bench on the reduced R/C netlist (`python3 -m celregen.crossings`), which requires correct decisions of both signs as well as the tau and td_1mv limits. All twelve crossings met both rows on the sized block, the slowest at 47.5 ps (Testbenches, Crossings), and tests/test_crossings.py holds the record to the present layout.

@@ -15,18 +15,19 @@ The configuration's variable `reduced` names the project's netlist, and `-D redu
 Reduction
 ---------
 
-The reduction works net by net, in three steps.
+The reduction works net by net, in three steps, and then merges fingers.
 
 1. The fingers of one device are drawn alike and carry the same current, so they share each terminal. A device is recognised by its model, W, L and the nets at its terminals.
 2. Every other node of the net's resistor network is eliminated by Kron reduction onto the device terminals, the net's label and its port. This keeps the resistance between the kept nodes exactly. The capacitance of an eliminated node is shared among the kept nodes in proportion to its voltage transfer from each of them, so the total is unchanged.
 3. A resistor is shorted where its resistance times the capacitance at its two nodes is below 0.1 ps. The capacitance at a node is its wiring plus the gate capacitance of every device terminal at it (8.0 fF/um² times W·L on SKY130, 12.9 fF/um² on SG13G2, the highest cgg/WL of the kit's devices at L = 2 um in strong inversion in the device tables). The smallest time constant is shorted first, and a port keeps its name.
+4. Fingers that share every node and parameter after the third step are written as one instance with m=N and mult=N. ngspice evaluates the model once for each instance, and the sized block has 314 fingers, which become 49 instances. The kit scales each instance's mismatch by 1/sqrt(l·w·mult), so an instance of mult=N has the spread of the sum of N independent fingers. Fingers whose drain and source are swapped stay apart. On the sized block at tt the decision, current and kickback benches print the same figures to every digit with and without the merge, and take a fifth to a third of the time. Over 40 mismatch samples at tt the merged netlist gives an offset sigma of 3.72 mV, where 300 samples of the unmerged one gave 3.74 mV (Offset over 300 samples).
 
 The first two steps hold the resistance that the latch current meets at a source or drain, which a rule on time constants alone cannot see, since that resistance acts through the device's transconductance and not through a capacitance. With only the third step, 950 resistors on 442 nodes remained, because every finger kept its own four terminals, and the decision bench took 43 s at ss_hot with τ 0.95 % below the full netlist's. With the bound raised to 1 ps it took 24 s, with τ 2.8 % low.
 
 Held to the full netlist
 ------------------------
 
-`python3 -m celregen.rc_compare` runs the decision and current benches at tt and ss_hot on both netlists, one core a run, and writes doc/rc_comparison.csv with a fingerprint of the full netlist. tests/test_reduce.py fails when the fingerprint differs from a fresh extraction, so the comparison is rerun whenever the layout changes, and it fails when a figure is off by more than 2 % (τ and td_1mv) or 1 % (current). It is not run in CI, because the full netlist costs about 1,700 core-seconds for these four runs on the sized block. The record of the present layout, from `python3 -m celregen.rc_compare` on the working tree of the change that made the sized design the block, with other runs on the machine, so the seconds are high:
+`python3 -m celregen.rc_compare` runs the decision and current benches at tt and ss_hot on both netlists, one core a run, and writes doc/rc_comparison.csv with a fingerprint of the full netlist. tests/test_reduce.py fails when the fingerprint differs from a fresh extraction, so the comparison is rerun whenever the layout changes, and it fails when a figure is off by more than 2 % (τ and td_1mv) or 1 % (current). It is not run in CI, because the full netlist costs about 1,700 core-seconds for these four runs on the sized block. The record of the present layout, from `python3 -m celregen.rc_compare` on the working tree of the change that made the sized design the block, with other runs on the machine, so the seconds are high. The reduced netlist of that run had its fingers still apart; the merged one gives the same figures:
 
 ==========  ======  ===========  ===========  ============  ===========  ==========
 Figure      Corner  Reduced      Full         Difference    Reduced (s)  Full (s)

@@ -107,7 +107,10 @@ def test_the_real_extraction_keeps_its_capacitance_and_devices():
     full = full_netlist()
     reduced = reduce.reduce(KIT, full)
     assert reduced.capacitance() == pytest.approx(full.capacitance(), rel=0.01)
-    assert [name for name, *_ in reduced.devices] == [name for name, *_ in full.devices]
+    fingers = lambda netlist: sorted((model, parameters.get("w", 0.0), parameters["l"]) for _, _, model, parameters, _ in netlist.devices
+                                     for _ in range(round(parameters.get("m", 1.0))))
+    assert fingers(reduced) == fingers(full)
+    assert len(reduced.devices) < len(full.devices) / 3
     assert len(reduced.resistors) < len(full.resistors) / 5
     assert set(reduced.ports) <= {node for _, nodes, _, _, _ in reduced.devices for node in nodes} | set(reduced.ports)
 
@@ -169,6 +172,15 @@ def test_the_gate_resistance_weights_each_gate_by_its_area():
     assert reduce.gate_resistance(netlist, "outp", "outn") == pytest.approx(expected, rel=1e-9)
 
 
+def test_a_merged_gate_weighs_as_its_fingers():
+    # three fingers at outp__3 as one instance of m=3 against one finger at outp__4
+    devices = ["X0 outp__1 outn xp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15",
+               "X1 outn outp__3 xn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=3 mult=3",
+               "X2 outn outp__4 xn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15"]
+    netlist = loop([("outp__1", "outp__3", 100), ("outp__1", "outp__4", 200)], devices)
+    assert reduce.gate_resistance(netlist, "outp", "outn") == pytest.approx((3 * 100 + 200) / 4, rel=1e-9)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_two_paths_to_one_gate_in_either_order(order):
     # 300 ohms in parallel with 600 ohms from the drain to both gates at outp__3
@@ -184,3 +196,27 @@ def test_a_loop_without_a_driver_or_a_path_fails():
     cut = loop([("outp__1", "outp__2", 100), ("outp__3", "outp__4", 50)])
     with pytest.raises(reduce.ReduceError, match="no resistive path"):
         reduce.gate_resistance(cut, "outp", "outn")
+
+
+MERGED = """.subckt pair a b c vss
+X1 a b c vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+X2 a b c vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+X3 c b a vss sky130_fd_pr__nfet_01v8 w=1 l=0.5
+X4 a b c vss sky130_fd_pr__nfet_01v8 w=1 l=0.35
+.ends pair
+"""
+
+
+def test_fingers_in_parallel_become_one_instance():
+    merged = reduce.merge(reduce.parse(MERGED))
+    found = {name: (nodes, parameters.get("m"), parameters.get("mult"), words) for name, nodes, _, parameters, words in merged.devices}
+    assert found["X1"] == (["a", "b", "c", "vss"], 2.0, 2.0, ["w=1", "l=0.5", "m=2", "mult=2"])
+    # swapped drain and source, or another length, stay apart
+    assert found["X3"][1] is None and found["X4"][1] is None
+    assert len(merged.devices) == 3
+
+
+def test_a_device_with_a_multiplier_already_fails():
+    with pytest.raises(reduce.ReduceError, match="X2 already carries a multiplier"):
+        reduce.merge(reduce.parse(MERGED.replace("X2 a b c vss sky130_fd_pr__nfet_01v8 w=1 l=0.5",
+                                                 "X2 a b c vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2")))

@@ -61,9 +61,10 @@ set finish = $&finish
 tran 20p $finish
 let difference = v(inp) - v(inn)
 let kick = 0
+* each window ends 50 ps before the next input step, which would otherwise count as a kick
 foreach segment 1 2 3
   let begin = edge + (4 * $segment - 1) * tclk
-  let end = begin + tclk
+  let end = begin + tclk - 3 * tedge
   set begin = $&begin
   set end = $&end
   meas tran high max difference from=$begin to=$end

@@ -14,7 +14,7 @@ The figures below are from `signoff run signoff/comparator_sky130.toml --only sp
 | model_tau, model_current | met at every corner after R/C extraction: 0.955 to 1.009 for τ and 0.979 to 1.048 for the current | no sign-off configuration yet |
 | offset_sigma, offset_3sigma, supply_step | met at their corners: sigma 3.95 to 4.18 mV over 40 samples, mean ± 3 sigma within −12.9 and +12.0 mV, shift at most 0.84 mV | no bench run yet |
 | model_offset_sigma | met at tt, ss_hot and ff_cold, 1.22 to 1.33, close to the band's upper edge of 1.3333 | no bench run yet |
-| kickback (stretch) | met, at most 4.92 mV | no bench run yet |
+| kickback (stretch) | met, 0.82 to 2.07 mV over the corners | no bench run yet |
 | noise, model_noise | no bench yet; a prototype outside the project gave 434 ± 27 uV at tt on the first cut's schematic, past the 400 uV limit | no bench yet |
 | error_rate | no error-detection loop yet | not a row |
 | area (stretch) | met, 1,485 um2 | no layout yet |
