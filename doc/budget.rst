@@ -6,17 +6,19 @@ CI must finish within 60 minutes on two cores. The benches are budgeted in secon
 Measured runs
 -------------
 
-The bench figures are wall times of one `signoff sim` run pinned to one core (taskset -c 0 or 1), which includes signoff's own preparation. The SKY130 figures are from the layout of commit e913248 with the contact coverage of the R/C extraction (Extraction), at tt and ss_hot. The reduced R/C netlist is the one that the block is signed off on, and the full one is signoff's own extraction with every resistor. The C-only figures were taken in a scratch copy with `parasitics = "c"`.
+The sized block has 314 fingers. Its reduced R/C netlist merges the fingers that share every node into 49 instances of m=N (Extraction), because ngspice evaluates a model once for each instance. The SKY130 figures below are wall times of one run of the netlisted bench by celregen.benches.run, pinned to one core with taskset while other work ran on the remaining cores, on the working tree of commit 9f74345. The runs of the unmerged netlist are from the reduced-against-full comparison at the same layout (Extraction), with other runs on the machine.
 
-=========================  ==========  ==============  =============  ===========
-Work                       Budget (s)  Reduced R/C     Full R/C       C only
-=========================  ==========  ==============  =============  ===========
-decision, one corner       25          18.6 to 19.6    105.8 to 109.2 11.8 to 13.2
-current, one corner        10          6.2 to 6.5      26.6 to 28.3   4.1 to 4.4
+=========================  ==========  ==============  ===============  =============
+Work                       Budget (s)  Merged R/C      Unmerged R/C     Full R/C
+=========================  ==========  ==============  ===============  =============
+decision, one corner       25          11.6 to 13.6    34.4 to 45.3     389.7 to 962.5
+current, one corner        10          6.1             9.5 to 12.2      192.3 to 199.9
+offset, one sample         12          7.3 to 8.3      17 to 25
+kickback, one corner       15          5.6             8.4
 DRC, LVS and extraction    200         8 in all
-=========================  ==========  ==============  =============  ===========
+=========================  ==========  ==============  ===============  =============
 
-The reduced netlist costs 1.5 to 1.6 times the C-only one, because every net keeps a node for each device's terminal (57 nodes and 130 resistors, against 572 nodes and 1,981 resistors in the full netlist). The decision bench takes about the same number of time points on either netlist (16,445 on the C-only one and 15,731 on a first version of the reduced one, at ss_hot), so the extra cost is in each iteration. The figures of benches that do not exist yet are scaled from the C-only costs by 1.55.
+The first cut's figures, before the sizer, were 18.6 to 19.6 s for the decision bench and 6.2 to 6.5 s for the current bench on its reduced netlist of 120 fingers, at the layout of commit e913248. The reduced netlist costs 1.5 to 1.6 times the C-only one, because every net keeps a node for each device's terminal (57 nodes and 130 resistors, against 572 nodes and 1,981 resistors in the full netlist). The decision bench takes about the same number of time points on either netlist (16,445 on the C-only one and 15,731 on a first version of the reduced one, at ss_hot), so the extra cost is in each iteration. The figures of benches that do not exist yet are scaled from the C-only costs by 1.55.
 
 SG13G2 has no comparator of its own until the sizer writes one. Its figures were taken on a stand-in, the first-cut netlist with every device mapped to sg13_lv_nmos or sg13_lv_pmos and rhigh loads, written in a scratch copy and not committed, under a configuration of the same benches with the kit's conditions. The SKY130 figures beside them were taken the same way, on the schematic at tt, at the same commit. The library figure is a deck of the comparator and an operating point only, and the short transient is two clock cycles at a 2 ps step, less the library figure.
 
@@ -56,12 +58,13 @@ The decision bench spends almost all of its time in transients. Every search ste
 Whole CI run
 ------------
 
-`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 31e494e, with an empty HOME, took 1,152 s in all: tables 29 s, mismatch fit 76 s, layout, extraction and benches 4 s, predictions 7 s, tests 166 s (both kits resized by the sizer) and the sign-off 861 s, of which the specification took 417 s and the four faults 443 s. The same stages ran about 1.7 times faster than at commit 496ded2, on the same two cores, so the machine's speed varies between sessions and the budget below keeps the slower figures. At commit 496ded2 the run took 1,950 s in all: tables 49 s, mismatch fit 130 s, layout, extraction and benches 5 s, predictions 13 s, tests 137 s and the sign-off 1,608 s. Of the sign-off, the specification took 751 s (decision, current and kickback at five corners, and the offset bench's 120 samples) and the four faults 857 s, most of it the 100 offset runs of the two half-width faults. The same stages before the sign-off took 279 s at commit 9241579, so they vary by about a fifth from run to run on this machine. Nothing else ran on the two cores.
+`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 9f74345, with an empty HOME, took 1,114 s in all: tables 27 s, mismatch fit 83 s, layout, extraction and benches 3 s, predictions 35 s (the latch transient at the offset corners of both kits), tests 346 s (both kits resized by the sizer, 75 and 105 s) and the sign-off 612 s, of which the specification took 280 s and the four faults 331 s. At commit eb75ba9, the same block with its fingers apart in the reduced netlist, the run took 3,131 s: specification 1,292 s, faults 1,375 s, tests 313 s. Other work ran on the machine's other cores during both runs, and none on the two cores. Earlier runs of the first cut took 1,102 to 1,950 s on the same two cores, so the machine's speed varies by about a half between sessions.
+
 
 Budget table
 ------------
 
-The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on the schematic for SG13G2. Lines marked as estimates are budgets for benches that do not exist yet, and each bench is timed against its line before it lands. A cycle costs about 0.42 s on the reduced R/C netlist (0.27 s C-only, times 1.55) and 0.26 s on the SG13G2 schematic.
+The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on the schematic for SG13G2. Lines marked as estimates are budgets for benches that do not exist yet, and each bench is timed against its line before it lands. A clock cycle of the offset bench costs about 0.3 s on the merged R/C netlist of the sized block, and 0.26 s on the SG13G2 schematic.
 
 .. list-table::
    :header-rows: 1
@@ -74,38 +77,38 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
    * - install, tables, mismatch fit, layout, extraction, predictions, benches, tests
      -
      -
-     - 700
-     - at most 668 measured (334 s on two cores at commit 496ded2 less the sign-off), with the sizer's resize of SG13G2 in the tests
+     - 1,000
+     - 988 measured (494 s on two cores at commit 9f74345 less the sign-off), with the sizer's resize of both kits in the tests
    * - DRC, LVS, extraction
      -
      -
-     - 200
+     - 100
      - 8 measured
    * - SKY130 decision, 5 corners
      - 5
-     - 25
-     - 125
-     - 18.6 to 19.6 measured
+     - 16
+     - 80
+     - 11.6 to 13.6 measured
    * - SKY130 current, 5 corners
      - 5
      - 10
      - 50
-     - 6.2 to 6.5 measured
+     - 6.1 measured
    * - SKY130 offset, 40 samples at 3 corners
      - 120
-     - 12
-     - 1,440
-     - 9.4 measured at tt, 25 cycles: two settling cycles, both range ends and 13 bits, then the supply-step search as 7 bits within ±4 mV of the unstepped result after one settling cycle
+     - 10
+     - 1,200
+     - 7.3 to 8.3 measured, 25 cycles: two settling cycles, both range ends and 13 bits, then the supply-step search as 7 bits within ±4 mV of the unstepped result after one settling cycle
    * - SKY130 noise, 5 corners
      - 5
      - 275
      - 1,375
-     - target, against an estimate of 290 s for 7 levels of 100 decisions and 20 settling cycles at 0.40 s
+     - target, against an estimate of 220 s for 7 levels of 100 decisions and 20 settling cycles at 0.3 s
    * - SKY130 kickback, 5 corners
      - 5
-     - 15
-     - 75
-     - 6.5 measured at tt
+     - 8
+     - 40
+     - 5.6 measured at tt
    * - error-detection loop at tt
      - 1
      - 550
@@ -138,15 +141,15 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      - estimate
    * - faults: offset_3sigma 40 runs, supply_step 60, decision 5, LVS, guard ring
      - 105
-     - 9.4 and 20
-     - 1,060
-     - with M5 at half width the trip point moves to 45.6 mV, inside the search range, so every offset run takes its 25 cycles; 5 decision runs and 20 s of layout checks
+     - 10 and 16
+     - 1,100
+     - 662 measured at commit 9f74345 (331 s on two cores) without the guard ring; with M5 at half width every offset run takes its 25 cycles
    * - total
      -
      -
-     - 7,185
-     - 59.9 minutes on two cores
+     - 7,105
+     - 59.2 minutes on two cores
 
-CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The table now passes that by 705 core-seconds, because the half-width faults do not stop at the range ends as the earlier line assumed and the stages before the sign-off grew with the sizer's tests, and the benches still to land must recover it. Scaled by the R/C netlist's 1.55, the plan before this recount came to 62.6 minutes. The offset search was shortened to 25 cycles by searching the supply step only near the unstepped result, and the error-detection loop is budgeted from its cycle count. No row and no sample was dropped. The SKY130 noise runs are the costliest line, and the noise bench must fit 275 s a run at one core when it lands, 15 s under the estimate from the cost of a cycle.
+CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The lines of the work that exists were recounted from the run at commit 9f74345, each a little above its measured cost, and the table still passes the reserve by 625 core-seconds. The work that exists costs 2,228 core-seconds today (1,114 s on two cores), so the overrun lies in the estimates of the SKY130 noise bench, the error-detection loop and the SG13G2 benches, and each of them must come in under its line when it lands. No row and no sample was dropped.
 
-The decision, current and offset benches, the layout checks, the extraction, the four faults, the device tables, the mismatch fit and the sizer exist so far.
+The decision, current, offset and kickback benches, the layout checks, the extraction, the four faults, the device tables, the mismatch fit and the sizer exist so far.

@@ -51,7 +51,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - A supply step moves the preamplifier output common mode and, through the latch pair's mismatch, the trip point by several mV against a ±1 mV row.
      - medium
      - The model predicts the shift and the sizer holds it as a constraint.
-     - The offset bench measures the shift, and supply_step holds at tt, ss_hot and ff_cold on the sized block (largest 0.84 mV in 20 samples). The model runs its latch transient with the supply, the clock's high level and the preamplifier outputs stepped down 0.5 ns before the deciding edge, and the sizer holds the predicted sigma as a constraint. It predicts 0.21, 0.19 and 0.14 mV of sigma against 0.33, 0.28 and 0.32 mV measured, so it still gives 0.45 to 0.69 of the shift (Comparator model). tests/test_benches.py plants ±20 mV at the gates of M5 and runs the offset bench on the schematic at tt: the trip point moves as the decision bench finds, the latch transient's weight of M5 lies within 20 % of it, and the supply step moves it in the sense and within a factor 2 of the transient's prediction.
+     - The offset bench measures the shift, and supply_step holds at tt, ss_hot and ff_cold on the sized block (largest 0.91 mV in 20 samples, and one of 300 samples at tt reached −1.09 mV). The model runs its latch transient with the supply, the clock's high level and the preamplifier outputs stepped down 0.5 ns before the deciding edge, and the sizer holds the predicted sigma as a constraint. It predicts 0.21, 0.19 and 0.14 mV of sigma against 0.43, 0.36 and 0.42 mV over 20 samples and 0.29 mV over 300 at tt, so it still gives a third to two thirds of the shift (Comparator model). tests/test_benches.py plants ±20 mV at the gates of M5 and runs the offset bench on the schematic at tt: the trip point moves as the decision bench finds, the latch transient's weight of M5 lies within 20 % of it, and the supply step moves it in the sense and within a factor 2 of the transient's prediction.
    * - 9
      - Forty samples put the measured sigma within 0.78 to 1.22 of the true one, and trnoise differs from run to run.
      - medium
@@ -146,8 +146,8 @@ A second reading of the plan raised four cases. Each was tried with the shortest
      - The sizer ranks designs by their binding misses, then by their largest stretch miss, then by supply current (celregen/sizer.py), and tests/test_sizer.py holds that order with two designs given in either order. It does not yet hold the other stretch rows while it minimises the largest one.
    * - 3
      - No check reads the sizer's A and t0 or its predicted supply-step shift, so a gain ten times too high passes model_tau, error_rate and td_1mv.
-     - Held for the supply step with the model of that time: the predicted sigma at tt was 0.066 mV against 0.30 mV measured. The latch transient now predicts 0.21 mV against 0.33 mV over 20 samples and 0.29 mV over 300 (Comparator model, Offset over 300 samples).
-     - tests/test_benches.py holds the input that A, t0 and τ predict for the measured 1 mV decision time on the schematic at tt within a factor of 2 of 1 mV, and holds the transient's move of M5's weight under the supply step to the offset bench with ±20 mV planted at M5, in sense and within a factor of 2. The predicted sigma of the shift is not held by a test, and it stands at 0.45 to 0.69 of the measured one in the reason of celregen:doc:design_review.
+     - Held for the supply step with the model of that time: the predicted sigma at tt was 0.066 mV against 0.30 mV measured. The latch transient now predicts 0.21 mV against 0.43 mV over 20 samples and 0.29 mV over 300 (Comparator model, Offset over 300 samples).
+     - tests/test_benches.py holds the input that A, t0 and τ predict for the measured 1 mV decision time on the schematic at tt within a factor of 2 of 1 mV, and holds the transient's move of M5's weight under the supply step to the offset bench with ±20 mV planted at M5, in sense and within a factor of 2. The predicted sigma of the shift is not held by a test, and it stands at a third to two thirds of the measured one in the reason of celregen:doc:design_review.
    * - 4
      - The crossings are run with the shortest bench, the current bench, which cannot see a latch that no longer decides.
      - Held. With M3 to M7 as regular devices at ss_cold, the current bench printed 113.5 uA, a pass, while the decision bench printed neither tau_ps nor td_1mv_ns (signoff sim, schematic, in a copy of the project).
