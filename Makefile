@@ -1,9 +1,10 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KITS := sky130 sg13g2
 
-.PHONY: all netlists tables mismatch predictions plots layout extract benches test signoff clean
+.PHONY: all netlists tables mismatch predictions plots layout extract benches check-guard-ring test signoff clean
 
 all: netlists tables mismatch predictions layout extract benches
 
@@ -43,6 +44,10 @@ build/layout/sky130/comparator_rc.spice: build/layout/sky130/comparator.gds celr
 
 benches:
 	$(PYTHON) -m celregen benches --kit sky130
+
+# not yet part of all or CI, since the present layout has no guard rings
+check-guard-ring: build/layout/sky130/comparator.gds
+	$(PYTHON_EXE) layout/sky130/check_guard_ring.py build/layout/sky130/comparator.gds
 
 test: tables mismatch extract predictions
 	$(PYTHON) -m pytest -q tests

@@ -3,13 +3,13 @@ import re
 import sys
 from pathlib import Path
 
-from . import decision
+from . import decision, noise
 from .design import predictions_path
 from .kits import ROOT, read_json, read_printed
 
 # bench: the measured figure and the ratio printed for it
 RATIOS = {"decision": ("tau_ps", "tau_ratio", "tau_ps"), "current": ("idd_ua", "idd_ratio", "idd_ua"),
-          "offset": ("vos_mv", "vos_ratio", "offset_sigma_mv")}
+          "offset": ("vos_mv", "vos_ratio", "offset_sigma_mv"), "noise": ("vn_uv", "vn_ratio", "noise_uv")}
 PRINTED = {name: re.compile(rf"\s*(?:const\.)?({name})\s*=\s*(\S+)\s*$") for name in ("idd_ua", "vos_mv")}
 
 
@@ -31,6 +31,9 @@ def measured(bench, text):
     if bench == "decision":
         figures = decision.figures(decision.read(text))
         return figures, figures.get("tau_ps")
+    if bench == "noise":
+        figures = noise.figures(noise.read(text))
+        return figures, figures.get("vn_uv")
     name = RATIOS[bench][0]
     return {}, read_printed(text, PRINTED[name], ProofError).get(name)
 
@@ -41,7 +44,7 @@ def ratios(kit_name, bench, text, corner, root=ROOT):
     _, ratio, figure = RATIOS[bench]
     try:
         figures, value = measured(bench, text)
-    except decision.LogError as error:
+    except (decision.LogError, noise.NoiseError) as error:
         raise ProofError(str(error)) from None
     predicted = prediction(kit_name, corner, root)
     if figure not in predicted or not predicted[figure] > 0:

@@ -123,6 +123,35 @@ Sample    vos_mv (bench)   bisection       vos_shift_mv (bench)  bisection
 
 Both agree within 0.1 mV, and the shifts have the same sign.
 
+Noise bench
+-----------
+
+The noise bench measures the input-referred noise from an S-curve. Before the transient it takes three things from small-signal analyses. The capacitance across the outputs at the reset point comes from an AC analysis with a current across the outputs. The preamplifier's input-referred density at 316 MHz, above the flicker corner and below its pole, comes from .noise at the same point. The noise current of the latch devices across the outputs at 1 GHz comes from .noise with the clock held high, once at the metastable point with the outputs' difference held by a noiseless conductance, and once each with both outputs pinned at 0.75 and 0.9 of the supply.
+
+The transient first finds the trip point without noise by the offset bench's successive approximation, 13 bits over ±100 mV after two settling cycles, with both ends of the range decided first. Where both ends decide alike it prints ``bracket = 0`` and nothing more. Otherwise it applies seven levels around the trip point with the noise on, 100 decisions each, spread over ±1.5 times the preamplifier's own noise (guess_uv).
+
+The noise sources are trrandom sources, redrawn once a clock cycle 1 ns after each deciding edge. Forty-one of them weight raised-cosine pulses 20 ps apart, from 0.7 ns before the edge to 0.1 ns after it, so that the input carries a white density equal to the preamplifier's. Twenty-three more, 10 ps apart from 20 ps before the edge to 200 ps after it, drive a current across the outputs whose density follows the outputs' common level between the three latch points. One more puts a Gaussian charge of sqrt(kT·C) across the outputs 10 ps after the edge, where the reset switch has opened and a charge moves the trip point most. A single trrandom source of 20 ps sample time would set a breakpoint every 20 ps, after each of which ngspice cuts the step to a tenth, and it took six times as many steps. Two pilot capacitors that the error control sees hold the step near 17 ps while the input samples are on, because without them the step grows to 100 ps and undersamples the noise. The decisions are read after the run, 1.5 ns after each edge, from the outputs interpolated on a 20 ps grid. The parameter known switches the device sources off and adds one source of that sigma at the input, held for each clock period.
+
+``python3 -m celregen.proof sky130 noise`` fits a probit to the seven counts (celregen/noise.py) and prints vn_uv, its standard error vn_error_uv, the fitted centre and vn_ratio, which is vn_uv over the predicted noise_uv.
+
+The figures below come from the deck that ``celregen benches --kit sky130`` netlists, run as ``celregen.benches.run`` runs it with the corner's models and supply, with ``.option seed=1`` added, alone under ``taskset -c 5``, on the working tree of the change that adds the bench.
+
+===========  ======  ============  =========  ========
+Netlist      Corner  vn_uv         vn_ratio   Run time
+===========  ======  ============  =========  ========
+schematic    tt      642 ± 61 uV   2.78       203 s
+reduced R/C  tt      513 ± 41 uV   2.22       69 s
+reduced R/C  ss_hot  584 ± 46 uV   2.24       73 s
+===========  ======  ============  =========  ========
+
+Each source alone on the schematic at tt, with 50 decisions a level, gives 334 ± 30 uV for the preamplifier, 496 ± 55 uV for the latch devices and 132 ± 15 uV for the reset charge. The latch devices weigh so much because the latch input pair works in triode while it integrates, at 0.1 to 0.4 V from drain to source and 0.85 to 1.3 V from gate to source, so its channel noise is large against its transconductance. With the metastable point's density throughout, the latch devices alone give 210 ± 19 uV, the low end of what the three points allow.
+
+With the device sources off and a source of 300 uV at the input, the reduced R/C netlist at tt gives 320.6 ± 21.4, 292.8 ± 18.8 and 313.2 ± 20.7 uV for seeds 1 to 3 at 700 decisions, and 296.7 ± 9.2 uV at 3,010 decisions. The schematic gives 285.7 ± 18.2 uV at 700. tests/test_noise_bench.py runs the first of these.
+
+The bench leaves out the kT/C of the sources of M5 and M6 and all flicker noise. The raised-cosine samples pass 96 % of the input noise's power through the preamplifier's pole and about 90 % of the latch current's through a one-pole latch of 31 to 48 ps. The latch densities come from DC points, whose static current the transient reaches only after the clock has risen.
+
+The deck is written by benches/sky130/make_noise_sch.py from its control block, benches/sky130/noise_control.spice, because its banks of noise sources are regular.
+
 Kickback bench
 --------------
 

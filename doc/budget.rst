@@ -101,9 +101,9 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      - 7.3 to 8.3 measured, 25 cycles: two settling cycles, both range ends and 13 bits, then the supply-step search as 7 bits within ±4 mV of the unstepped result after one settling cycle
    * - SKY130 noise, 5 corners
      - 5
-     - 275
-     - 1,375
-     - target, against an estimate of 220 s for 7 levels of 100 decisions and 20 settling cycles at 0.3 s
+     - 90
+     - 450
+     - 60 to 73 measured alone at one core at tt and ss_hot
    * - SKY130 kickback, 5 corners
      - 5
      - 8
@@ -147,9 +147,9 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
    * - total
      -
      -
-     - 7,105
-     - 59.2 minutes on two cores
+     - 6,180
+     - 51.5 minutes on two cores
 
-CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The lines of the work that exists were recounted from the run at commit 9f74345, each a little above its measured cost, and the table still passes the reserve by 625 core-seconds. The work that exists costs 2,228 core-seconds today (1,114 s on two cores), so the overrun lies in the estimates of the SKY130 noise bench, the error-detection loop and the SG13G2 benches, and each of them must come in under its line when it lands. No row and no sample was dropped.
+CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The lines of the work that exists were recounted from the run at commit 9f74345, each a little above its measured cost, and the noise bench landed at 90 s a run against its 275 s target, so the table stays 300 core-seconds inside the reserve. The work that existed before the noise bench cost 2,228 core-seconds (1,114 s on two cores at commit 9f74345). The error-detection loop and the SG13G2 benches are still estimates and must come in under their lines when they land. No row and no sample was dropped.
 
-The decision, current, offset and kickback benches, the layout checks, the extraction, the four faults, the device tables, the mismatch fit and the sizer exist so far.
+The decision, current, offset, noise and kickback benches, the layout checks, the extraction, the four faults, the device tables, the mismatch fit and the sizer exist so far.

@@ -56,7 +56,7 @@ The plan was reviewed before design work began, for faults in ordinary operation
      - Forty samples put the measured sigma within 0.78 to 1.22 of the true one, and trnoise differs from run to run.
      - medium
      - The offset is aimed at 3.7 mV, checked once with 300 samples, and the noise sources are trrandom.
-     - The offset is aimed at 3.7 mV in the sizer, and the first cut measures 4.26 to 4.40 mV over 40 samples. The 300-sample run at tt gives 4.52 mV, and the 40-sample sigma is 0.95 of it (Offset over 300 samples). Not built yet: the noise bench with trrandom sources.
+     - The offset is aimed at 3.7 mV in the sizer, and the sized block measures 3.49 to 3.78 mV over 40 samples in CI. The 300-sample run at tt gives 3.74 mV, and the 40-sample sigma of the CI run at commit 9f74345 is 0.99 of it (Offset over 300 samples). The noise bench draws every source from trrandom, redrawn once a cycle, so the S-curve repeats under signoff's seed (Testbenches, Noise bench).
    * - 10
      - A fault added while its target row is still pending is reported as failing without the fault too, and its item can't be listed.
      - medium
@@ -111,7 +111,7 @@ The first cut changed four parts of the plan: the decision fit gained a memory t
      - Seven noise levels over ±2.5σ with 100 decisions each give the probit sigma a 6.3 % standard error, so a correct bench fails a 10 % check for about one seed in eight.
      - medium
      - Levels within ±1.5σ, the error printed beside vn_uv, and the check against a known source run once outside CI with about 3,000 decisions.
-     - Not built yet (noise bench).
+     - The noise bench spreads its seven levels over ±1.5 times the preamplifier's own noise, which is about ±1.0 of the measured sigma, and the post script prints the standard error (about 8 %) beside vn_uv. With the device sources off and 300 uV at the input, 3,010 decisions gave 296.7 ± 9.2 uV on the reduced R/C netlist at tt, run once outside CI, and tests/test_noise_bench.py holds the 700-decision run to three printed errors of 300 uV.
    * - 18
      - At ss_cold an input pair denser than about 2 uA/um leaves the tail mirror out of saturation, so a model that keeps the mirror's ID/W predicts full current there.
      - medium
@@ -139,7 +139,7 @@ A second reading of the plan raised four cases. Each was tried with the shortest
    * - 1
      - The noise bench takes its densities at the clk-high metastable point, where M7 is off, so the kT/C that M7 leaves between the outputs when it opens is missed by the bench and by the model.
      - Held, though smaller than feared. The capacitance a side during reset is 37 to 41 fF, so sqrt(2kT/C) is 417 to 518 uV between the outputs. A charge planted at the clock edge and cancelled by bisection of the input gives a sensitivity of 0.105 (tt), 0.286 (ss_cold) and 0.111 (ss_hot), and the sources of M5 and M6 add a smaller term. The reset noise at the input is 59 to 64 uV at tt, 142 uV at ss_cold and 68 to 74 uV at ss_hot, up to 13 % of the variance that the 400 uV limit allows. The .noise density of M7 at the clk-high point is zero, as the case says. These were transient and AC runs of the schematic with typical passives, outside the benches, and no S-curve was run.
-     - Not built yet. The noise bench must inject one Gaussian charge per clock edge across the outputs, sized from kT and the capacitance across M7, and the sizer's noise model must add each node's sensitivity times its kT/C. Both stand in the reasons of the noise and model_noise rows of signoff/pending.
+     - The noise bench injects one Gaussian charge of sqrt(kT·C) across the outputs 10 ps after each rising edge, C taken from an AC analysis across the outputs at the reset point, and alone on the schematic at tt it gives 132 ± 15 uV. The kT/C of the sources of M5 and M6 is in neither the bench nor the model, and the model's reset term stands in the reasons of the noise and model_noise rows of signoff/pending.
    * - 2
      - On SG13G2 every performance row is stretch, so a sizer that only holds binding rows picks the cheapest useless design, and one that holds stretch rows finds none where τ misses at ss_cold.
      - Not tried by simulation. On SG13G2 the sizer's least stretch miss is τ at ss_cold, 156.5 ps against 60 ps.

@@ -27,17 +27,17 @@ The first two steps hold the resistance that the latch current meets at a source
 Held to the full netlist
 ------------------------
 
-`python3 -m celregen.rc_compare` runs the decision and current benches at tt and ss_hot on both netlists, one core a run, and writes doc/rc_comparison.csv with a fingerprint of the full netlist. tests/test_reduce.py fails when the fingerprint differs from a fresh extraction, so the comparison is rerun whenever the layout changes, and it fails when a figure is off by more than 2 % (τ and td_1mv) or 1 % (current). It is not run in CI, because the full netlist costs about 1,700 core-seconds for these four runs on the sized block. The record of the present layout, from `python3 -m celregen.rc_compare` on the working tree of the change that made the sized design the block, with other runs on the machine, so the seconds are high. The reduced netlist of that run had its fingers still apart; the merged one gives the same figures:
+`python3 -m celregen.rc_compare` runs the decision and current benches at tt and ss_hot on both netlists, one core a run, and writes doc/rc_comparison.csv with a fingerprint of the full netlist. tests/test_reduce.py fails when the fingerprint differs from a fresh extraction, so the comparison is rerun whenever the layout changes, and it fails when a figure is off by more than 2 % (τ and td_1mv) or 1 % (current). It is not run in CI, because the full netlist costs about 1,700 core-seconds for these four runs on the sized block. The record of the present layout, from `python3 -m celregen.rc_compare` on the working tree of the change that adds the noise bench, with other runs on the machine:
 
 ==========  ======  ===========  ===========  ============  ===========  ==========
 Figure      Corner  Reduced      Full         Difference    Reduced (s)  Full (s)
 ==========  ======  ===========  ===========  ============  ===========  ==========
-tau_ps      tt      30.37        30.37        −0.01 %       45.3         962.5
-td_1mv_ns   tt      0.2242       0.2254       −0.51 %       45.3         962.5
-tau_ps      ss_hot  48.20        48.26        −0.12 %       34.4         389.7
-td_1mv_ns   ss_hot  0.3354       0.3362       −0.25 %       34.4         389.7
-idd_ua      tt      195.06       194.52       +0.28 %       12.2         192.3
-idd_ua      ss_hot  190.78       190.55       +0.12 %       9.5          199.9
+tau_ps      tt      30.37        30.37        −0.01 %       13.6         971.9
+td_1mv_ns   tt      0.2242       0.2254       −0.51 %       13.6         971.9
+tau_ps      ss_hot  48.20        48.26        −0.12 %       11.7         425.9
+td_1mv_ns   ss_hot  0.3354       0.3362       −0.25 %       11.7         425.9
+idd_ua      tt      195.06       194.52       +0.28 %       4.0          161.2
+idd_ua      ss_hot  190.78       190.55       +0.12 %       4.3          125.6
 ==========  ======  ===========  ===========  ============  ===========  ==========
 
 Where the resistance costs τ

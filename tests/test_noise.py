@@ -1,10 +1,12 @@
 import math
+from pathlib import Path
 
 import pytest
 from scipy.stats import norm
 
 from celregen import noise
 
+CASES = Path(__file__).parent / "cases"
 LEVELS = [-450.0 + 150.0 * k for k in range(7)]
 
 
@@ -78,3 +80,55 @@ def test_the_error_follows_the_spread_of_repeated_fits():
     spread = math.sqrt(sum((value - mean) ** 2 for value in sigmas) / len(sigmas))
     assert mean == pytest.approx(300.0, rel=0.03)
     assert sum(entry["error"] for entry in fits) / len(fits) == pytest.approx(spread, rel=0.25)
+
+
+
+def test_the_bench_log_at_tt_gives_its_sigma_and_error():
+    found = noise.figures(noise.read((CASES / "noise_rc_tt.txt").read_text()))
+    assert found["vn_uv"] == pytest.approx(513.05, abs=0.01)
+    assert found["vn_error_uv"] == pytest.approx(41.34, abs=0.01)
+    assert -537.0 < found["vn_centre_uv"] < 512.0
+
+
+@pytest.mark.parametrize("count, accepted", [(100, True), (101, False), (0, True), (-1, False)])
+def test_a_count_just_inside_and_just_outside_its_decisions(count, accepted):
+    ones = [count, 20, 40, 50, 60, 80, 90] if count <= 0 else [10, 20, 40, 50, 60, 80, count]
+    text = log(LEVELS, ones)
+    if accepted:
+        assert noise.figures(noise.read(text))["vn_uv"] > 0
+    else:
+        with pytest.raises(noise.NoiseError, match="outside 0 to 100"):
+            noise.figures(noise.read(text))
+
+
+@pytest.mark.parametrize("count, accepted", [(40.009, True), (40.011, False)])
+def test_a_count_just_inside_and_just_outside_a_whole_number(count, accepted):
+    text = log(LEVELS, [10, 20, count, 50, 60, 80, 90])
+    if accepted:
+        assert "vn_uv" in noise.figures(noise.read(text))
+    else:
+        with pytest.raises(noise.NoiseError, match="not a whole number"):
+            noise.figures(noise.read(text))
+
+
+@pytest.mark.parametrize("per", [100.5, 0.0])
+def test_a_count_of_decisions_that_is_not_one_fails(per):
+    with pytest.raises(noise.NoiseError, match="not a count of decisions"):
+        noise.figures(noise.read(log(LEVELS, [10, 20, 40, 50, 60, 80, 90], per=per)))
+
+
+@pytest.mark.parametrize("case, message", [
+    ("noise_short.txt", "no ones_0, ones_1"),
+    ("noise_garbled.txt", "ones_2 is '4.2000O0e\\+01', not a number"),
+    ("noise_twice.txt", "latch_mid_pa is printed twice"),
+])
+def test_a_bench_log_cut_short_garbled_or_doubled_fails(case, message):
+    with pytest.raises(noise.NoiseError, match=message):
+        noise.figures(noise.read((CASES / case).read_text()))
+
+
+def test_the_command_exits_non_zero_on_a_missing_or_garbled_log(tmp_path, capsys):
+    assert noise.main([str(tmp_path / "absent.log")]) == 2
+    assert noise.main([str(CASES / "noise_garbled.txt")]) == 2
+    assert noise.main([str(CASES / "noise_rc_tt.txt")]) == 0
+    assert "vn_uv = 513.05" in capsys.readouterr().out

@@ -64,8 +64,8 @@ def test_a_corner_without_a_prediction_fails(root):
 def test_missing_predictions_fail(tmp_path):
     with pytest.raises(proof.ProofError, match="no predictions yet in"):
         proof.ratios("sky130", "current", current_log(100), "tt", tmp_path)
-    with pytest.raises(proof.ProofError, match="no ratio is taken for the bench 'noise'"):
-        proof.ratios("sky130", "noise", current_log(100), "tt", tmp_path)
+    with pytest.raises(proof.ProofError, match="no ratio is taken for the bench 'kickback'"):
+        proof.ratios("sky130", "kickback", current_log(100), "tt", tmp_path)
 
 
 def run(arguments, environment):
@@ -93,3 +93,64 @@ def test_an_offset_search_whose_range_ends_agree_prints_no_ratio(root):
 def test_two_offsets_in_one_log_fail(root):
     with pytest.raises(proof.ProofError, match="vos_mv is printed twice"):
         proof.ratios("sky130", "offset", (CASES / "proof_offset_twice.txt").read_text(), "tt", root)
+
+
+@pytest.fixture
+def noise_root(tmp_path):
+    folder = tmp_path / "build" / "predictions"
+    folder.mkdir(parents=True)
+    shutil.copy(CASES / "noise_predictions.json", folder / "sky130.json")
+    return tmp_path
+
+
+# each corner predicts the vn_uv of noise_rc_tt.txt over one of these ratios
+@pytest.mark.parametrize("corner, ratio", [("tt", 0.799), ("ss_hot", 0.801), ("ss_cold", 1.3332), ("ff_cold", 1.3334)])
+def test_noise_ratios_just_inside_and_just_outside_each_band_edge(noise_root, corner, ratio):
+    found = proof.ratios("sky130", "noise", (CASES / "noise_rc_tt.txt").read_text(), corner, noise_root)
+    assert found["vn_ratio"] == pytest.approx(ratio, rel=1e-9)
+    assert (0.8 <= found["vn_ratio"] <= 1.3333) == (0.8 <= ratio <= 1.3333)
+    assert found["vn_uv"] == pytest.approx(513.05, abs=0.01)
+    assert found["vn_error_uv"] == pytest.approx(41.34, abs=0.01)
+
+
+@pytest.mark.parametrize("case", ["noise_unbracketed.txt", "noise_flat.txt"])
+def test_a_noise_run_with_no_value_prints_no_ratio(noise_root, case):
+    found = proof.ratios("sky130", "noise", (CASES / case).read_text(), "tt", noise_root)
+    assert "vn_ratio" not in found and "vn_uv" not in found
+
+
+@pytest.mark.parametrize("case, message", [
+    ("noise_garbled.txt", "not a number"),
+    ("noise_twice.txt", "latch_mid_pa is printed twice"),
+    ("noise_short.txt", "no ones_0"),
+    ("proof_current.txt", "no noise run"),
+])
+def test_a_garbled_doubled_or_cut_noise_log_fails(noise_root, case, message):
+    with pytest.raises(proof.ProofError, match=message):
+        proof.ratios("sky130", "noise", (CASES / case).read_text(), "tt", noise_root)
+
+
+def test_a_noise_corner_without_a_prediction_fails(noise_root, tmp_path):
+    text = (CASES / "noise_rc_tt.txt").read_text()
+    with pytest.raises(proof.ProofError, match="no positive noise_uv"):
+        proof.ratios("sky130", "noise", text, "ff_hot", noise_root)
+    with pytest.raises(proof.ProofError, match="no prediction for the corner 'sf'"):
+        proof.ratios("sky130", "noise", text, "sf", noise_root)
+    with pytest.raises(proof.ProofError, match="no predictions yet in"):
+        proof.ratios("sky130", "noise", text, "tt", tmp_path / "elsewhere")
+
+
+def test_the_noise_post_script_prints_its_figures_and_exits_non_zero_on_a_fault(noise_root, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(proof, "predictions_path", lambda kit_name, root: noise_root / "build/predictions/sky130.json")
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    assert proof.main(["sky130", "noise", str(CASES / "noise_rc_tt.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["vn_uv", "vn_error_uv", "vn_centre_uv", "vn_ratio"]
+    assert float(printed["vn_ratio"]) == pytest.approx(0.801, rel=1e-5)
+    (tmp_path / "run.log").write_text((CASES / "noise_twice.txt").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert proof.main(["sky130", "noise"]) == 2
+    assert "printed twice" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_CORNER", "sf")
+    assert proof.main(["sky130", "noise", str(CASES / "noise_rc_tt.txt")]) == 2
+    assert "no prediction for the corner 'sf'" in capsys.readouterr().err

@@ -4,9 +4,9 @@ celregen sizes a clocked comparator, a resistively loaded preamplifier driving t
 
 ## What is proved today
 
-The SKY130 comparator is the sizer's design (latch at twice the first cut's fingers with 12 fingers in M5 and M6, a 120 uA tail, input pair at L 0.5 um and gm/ID 18, 6 um loads), laid out in Magic from designs/sky130/comparator.json and judged by signoff after R/C extraction, where every row that has a bench is met (SIGNOFF OPEN, with the noise and error-rate rows still pending). Its wiring, written back into designs/sky130/wiring.json, makes the sizer choose the same design again. The offset model weighs each latch device by a transient of the latch run from the device tables (Comparator model). The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst).
+The SKY130 comparator is the sizer's design (latch at twice the first cut's fingers with 12 fingers in M5 and M6, a 120 uA tail, input pair at L 0.5 um and gm/ID 18, 6 um loads), laid out in Magic from designs/sky130/comparator.json and judged by signoff after R/C extraction, where every row that has a bench is met except noise and model_noise (SIGNOFF OPEN, with those and the error-rate rows pending). Its wiring, written back into designs/sky130/wiring.json, makes the sizer choose the same design again. The offset model weighs each latch device by a transient of the latch run from the device tables (Comparator model). The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst).
 
-The figures below are from the CI run at commit 9f74345 (`taskset -c 0,1 bash .ci/run` in a fresh clone).
+The figures below are from the CI run at commit 9f74345 (`taskset -c 0,1 bash .ci/run` in a fresh clone), and the noise figures from `signoff run signoff/comparator_sky130.toml --only spec` on the working tree of the change that adds the noise bench, whose other rows gave the same figures.
 
 | Row | SKY130 | SG13G2 |
 |---|---|---|
@@ -15,7 +15,7 @@ The figures below are from the CI run at commit 9f74345 (`taskset -c 0,1 bash .c
 | offset_sigma, offset_3sigma, supply_step | met at their corners: sigma 3.49 to 3.78 mV over 40 samples, mean ± 3 sigma within −12.1 and +10.3 mV, shift at most 0.91 mV | no bench run yet |
 | model_offset_sigma | met at tt, ss_hot and ff_cold, 1.08 to 1.20 (1.13 over 300 samples at tt, doc/offset.rst) | no bench run yet |
 | kickback (stretch) | met, 0.82 to 2.07 mV over the corners | no bench run yet |
-| noise, model_noise | no bench yet; a prototype outside the project gave 434 ± 27 uV at tt on the first cut's schematic, past the 400 uV limit | no bench yet |
+| noise, model_noise | missed: 387 to 948 uV after R/C extraction against 400 uV, met only at ff_cold; measured over predicted 1.63 to 4.91, because the model leaves out the latch input pair's noise in triode (Testbenches, Noise bench) | no bench run yet |
 | error_rate | no error-detection loop yet | not a row |
 | area (stretch) | met, 1,485 um2 | no layout yet |
 
@@ -52,10 +52,12 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 | `celregen wiring --kit sky130` | writes designs/sky130/wiring.json, the wiring capacitance of each net, from the reduced R/C netlist |
 | `make plots` | draws the device figures of doc/devices.rst into doc/figures/ |
 | `make layout` | draws build/layout/sky130/comparator.gds in Magic from comparator.json |
+| `make check-guard-ring` | runs layout/sky130/check_guard_ring.py in KLayout on the GDS, which fails unless every transistor lies inside a closed ring of tap of its own well type; the present layout has no rings, so it fails and is not in CI yet |
 | `make extract` | extracts the layout with every resistor (`signoff extract`) and reduces it to the netlist that is signed off, build/layout/sky130/comparator_rc.spice (`python3 -m celregen.reduce`) |
 | `python3 -m celregen.rc_compare` | holds the reduced netlist to signoff's full one at tt and ss_hot and writes doc/rc_comparison.csv; run it after every layout change |
 | `python3 -m celregen.crossings` | runs the decision bench at the twelve crossings that CI does not run and writes doc/crossings.csv; run it after every layout change |
-| `python3 -m celregen.noise [LOG]` | fits a probit to the S-curve that a noise run prints and gives vn_uv with its standard error; the noise bench that will call it is not built yet |
+| `python3 -m celregen.noise [LOG]` | fits a probit to the S-curve that a noise run prints and gives vn_uv with its standard error |
+| `python3 benches/sky130/make_noise_sch.py` | writes the noise testbench benches/sky130/noise.sch from its control block benches/sky130/noise_control.spice |
 | `make benches` | netlists the xschem testbenches with the SKY130 conditions into build/benches/sky130/ (`celregen benches --kit sky130`) |
 | `make test` | builds the tables and the fit if they are missing, then runs the pytest tests |
 | `make signoff` | builds everything and runs the sign-off |
