@@ -104,9 +104,10 @@ class Latch:
     def slope(self, time, state):
         output, source, tail, gate = state
         vdd = self.supply(time)
-        into_output = self.current("M3", vdd - output, vdd - output) - self.current("M5", output - source, output - source, source)
+        through_m5 = self.current("M5", output - source, output - source, source)
         through_m1 = self.current("M1", gate - tail, source - tail, tail)
-        into_source = self.current("M5", output - source, output - source, source) - through_m1
+        into_output = self.current("M3", vdd - output, vdd - output) - through_m5
+        into_source = through_m5 - through_m1
         into_tail = 2 * through_m1 - self.current("M8", self.clock(time), tail)
         # the loads follow the supply
         into_gate = (self.nominal_preamplifier_v - self.nominal + vdd - gate) / self.resistance
@@ -119,8 +120,6 @@ class Latch:
         ground) through the reset and the evaluation."""
         # the supply's step and the clock's edge each start a span of their own
         bounds = [0.0, self.reset - STEP_LEAD, self.reset - CLOCK_EDGE / 2, self.reset + EVALUATION]
-        if STEP_LEAD < CLOCK_EDGE:
-            raise TransientError("the supply step must come before the clock edge")
         state = [self.nominal / 2, 0.0, 0.0, self.nominal_preamplifier_v]
         times, states = [np.array([0.0])], [np.array(state)[:, None]]
         for begin, end, longest in zip(bounds, bounds[1:], (50e-12, 5e-12, 2e-12)):

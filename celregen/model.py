@@ -230,6 +230,29 @@ class Corner:
         except TransientError as error:
             raise ModelError(str(error)) from None
 
+    def offset(self, laws, pre, state):
+        """The input offset's sigma: the input pair, and each latch device at its weight from the latch
+        transient. Also the weights and each latch device's own spread, which the supply step reuses."""
+        def spread(name, point, current):
+            part = self.parts[name]
+            law = laws[part.model]
+            vth = law["vth"].sigma(self.kit.finger_width_um, part.l_um) / math.sqrt(part.fingers) * 1e-3
+            beta = law["beta"].sigma(self.kit.finger_width_um, part.l_um) / math.sqrt(part.fingers) * 1e-2
+            return math.hypot(vth, beta * current / point["gm"])
+
+        saturated = self.saturated_m1(pre["output_v"], state)
+        spreads = {"M1": spread("M1", saturated, saturated["id"]), "M5": spread("M5", state["M5"], state["current_a"]),
+                   "M3": spread("M3", state["M3"], state["current_a"])}
+        weights = self.latch_weights(pre)
+        latch_sigma = math.sqrt(sum((weights[name] * spreads[name]) ** 2 for name in spreads))
+        return math.hypot(spread("MP1", pre["pair"], pre["tail_a"] / 2), latch_sigma), weights, spreads
+
+    def supply_step(self, pre, weights, spreads):
+        """The sigma of the trip point's shift when the supply, the clock's high level and the preamplifier
+        outputs step down before the deciding edge: each weight's move times its device's spread."""
+        stepped = self.latch_weights(pre, STEP)
+        return math.sqrt(sum(((stepped[name] - weights[name]) * spreads[name]) ** 2 for name in spreads))
+
     def predict(self, laws, step=True, with_offset=True):
         pre = self.preamplifier()
         state = self.metastable(pre["output_v"])
@@ -246,28 +269,12 @@ class Corner:
         swing = self.vdd / 2
         decision = start + tau * math.log(swing / (gain * 1e-3))
 
-        # offset: the input pair, and each latch device at its weight from the latch transient
-        def spread(name, point, current):
-            part = self.parts[name]
-            law = laws[part.model]
-            vth = law["vth"].sigma(self.kit.finger_width_um, part.l_um) / math.sqrt(part.fingers) * 1e-3
-            beta = law["beta"].sigma(self.kit.finger_width_um, part.l_um) / math.sqrt(part.fingers) * 1e-2
-            return math.hypot(vth, beta * current / point["gm"])
-
         offset = shift = math.nan
         weights = {}
         if with_offset:
-            spreads = {"M1": spread("M1", saturated, saturated["id"]), "M5": spread("M5", m5, state["current_a"]),
-                       "M3": spread("M3", m3, state["current_a"])}
-            weights = self.latch_weights(pre)
-            latch_sigma = math.sqrt(sum((weights[name] * spreads[name]) ** 2 for name in spreads))
-            offset = math.hypot(spread("MP1", pre["pair"], pre["tail_a"] / 2), latch_sigma)
-
-            # supply step: the supply, the clock's high level and the preamplifier outputs step down before
-            # the deciding edge, and the weights move with them
+            offset, weights, spreads = self.offset(laws, pre, state)
             if step:
-                stepped = self.latch_weights(pre, STEP)
-                shift = math.sqrt(sum(((stepped[name] - weights[name]) * spreads[name]) ** 2 for name in spreads))
+                shift = self.supply_step(pre, weights, spreads)
 
         # noise: the preamplifier's over the bandwidth of its own pole, the latch pair's over the latch's,
         # and the reset kT/C left between the outputs

@@ -147,23 +147,25 @@ def evaluate(kit, design, corners, wiring, laws, specification):
 
 
 def evaluate_offset(kit, entry, corners, wiring, laws, specification):
-    """The offset and supply-step rows from the latch transient, at their corners only, stopping once one
-    binding row is missed; the sigma is found before the step, which costs two transients a corner."""
-    offset_corners = {corner for name, figure, _, names, _ in specification if figure == "offset_sigma_mv" for corner in names}
-    stepped = {corner for name, figure, _, names, _ in specification if figure == "supply_step_sigma_mv" for corner in names}
+    """The offset and supply-step rows from the latch transient, at their corners only, stopping once a
+    binding row is missed. Every offset corner comes before any supply step, which costs a second
+    transient a corner, so a design that misses the offset is dropped at the cost of one."""
+    offset_corners = {corner for _, figure, _, names, _ in specification if figure == "offset_sigma_mv" for corner in names}
+    stepped = {corner for _, figure, _, names, _ in specification if figure == "supply_step_sigma_mv" for corner in names}
     found = {name: dict(values) for name, values in entry["predictions"].items()}
-    by_name = {corner.name: corner for corner in corners}
-    for step in (False, True):
-        for name in sorted(offset_corners | stepped if step else offset_corners, key=list(by_name).index):
-            if step and name not in stepped:
-                continue
-            figures = Corner(kit, by_name[name], entry["design"], wiring).predict(laws, step=step)
-            found[name].update({key: figures[key] for key in ("offset_sigma_mv", "weights")})
-            if step:
-                found[name]["supply_step_sigma_mv"] = figures["supply_step_sigma_mv"]
-            binding, _ = misses(found, specification)
-            if max(binding.values(), default=0.0) > 0:
-                return found
+    models, kept = {}, {}
+    for corner in (corner for corner in corners if corner.name in offset_corners | stepped):
+        model = Corner(kit, corner, entry["design"], wiring)
+        pre = model.preamplifier()
+        offset, weights, spreads = model.offset(laws, pre, model.metastable(pre["output_v"]))
+        models[corner.name], kept[corner.name] = model, (pre, weights, spreads)
+        found[corner.name].update(offset_sigma_mv=offset * 1e3, weights=weights)
+        if max(misses(found, specification)[0].values(), default=0.0) > 0:
+            return found
+    for name in (name for name in models if name in stepped):
+        found[name]["supply_step_sigma_mv"] = models[name].supply_step(*kept[name]) * 1e3
+        if max(misses(found, specification)[0].values(), default=0.0) > 0:
+            return found
     return found
 
 
