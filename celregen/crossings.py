@@ -9,9 +9,8 @@ from . import kits
 from .benches import BenchError, decision_run
 from .decision import LogError
 from .kits import ROOT, Corner
-from .rc_compare import CompareError, fingerprint
+from .rc_compare import REDUCED, CompareError, layout_key
 
-NETLIST = Path("build/layout/sky130/comparator_rc.spice")
 RECORD = Path("doc/crossings.csv")
 ROWS = ("tau", "td_1mv")
 FIGURES = {"tau": "tau_ps", "td_1mv": "td_1mv_ns"}
@@ -67,7 +66,7 @@ def cell(value):
 
 
 def read(path=RECORD, root=ROOT):
-    """The fingerprint of the netlist that the record was run on, and its rows."""
+    """The key of the reduced netlist that the record was run on, and its rows."""
     try:
         lines = Path(root, path).read_text().splitlines()
     except OSError as error:
@@ -92,9 +91,9 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     work = Path(argv[0]) if argv else Path(ROOT, "build/crossings")
     kit = kits.kit("sky130")
-    netlist = Path(ROOT, NETLIST)
+    netlist = Path(ROOT, REDUCED)
     try:
-        stamp = fingerprint()
+        stamp = layout_key()
         bounds = limits(kit)
         with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
             found = list(pool.map(lambda corner: run(kit, corner, work, netlist), CROSSINGS))

@@ -1,16 +1,18 @@
 import os
 import re
 import sys
+import tomllib
 from pathlib import Path
 
-from . import decision, noise
+from . import decision
 from .design import predictions_path
-from .kits import ROOT, read_json, read_printed
+from .kits import ROOT, KitError, kit, read_json, read_printed
 
 # bench: the measured figure and the ratio printed for it
 RATIOS = {"decision": ("tau_ps", "tau_ratio", "tau_ps"), "current": ("idd_ua", "idd_ratio", "idd_ua"),
           "offset": ("vos_mv", "vos_ratio", "offset_sigma_mv"), "noise": ("vn_uv", "vn_ratio", "noise_uv")}
-PRINTED = {name: re.compile(rf"\s*(?:const\.)?({name})\s*=\s*(\S+)\s*$") for name in ("idd_ua", "vos_mv")}
+PRINTED = {name: re.compile(rf"\s*(?:const\.)?({pattern})\s*=\s*(\S+)\s*$")
+           for name, pattern in (("idd_ua", "idd_ua"), ("vos_mv", "vos_mv|vos_shift_mv|vos_shift_bound"))}
 
 
 class ProofError(Exception):
@@ -26,16 +28,51 @@ def prediction(kit_name, corner, root=ROOT):
     return corners[corner]
 
 
-def measured(bench, text):
+def band(kit_name, row, root=ROOT):
+    """The least and greatest value that a row of the kit's limits allows."""
+    try:
+        path = Path(root, kit(kit_name).limits)
+        rows = [entry for entry in tomllib.loads(path.read_text()).get("spec", []) if entry.get("name") == row]
+    except (KitError, OSError, tomllib.TOMLDecodeError) as error:
+        raise ProofError(f"no limits of the row {row}: {error}") from None
+    if len(rows) != 1 or not {"min", "max"} <= rows[0].keys():
+        raise ProofError(f"{path} has no row {row} with both a min and a max")
+    return rows[0]["min"], rows[0]["max"]
+
+
+def check_bound(kit_name, printed):
+    """A stepped search that left its window prints the window's edge as a bound, which must fail supply_step."""
+    shift, bound = printed.get("vos_shift_mv"), printed.get("vos_shift_bound")
+    if (shift is None) != (bound is None):
+        raise ProofError("vos_shift_mv and vos_shift_bound must be printed together")
+    if bound is None or bound == 0:
+        return
+    if bound != 1:
+        raise ProofError(f"vos_shift_bound is {bound:g}, neither 0 nor 1")
+    low, high = band(kit_name, "supply_step")
+    if low <= shift <= high:
+        raise ProofError(f"vos_shift_mv = {shift:g} is a bound, and it lies within the supply_step row's "
+                         f"{low:g} to {high:g} mV, so the stepped search's window is too narrow to fail the row")
+
+
+def measured(kit_name, bench, text):
     """The bench's own figures, and the one that the ratio is taken of (None when the run printed none)."""
     if bench == "decision":
         figures = decision.figures(decision.read(text))
         return figures, figures.get("tau_ps")
     if bench == "noise":
-        figures = noise.figures(noise.read(text))
+        # imported here, since SciPy takes most of a second to load and every offset run would pay it
+        from . import noise
+        try:
+            figures = noise.figures(noise.read(text))
+        except noise.NoiseError as error:
+            raise ProofError(str(error)) from None
         return figures, figures.get("vn_uv")
     name = RATIOS[bench][0]
-    return {}, read_printed(text, PRINTED[name], ProofError).get(name)
+    printed = read_printed(text, PRINTED[name], ProofError)
+    if bench == "offset":
+        check_bound(kit_name, printed)
+    return {}, printed.get(name)
 
 
 def ratios(kit_name, bench, text, corner, root=ROOT):
@@ -43,8 +80,8 @@ def ratios(kit_name, bench, text, corner, root=ROOT):
         raise ProofError(f"no ratio is taken for the bench {bench!r}; the benches are {', '.join(RATIOS)}")
     _, ratio, figure = RATIOS[bench]
     try:
-        figures, value = measured(bench, text)
-    except (decision.LogError, noise.NoiseError) as error:
+        figures, value = measured(kit_name, bench, text)
+    except decision.LogError as error:
         raise ProofError(str(error)) from None
     predicted = prediction(kit_name, corner, root)
     if figure not in predicted or not predicted[figure] > 0:

@@ -80,25 +80,44 @@ A bend that is not memory, both 1 mV points 6 ps late with the memory at zero, i
 Offset bench
 ------------
 
-The offset bench finds one mismatch sample's trip point by successive approximation inside one transient, with one clock cycle a bit. ngspice stops the transient 1.5 ns after every rising edge, where the decision has been made, the control block reads the sign of outp − outn, sets the input for the next cycle with `alter`, and resumes. The new input settles through the preamplifier during the 2.5 ns before the next edge, and no bit starts from an operating point, because at 250 MHz the reset does not settle the sources of M5 and M6 and a trial from a DC state would trip elsewhere.
+The offset bench finds one mismatch sample's trip point by successive approximation inside one transient, with one clock cycle a bit. ngspice stops the transient 1.5 ns after every rising edge, where the decision has been made, the control block reads the sign of outp − outn, sets the input for the next cycle with `alter`, and resumes. The new input settles through the preamplifier during the 2.5 ns before the next edge. No bit starts from an operating point, because at 250 MHz the reset does not settle the sources of M5 and M6 and a trial from a DC state trips up to about 2 mV away from the running comparator's trip point.
 
 ============  =========================================================================
 Cycles        Input
 ============  =========================================================================
-0, 1          0, to settle
-2, 3          −100 mV and +100 mV, the ends of the range
-4 to 16       13 bits over ±100 mV (24 uV)
-17            the offset found, with the supply stepped from here on
-18 to 24      7 bits within ±4 mV of that offset (62.5 uV)
+0, 1          −100 mV and +100 mV, the ends of the range
+2 to 13       12 bits over ±100 mV (49 uV)
+14            the offset found, with the supply stepped from here on
+15 to 21      7 bits within ±1.5 mV of that offset (23 uV)
 ============  =========================================================================
 
-Where the two ends of the range decide alike, the bench prints `bracket = 0` and stops, with no vos_mv and no vos_shift_mv, so that a stuck or wildly offset comparator is a missed row and not a number near the range end. vos_mv is the trip point found by the 13 bits.
+The two ends of the range also serve as the settling cycles. The first end is decided from the operating point, where the 2 mV that a DC state can move the trip point cannot change a decision at 100 mV, and the first bit follows two cycles of running clock. Where the two ends decide alike, the bench prints `bracket = 0` and stops, with no vos_mv and no vos_shift_mv, so that a stuck or wildly offset comparator is a missed row and not a number near the range end. vos_mv is the middle of the interval that the 12 bits leave.
 
-From cycle 17 on, the supply steps down by 100 mV 0.5 ns before each rising edge and comes back 0.3 ns after the falling edge, during reset. The clock's high level follows the supply (`Bclk` multiplies the supply by a unit pulse). vos_shift_mv is the stepped trip point less vos_mv. A stepped search that ends within 1 % of its window's edge prints no shift. Searching the step only near the unstepped result takes 8 cycles rather than 17, and the bench runs 25 cycles in all. It takes 9.4 s a sample at one core on the reduced R/C netlist.
+From cycle 14 on, the supply steps down by 100 mV 0.5 ns before each rising edge and comes back 0.3 ns after the falling edge, during reset. The clock's high level follows the supply (`Bclk` multiplies the supply by a unit pulse). The decision of cycle 14 is not used, because it follows an unstepped cycle. vos_shift_mv is the stepped trip point less vos_mv, and vos_shift_bound is 0. A stepped search whose seven decisions all went the same way ended in the outer step of its window, so the stepped trip point lies there or beyond. The bench then prints the window's edge, ±1.5 mV, as vos_shift_mv with vos_shift_bound = 1, and the supply_step row fails with that figure. The post script exits with an error where a bound lies within the supply_step row, which would only happen if the window were narrowed to ±1 mV, and also where vos_shift_mv and vos_shift_bound are not printed together.
+
+The bench ran 25 cycles until the offset rows moved to five corners: two settling cycles at zero, both ends, 13 bits (24 uV), and 7 bits within ±4 mV. A search that ended within 1 % of that window's edge printed no shift. At ss_cold, sample 12 (vos_mv −20.76 mV) printed no vos_shift_mv for that reason, as its log shows with the search's interval printed at every cycle: all seven stepped decisions went low, because the stepped trip point lay above the window, at +5.84 mV (found with the window widened to ±20 mV).
+
+Each vos_mv lies within half a step of the trip point that the search converges to, and each vos_shift_mv within half a step of each search, about 36 uV in all. A shorter search of 11 bits and 6 stepped bits (20 cycles) read the shift of sample 12 at tt as 1.008 mV, where the finer search below gives 0.970 mV, so its 72 uV error was too coarse for the ±1 mV row. The 22-cycle search was held to a finer one of the same samples, 13 bits and 9 stepped bits within ±1.5 mV (25 cycles), at tt and ff_cold over 20 samples each, run outside CI with that deck in place of the offset bench. vos_mv agreed within 12.2 uV, half its last step, and vos_shift_mv within 26 uV (15 uV rms).
+
+A run takes 4.1 s at one core under signoff's models at tt, 0.17 s a clock cycle, and 4.7 s a sample with signoff's own work and the post script. The post script imports SciPy only for the noise bench, which saves 0.8 s a run.
 
 `python3 -m celregen.proof sky130 offset` prints vos_ratio, the sample's offset over the predicted sigma, so that signoff's sigma of the ratios is the measured sigma over the predicted one.
 
-The first cut on the reduced R/C netlist, from `signoff run signoff/comparator_sky130.toml --only spec,faults` on the working tree of this change (40 samples for the offset, the first 20 of them for the supply step):
+The sized block on the reduced R/C netlist, from `signoff sim signoff/comparator_sky130.toml offset --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 40` on the working tree of the change that moved the offset rows to five corners. The supply-step figures are of the first 20 samples, which the row takes.
+
+========  ===============  ===================  ===============  ==========================  ==============
+Corner    sigma of vos_mv  mean ± 3 sigma       vos_ratio sigma  largest abs(vos_shift_mv)   shift sigma
+========  ===============  ===================  ===============  ==========================  ==============
+tt        3.72 mV          −12.07, +10.26 mV    1.13             0.97 mV                     0.44 mV
+ss_hot    3.49 mV          −11.41, +9.54 mV     1.08             0.69 mV                     0.35 mV
+ss_cold   8.47 mV          −26.52, +24.33 mV    0.646            1.5 mV bound, 11 samples    1.32 mV
+ff_cold   3.78 mV          −12.20, +10.47 mV    1.20             0.88 mV                     0.42 mV
+ff_hot    3.88 mV          −12.51, +10.75 mV    1.11             0.34 mV                     0.17 mV
+========  ===============  ===================  ===============  ==========================  ==============
+
+At ss_cold the offset misses its 5 mV row, and 13 of the 20 shifts lie past ±1 mV (the shift sigma of 1.32 mV counts each bound at 1.5 mV). The same 20 samples with the stepped window widened to ±20 mV, run outside CI, shift by −4.16 to +5.84 mV with a sigma of 2.62 mV. Each shift is close to −0.26 times the sample's offset, so under the step a sample's offset shrinks by about a quarter. The cause has not been traced, and the model predicts a shift sigma of 2.2 mV there. offset_3sigma is held at tt only, and the other corners are printed here for comparison.
+
+The first cut with the 25-cycle search, on its reduced R/C netlist, from `signoff run signoff/comparator_sky130.toml --only spec,faults` on the working tree of the change that added the bench (40 samples for the offset, the first 20 of them for the supply step):
 
 ========  ===============  ================  ====================  ==================================
 Corner    sigma of vos_mv  mean ± 3 sigma    vos_ratio sigma       largest abs(vos_shift_mv)
@@ -121,7 +140,7 @@ Sample    vos_mv (bench)   bisection       vos_shift_mv (bench)  bisection
 2         −1.355           −1.347          +0.281                +0.279
 ========  ===============  ==============  ====================  ===================
 
-Both agree within 0.1 mV, and the shifts have the same sign.
+Both agree within 0.1 mV, and the shifts have the same sign. The same bisection on the sized block, samples 1 to 4 at tt (`signoff sim ... offset --corner tt --samples 4` on the working tree of the change that cut the search to 22 cycles), gave vos_mv of 4.290, −3.692, 0.972 and 0.753 mV against 4.272, −3.687, 0.952 and 0.757 mV from the 22-cycle search, and shifts of −0.464, +0.307, +0.137 and −0.217 mV against −0.434, +0.293, +0.152 and −0.223 mV, within 20 uV and 30 uV.
 
 Noise bench
 -----------
@@ -164,7 +183,7 @@ The kick is held to a hand calculation at tt in tests/test_kickback.py. When the
 Crossings
 ---------
 
-The corners of the limits file are the ones that CI runs. The crossings beyond them are run once outside CI with the decision bench, on the reduced R/C netlist, by `python3 -m celregen.crossings`. It runs the bench at each crossing with that crossing's models, passives, temperature and supply (the clock's high level follows the supply, and the input common mode stays at 0.9 V), judges tau and td_1mv against the locked limits, and writes doc/crossings.csv with the fingerprint of the netlist it ran on. A crossing where either 1 mV step decides the wrong way prints no td_1mv_ns and no tau_ps, and is a miss. tests/test_crossings.py holds the record to the present layout, so a layout change needs a new run.
+The corners of the limits file are the ones that CI runs. The crossings beyond them are run once outside CI with the decision bench, on the reduced R/C netlist, by `python3 -m celregen.crossings`. It runs the bench at each crossing with that crossing's models, passives, temperature and supply (the clock's high level follows the supply, and the input common mode stays at 0.9 V), judges tau and td_1mv against the locked limits, and writes doc/crossings.csv with the key of the reduced netlist it ran on (Extraction, Held to the full netlist). A crossing where either 1 mV step decides the wrong way prints no td_1mv_ns and no tau_ps, and is a miss. tests/test_crossings.py holds the record to the present layout, so a layout change needs a new run.
 
 =========================  =======  ======  =======  ========  =========  ==========  ========
 Crossing                   Process  Supply  Temp.    Passives  τ (ps)     td_1mv      trip_uv
@@ -183,4 +202,4 @@ sf, hot, high supply       sf       1.98 V  125 C    typical   30.6       0.232 
 fs, hot, high supply       fs       1.98 V  125 C    typical   32.1       0.248 ns    −22
 =========================  =======  ======  =======  ========  =========  ==========  ========
 
-Every crossing decides both signs and meets both rows (`python3 -m celregen.crossings` on the working tree of the change that made the sized design the block, layout fingerprint 1393fae1b7465f74). The slowest is ss at 1.62 V and 125 C with low passives, at 47.5 ps against 60 ps. The trip point without mismatch leaves the ±500 uV that the project holds at one crossing, 672 uV at ss, 1.62 V, −40 C with low passives. At the sign-off corners the same layout gives −8 uV at tt and 382 uV at ss_cold. The systematic offset belongs to the matched layout, which is not built yet. The first cut's layout gave 2,158 uV at the worst crossing and 57.0 ps at the slowest.
+Every crossing decides both signs and meets both rows (`python3 -m celregen.crossings` on the working tree of the change that keyed the records to the reduced netlist, key c20355a516a439e7, which gave the same figures to every digit as the run on the unmerged netlist of the change that made the sized design the block). The slowest is ss at 1.62 V and 125 C with low passives, at 47.5 ps against 60 ps. The trip point without mismatch leaves the ±500 uV that the project holds at one crossing, 672 uV at ss, 1.62 V, −40 C with low passives. At the sign-off corners the same layout gives −8 uV at tt and 382 uV at ss_cold. The systematic offset belongs to the matched layout, which is not built yet. The first cut's layout gave 2,158 uV at the worst crossing and 57.0 ps at the slowest.

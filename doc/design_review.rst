@@ -123,6 +123,61 @@ The first cut changed four parts of the plan: the decision fit gained a memory t
      - The loop is wired in metal, and the block is signed off on a reduced R/C netlist held to signoff's full one.
      - The tau row on the reduced R/C netlist (58.1 ps at ss_hot, 56.6 ps at ss_cold), and doc/rc_comparison.csv with tests/test_reduce.py, which hold it within 0.4 % of signoff's full netlist at tt and ss_hot. The loop's contacts were made fuller where that helped, but the aim of 54 ps is missed at ss_hot and ss_cold (Extraction).
 
+Noise model, offset corners and records
+---------------------------------------
+
+At the second review the sized block was measured after R/C extraction, and three cases were found by measurement: the noise bench's split by source (finding 20), an offset run at the two corners that CI did not run (finding 21), and a CI run in a clone at a new path (finding 22). The changes of the plan that answer them were then read by one reviewer, who raised findings 23 to 27. The reviewer found the search's resolution, 200 offset runs for five corners, the 0.78 to 1.22 band of a 40-sample sigma, the 3.7 mV aim and the per-source noise sum sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 20
+     - The latch input pair integrates in triode, with 0.1 to 0.4 V across it, so its channel noise is large against its transconductance. After R/C extraction the S-curve gives 513, 583, 948, 387 and 517 uV at tt, ss_hot, ss_cold, ff_cold and ff_hot against 400 uV, and a model that takes the pair as saturated predicts 1.6 to 4.9 times less.
+     - high
+     - The model integrates each device's density at its instantaneous bias against its impulse sensitivity along the latch transient, and adds the reset kT/C of the outputs and of the sources of M5 and M6, which the bench gains too. A second method by charge impulses is held within 20 % of the S-curve.
+     - Not built yet (the noise model of the integrating latch, issue 18, and the resize, issue 19). The noise and model_noise rows stand in signoff/pending with these figures.
+   * - 21
+     - The offset rows ran at tt, ss_hot and ff_cold only. At ss_cold 40 samples after extraction give a sigma of 8.47 mV and mean ± 3 sigma from −26.5 to +24.3 mV, one sample's supply-step search printed no value, and the model predicted 13.1 mV.
+     - high
+     - offset_sigma, supply_step and model_offset_sigma run at all five corners. offset_3sigma stays at tt (finding 23).
+     - The locked limits, and the sign-off of the change that moved the rows (Testbenches, Offset bench): 3.72, 3.49, 8.47, 3.78 and 3.88 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot. offset_sigma, supply_step and model_offset_sigma miss at ss_cold and stand in signoff/pending with their figures. The design is not changed here.
+   * - 22
+     - Two clean clones of one commit at two paths give two full extractions, because Magic numbers the nodes by the checkout's path, so records keyed to the full netlist fail their tests in every clone but the one where they were written.
+     - high
+     - Records that follow the layout are keyed to the reduced netlist.
+     - doc/rc_comparison.csv and doc/crossings.csv carry the SHA-256 of the reduced netlist (Extraction, Held to the full netlist). tests/test_reduce.py extracts the built GDS again in a folder at another path and holds the reduced netlist and its key equal, and .ci/run passes in a fresh clone at a new path (CI budget, Whole CI run).
+   * - 23
+     - With the offset rows at five corners the budget no longer closes. A fault simulates its row alone at all of that row's corners, so the supply_step fault runs 100 samples in series, and with the SG13G2 benches and the error loop the total reaches 65 to 69 minutes on two cores.
+     - high
+     - offset_3sigma and its fault stay at tt. The offset search is made cheaper, and the closing sum is taken from a timed clean-clone run.
+     - doc/budget.rst, with the offset search cut from 25 to 22 cycles, the post script's SciPy import moved to the noise bench, and the two-core clean-clone run of this change.
+   * - 24
+     - model_offset_sigma becomes binding at ss_cold, where the present model gives 0.65, and a sizer acting on 13.1 mV oversizes the dominant latch devices by about 2.4 times in area.
+     - high
+     - The latch offset weights come from the latch transient at every corner and are held at ss_cold to a 300-sample run before the sizer uses them.
+     - Not built yet (issue 18). model_offset_sigma misses at ss_cold (0.646) and stands in signoff/pending, and the SKY130 resize test is a listed miss, because the sizer now holds the offset at ss_cold.
+   * - 25
+     - A second noise method summed with the bench's densities shares the quantity in question, and a clause that lets a recorded run explain the difference can never fail.
+     - high
+     - The second method takes each device's density from its own .noise run at the bias of the noiseless transient, and a disagreement beyond 20 % is a listed miss.
+     - Not built yet (issue 18).
+   * - 26
+     - A dozen instants over 1 to 1.5 ns are 2 to 3 τ apart, so the sampled sensitivity integral lands anywhere from 0.3 to 3 times the true one, and one fixed charge leaves under one search step of shift a few instants later.
+     - medium
+     - Instants no more than τ/4 apart through regeneration, and each charge scaled for a 0.5 to 2 mV shift and checked for linearity with −q and 2q.
+     - Not built yet (issue 18).
+   * - 27
+     - The supply-step search looks only ±4 mV around the unstepped result, and about one corner in four has a sample outside it, so the row has no figure to record.
+     - medium
+     - Where the stepped trip lies outside the window, the bench prints the window's edge as vos_shift_mv with a line that says it is a bound, which always fails the ±1 mV row.
+     - The offset bench prints vos_shift_bound beside vos_shift_mv, and the post script refuses a bound that lies within the row. tests/test_proof.py holds bounds at ±0.99 mV (refused) and ±1.01 mV (printed), and a shift without its bound line or with a garbled one. At ss_cold 11 of the 20 supply-step samples print the ±1.5 mV bound, and the sample that printed no value before lies at +5.84 mV (Testbenches, Offset bench).
+
 Second reading
 --------------
 

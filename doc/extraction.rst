@@ -27,17 +27,21 @@ The first two steps hold the resistance that the latch current meets at a source
 Held to the full netlist
 ------------------------
 
-`python3 -m celregen.rc_compare` runs the decision and current benches at tt and ss_hot on both netlists, one core a run, and writes doc/rc_comparison.csv with a fingerprint of the full netlist. tests/test_reduce.py fails when the fingerprint differs from a fresh extraction, so the comparison is rerun whenever the layout changes, and it fails when a figure is off by more than 2 % (τ and td_1mv) or 1 % (current). It is not run in CI, because the full netlist costs about 1,700 core-seconds for these four runs on the sized block. The record of the present layout, from `python3 -m celregen.rc_compare` on the working tree of the change that adds the noise bench, with other runs on the machine:
+`python3 -m celregen.rc_compare` runs the decision and current benches at tt and ss_hot on both netlists, one core a run, and writes doc/rc_comparison.csv with the key of the reduced netlist it ran on. tests/test_reduce.py fails when that key differs from the freshly built reduced netlist's, so the comparison is rerun whenever the layout or the reduction changes, and it fails when a figure is off by more than 2 % (τ and td_1mv) or 1 % (current). It is not run in CI, because the full netlist costs about 1,700 core-seconds for these four runs on the sized block.
+
+The key is the first 16 hex digits of the SHA-256 of the reduced netlist, and not of the full one, because Magic numbers the full extraction's nodes by where the checkout lies. The same GDS extracted in folders at three paths gave three full netlists (6b09f27ff661c361, 4e61305242709df0 and dba743b07318a414, SHA-256 in 16 hex digits) and one reduced netlist (c20355a516a439e7), byte for byte. tests/test_reduce.py extracts the built GDS again in a folder at another path, reduces it, and holds the reduced netlist and its key equal to the ones in the checkout. The crossings record (Testbenches, Crossings) carries the same key.
+
+The record of the present layout, from `python3 -m celregen.rc_compare` on the working tree of the change that keyed the records to the reduced netlist, with other runs on the machine:
 
 ==========  ======  ===========  ===========  ============  ===========  ==========
 Figure      Corner  Reduced      Full         Difference    Reduced (s)  Full (s)
 ==========  ======  ===========  ===========  ============  ===========  ==========
-tau_ps      tt      30.37        30.37        −0.01 %       13.6         971.9
-td_1mv_ns   tt      0.2242       0.2254       −0.51 %       13.6         971.9
-tau_ps      ss_hot  48.20        48.26        −0.12 %       11.7         425.9
-td_1mv_ns   ss_hot  0.3354       0.3362       −0.25 %       11.7         425.9
-idd_ua      tt      195.06       194.52       +0.28 %       4.0          161.2
-idd_ua      ss_hot  190.78       190.55       +0.12 %       4.3          125.6
+tau_ps      tt      30.37        30.37        −0.01 %       16.0         633.1
+td_1mv_ns   tt      0.2242       0.2254       −0.51 %       16.0         633.1
+tau_ps      ss_hot  48.20        48.26        −0.12 %       13.1         402.5
+td_1mv_ns   ss_hot  0.3354       0.3362       −0.25 %       13.1         402.5
+idd_ua      tt      195.06       194.52       +0.28 %       5.0          147.3
+idd_ua      ss_hot  190.78       190.55       +0.12 %       5.0          148.7
 ==========  ======  ===========  ===========  ============  ===========  ==========
 
 Where the resistance costs τ

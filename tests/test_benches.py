@@ -130,8 +130,9 @@ def offset_bench(folder, netlist):
         log = benches.run("offset", folder, netlist, KIT, BUILT)
     except benches.BenchError as error:
         pytest.fail(str(error))
-    printed = dict(re.findall(r"(?m)^\s*(vos_mv|vos_shift_mv)\s*=\s*(\S+)\s*$", log))
-    assert set(printed) == {"vos_mv", "vos_shift_mv"}, f"the offset bench printed {sorted(printed)}"
+    printed = dict(re.findall(r"(?m)^\s*(vos_mv|vos_shift_mv|vos_shift_bound)\s*=\s*(\S+)\s*$", log))
+    assert set(printed) == {"vos_mv", "vos_shift_mv", "vos_shift_bound"}, f"the offset bench printed {sorted(printed)}"
+    assert float(printed.pop("vos_shift_bound")) == 0, "the stepped search left its window"
     return {name: float(value) * 1e-3 for name, value in printed.items()}
 
 

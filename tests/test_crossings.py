@@ -35,7 +35,7 @@ def test_a_limits_file_without_the_rows_fails(tmp_path):
 def test_the_record_is_of_this_layout_and_every_crossing_met():
     # run python3 -m celregen.crossings after every layout change
     stamp, rows = crossings.read()
-    assert stamp == rc_compare.fingerprint()
+    assert stamp == rc_compare.layout_key()
     assert [row["verdict"] for row in rows] == ["met"] * len(crossings.CROSSINGS)
 
 

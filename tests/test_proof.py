@@ -90,6 +90,36 @@ def test_an_offset_search_whose_range_ends_agree_prints_no_ratio(root):
     assert proof.ratios("sky130", "offset", (CASES / "proof_offset_pinned.txt").read_text(), "tt", root) == {}
 
 
+# the supply_step row allows -1 to +1 mV, so a bound must lie past it
+@pytest.mark.parametrize("case, allowed", [("high_inside", False), ("high_past", True), ("low_inside", False), ("low_past", True)])
+def test_a_bound_just_inside_the_supply_step_row_fails_and_one_just_past_it_is_printed(root, case, allowed):
+    text = (CASES / f"proof_offset_bound_{case}.txt").read_text()
+    if allowed:
+        assert proof.ratios("sky130", "offset", text, "tt", root) == {"vos_ratio": pytest.approx(-20.76416 / 4.0)}
+    else:
+        with pytest.raises(proof.ProofError, match="window is too narrow"):
+            proof.ratios("sky130", "offset", text, "tt", root)
+
+
+@pytest.mark.parametrize("case, message", [("proof_offset_no_bound.txt", "printed together"),
+                                           ("proof_offset_bound_garbled.txt", "neither 0 nor 1")])
+def test_a_shift_without_its_bound_line_or_with_a_garbled_one_fails(root, case, message):
+    with pytest.raises(proof.ProofError, match=message):
+        proof.ratios("sky130", "offset", (CASES / case).read_text(), "tt", root)
+
+
+def test_the_bound_is_read_from_the_locked_limits_and_a_missing_row_fails(tmp_path):
+    assert proof.band("sky130", "supply_step") == (-1, 1)
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/comparator_sky130.limits.toml").write_text('[[spec]]\nname = "supply_step"\nmax = 1\n')
+    with pytest.raises(proof.ProofError, match="no row supply_step with both a min and a max"):
+        proof.band("sky130", "supply_step", tmp_path)
+    with pytest.raises(proof.ProofError, match="no limits of the row supply_step"):
+        proof.band("sky130", "supply_step", tmp_path / "nowhere")
+    with pytest.raises(proof.ProofError, match="unknown kit 'nokit'"):
+        proof.band("nokit", "supply_step")
+
+
 def test_two_offsets_in_one_log_fail(root):
     with pytest.raises(proof.ProofError, match="vos_mv is printed twice"):
         proof.ratios("sky130", "offset", (CASES / "proof_offset_twice.txt").read_text(), "tt", root)

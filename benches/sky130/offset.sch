@@ -49,24 +49,26 @@ C {devices/lab_pin.sym} -160 280 0 0 {name=l31 lab=vd}
 C {devices/gnd.sym} -160 320 0 0 {name=l32 lab=GND}
 C {devices/code_shown.sym} 400 -300 0 0 {name=analysis only_toplevel=false value=".include comparator.spice
 .include conditions.spice
-.param first_step=17
+.param first_step=14
 .csparam first_step=\{first_step\}
 .option reltol=1e-5 vntol=1n
 
 .control
 * state lives in the const plot, which the transient's plot falls back to; updates name it
 setplot const
-let cycles = 25
-let first_bit = 4
-let last_bit = 16
-let last_step_bit = 24
-let window = 4m
+let cycles = 22
+let first_bit = 2
+let last_bit = 13
+let last_step_bit = 21
+let window = 1.5m
 let lo = -100m
 let hi = 100m
 let low_end = 0
 let high_end = 0
 let vos = 0
 let dout = 0
+let lowered = 0
+let raised = 0
 let cycle = 0
 let next = 0
 let edge = 75p + tedge / 2
@@ -82,20 +84,18 @@ end
 let finish = edge + cycles * tclk
 set finish = $&finish
 
-* two settling cycles at zero, both range ends, 13 bits, then the stepped search
-alter vd dc = 0
+* both range ends, which also settle the running clock, then 12 bits and the stepped search
+* no bit starts from the operating point, while an end at 100 mV may, since a trial from a DC state
+* moves the trip point by about 2 mV at most
+alter vd dc = lo
 tran 20p $finish
 while cycle lt cycles
   let const.dout = v(outp)[length(time) - 1] - v(outn)[length(time) - 1]
-  let const.next = 0
-  if cycle eq 1
-    let const.next = lo
-  end
-  if cycle eq 2
+  let const.next = hi
+  if cycle eq 0
     let const.low_end = dout
-    let const.next = hi
   end
-  if cycle eq 3
+  if cycle eq 1
     let const.high_end = dout
     let bracket = (low_end lt 0) and (high_end gt 0)
     print bracket
@@ -106,8 +106,10 @@ while cycle lt cycles
   if (cycle ge first_bit) and (cycle le last_step_bit) and (cycle ne first_step)
     if dout gt 0
       let const.hi = (lo + hi) / 2
+      let const.lowered = 1
     else
       let const.lo = (lo + hi) / 2
+      let const.raised = 1
     end
   end
   if cycle eq last_bit
@@ -116,16 +118,26 @@ while cycle lt cycles
     print vos_mv
     let const.lo = vos - window
     let const.hi = vos + window
+    let const.lowered = 0
+    let const.raised = 0
   end
   if cycle eq last_step_bit
-    let stepped = (lo + hi) / 2
-    * a search that never left its window's end has no shift to give
-    if (stepped - vos lt window * 0.99) and (vos - stepped lt window * 0.99)
-      let vos_shift_mv = (stepped - vos) * 1e3
-      print vos_shift_mv
+    * a search that moved one way only ended in its window's outer step, so the edge is printed as a bound
+    let vos_shift_bound = 1
+    if lowered eq 0
+      let vos_shift_mv = window * 1e3
+    else
+      if raised eq 0
+        let vos_shift_mv = -window * 1e3
+      else
+        let vos_shift_bound = 0
+        let vos_shift_mv = ((lo + hi) / 2 - vos) * 1e3
+      end
     end
+    print vos_shift_mv
+    print vos_shift_bound
   end
-  if cycle ge 3
+  if cycle ge 1
     let const.next = (lo + hi) / 2
   end
   let const.cycle = cycle + 1

@@ -4,16 +4,16 @@ celregen sizes a clocked comparator, a resistively loaded preamplifier driving t
 
 ## What is proved today
 
-The SKY130 comparator is the sizer's design (latch at twice the first cut's fingers with 12 fingers in M5 and M6, a 120 uA tail, input pair at L 0.5 um and gm/ID 18, 6 um loads), laid out in Magic from designs/sky130/comparator.json and judged by signoff after R/C extraction, where every row that has a bench is met except noise and model_noise (SIGNOFF OPEN, with those and the error-rate rows pending). Its wiring, written back into designs/sky130/wiring.json, makes the sizer choose the same design again. The offset model weighs each latch device by a transient of the latch run from the device tables (Comparator model). The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst).
+The SKY130 comparator is the sizer's design (latch at twice the first cut's fingers with 12 fingers in M5 and M6, a 120 uA tail, input pair at L 0.5 um and gm/ID 18, 6 um loads), laid out in Magic from designs/sky130/comparator.json and judged by signoff after R/C extraction, where every row that has a bench is met except noise and model_noise at four corners, and offset_sigma, supply_step and model_offset_sigma at ss_cold (SIGNOFF OPEN, with those and the error-rate rows pending). Its wiring, written back into designs/sky130/wiring.json, made the sizer choose the same design again while the offset rows ran at three corners. With the offset rows at all five corners the sizer refuses it, because the model predicts 13.1 mV of offset sigma at ss_cold. The offset model weighs each latch device by a transient of the latch run from the device tables (Comparator model). The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst).
 
-The figures below are from the CI run at commit 9f74345 (`taskset -c 0,1 bash .ci/run` in a fresh clone), and the noise figures from `signoff run signoff/comparator_sky130.toml --only spec` on the working tree of the change that adds the noise bench, whose other rows gave the same figures.
+The figures below are from the CI run at commit 9f74345 (`taskset -c 0,1 bash .ci/run` in a fresh clone), the offset figures from `signoff sim signoff/comparator_sky130.toml offset` at all five corners on the working tree of the change that moved the offset rows to five corners, and the noise figures from `signoff run signoff/comparator_sky130.toml --only spec` on the working tree of the change that adds the noise bench, whose other rows gave the same figures.
 
 | Row | SKY130 | SG13G2 |
 |---|---|---|
 | tau, td_1mv, current | met at every corner after R/C extraction: τ 21.3 to 48.2 ps, td_1mv 0.162 to 0.349 ns, 164 to 244 uA | sized and predicted (designs/sg13g2); the decision and current benches ran once outside CI on the schematic (Comparator model) |
 | model_tau, model_current | met at every corner after R/C extraction: 0.955 to 1.009 for τ and 0.979 to 1.048 for the current | no sign-off configuration yet |
-| offset_sigma, offset_3sigma, supply_step | met at their corners: sigma 3.49 to 3.78 mV over 40 samples, mean ± 3 sigma within −12.1 and +10.3 mV, shift at most 0.91 mV | no bench run yet |
-| model_offset_sigma | met at tt, ss_hot and ff_cold, 1.08 to 1.20 (1.13 over 300 samples at tt, doc/offset.rst) | no bench run yet |
+| offset_sigma, offset_3sigma, supply_step | met at tt, ss_hot, ff_cold and ff_hot: sigma 3.49 to 3.88 mV over 40 samples, mean ± 3 sigma at tt within −12.1 and +10.3 mV, shift at most 0.97 mV; missed at ss_cold, with a sigma of 8.47 mV and 13 of 20 shifts past ±1 mV (Testbenches, Offset bench) | no bench run yet |
+| model_offset_sigma | met at tt, ss_hot, ff_cold and ff_hot, 1.08 to 1.20 (1.13 over 300 samples at tt, doc/offset.rst); missed at ss_cold, 0.646, where the model predicts 13.1 mV against 8.47 mV measured | no bench run yet |
 | kickback (stretch) | met, 0.82 to 2.07 mV over the corners | no bench run yet |
 | noise, model_noise | missed: 387 to 948 uV after R/C extraction against 400 uV, met only at ff_cold; measured over predicted 1.63 to 4.91, because the model leaves out the latch input pair's noise in triode (Testbenches, Noise bench) | no bench run yet |
 | error_rate | no error-detection loop yet | not a row |
