@@ -103,7 +103,7 @@ A run takes 4.1 s at one core under signoff's models at tt, 0.17 s a clock cycle
 
 `python3 -m celregen.proof sky130 offset` prints vos_ratio, the sample's offset over the predicted sigma, so that signoff's sigma of the ratios is the measured sigma over the predicted one.
 
-The sized block on the reduced R/C netlist, from `signoff sim signoff/comparator_sky130.toml offset --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 40` on the working tree of the change that moved the offset rows to five corners. The supply-step figures are of the first 20 samples, which the row takes.
+The sized block on the reduced R/C netlist, from `signoff sim signoff/comparator_sky130.toml offset --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 40` on the working tree of commit ff723ca, whose CI run gave the same figures. The supply-step figures are of the first 20 samples, which the row takes.
 
 ========  ===============  ===================  ===============  ==========================  ==============
 Corner    sigma of vos_mv  mean ± 3 sigma       vos_ratio sigma  largest abs(vos_shift_mv)   shift sigma
@@ -147,7 +147,7 @@ Noise bench
 
 The noise bench measures the input-referred noise from an S-curve. Before the transient it takes three things from small-signal analyses. The capacitance across the outputs at the reset point comes from an AC analysis with a current across the outputs. The preamplifier's input-referred density at 316 MHz, above the flicker corner and below its pole, comes from .noise at the same point. The noise current of the latch devices across the outputs at 1 GHz comes from .noise with the clock held high, once at the metastable point with the outputs' difference held by a noiseless conductance, and once each with both outputs pinned at 0.75 and 0.9 of the supply.
 
-The transient first finds the trip point without noise by the offset bench's successive approximation, 13 bits over ±100 mV after two settling cycles, with both ends of the range decided first. Where both ends decide alike it prints ``bracket = 0`` and nothing more. Otherwise it applies seven levels around the trip point with the noise on, 100 decisions each, spread over ±1.5 times the preamplifier's own noise (guess_uv).
+The transient first finds the trip point without noise by a successive approximation of its own, 13 bits over ±100 mV after two settling cycles, with both ends of the range decided first, as the offset bench's 25-cycle search did. Where both ends decide alike it prints ``bracket = 0`` and nothing more. Otherwise it applies seven levels around the trip point with the noise on, 100 decisions each, spread over ±1.5 times the preamplifier's own noise (guess_uv).
 
 The noise sources are trrandom sources, redrawn once a clock cycle 1 ns after each deciding edge. Forty-one of them weight raised-cosine pulses 20 ps apart, from 0.7 ns before the edge to 0.1 ns after it, so that the input carries a white density equal to the preamplifier's. Twenty-three more, 10 ps apart from 20 ps before the edge to 200 ps after it, drive a current across the outputs whose density follows the outputs' common level between the three latch points. One more puts a Gaussian charge of sqrt(kT·C) across the outputs 10 ps after the edge, where the reset switch has opened and a charge moves the trip point most. A single trrandom source of 20 ps sample time would set a breakpoint every 20 ps, after each of which ngspice cuts the step to a tenth, and it took six times as many steps. Two pilot capacitors that the error control sees hold the step near 17 ps while the input samples are on, because without them the step grows to 100 ps and undersamples the noise. The decisions are read after the run, 1.5 ns after each edge, from the outputs interpolated on a 20 ps grid. The parameter known switches the device sources off and adds one source of that sigma at the input, held for each clock period.
 

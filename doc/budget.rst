@@ -13,10 +13,12 @@ Work                       Budget (s)  Merged R/C      Unmerged R/C     Full R/C
 =========================  ==========  ==============  ===============  =============
 decision, one corner       25          11.6 to 13.6    34.4 to 45.3     389.7 to 962.5
 current, one corner        10          6.1             9.5 to 12.2      192.3 to 199.9
-offset, one sample         12          7.3 to 8.3      17 to 25
+offset, one sample         6           4.7             17 to 25
 kickback, one corner       15          5.6             8.4
 DRC, LVS and extraction    200         8 in all
 =========================  ==========  ==============  ===============  =============
+
+The offset figure is of the 22-cycle search at tt under `signoff sim` at one core, with signoff's own work and the post script, at the commit that moved the offset rows to five corners. ngspice alone takes 4.1 s, 0.17 s a clock cycle, and the 25-cycle search took 7.3 to 8.3 s a run under celregen.benches.run, which loads the combined library in 3.5 s.
 
 The first cut's figures, before the sizer, were 18.6 to 19.6 s for the decision bench and 6.2 to 6.5 s for the current bench on its reduced netlist of 120 fingers, at the layout of commit e913248. The reduced netlist costs 1.5 to 1.6 times the C-only one, because every net keeps a node for each device's terminal (57 nodes and 130 resistors, against 572 nodes and 1,981 resistors in the full netlist). The decision bench takes about the same number of time points on either netlist (16,445 on the C-only one and 15,731 on a first version of the reduced one, at ss_hot), so the extra cost is in each iteration. The figures of benches that do not exist yet are scaled from the C-only costs by 1.55.
 
@@ -58,13 +60,15 @@ The decision bench spends almost all of its time in transients. Every search ste
 Whole CI run
 ------------
 
-`taskset -c 0,1 bash .ci/run` in a fresh clone at commit 9f74345, with an empty HOME, took 1,114 s in all: tables 27 s, mismatch fit 83 s, layout, extraction and benches 3 s, predictions 35 s (the latch transient at the offset corners of both kits), tests 346 s (both kits resized by the sizer, 75 and 105 s) and the sign-off 612 s, of which the specification took 280 s and the four faults 331 s. At commit eb75ba9, the same block with its fingers apart in the reduced netlist, the run took 3,131 s: specification 1,292 s, faults 1,375 s, tests 313 s. Other work ran on the machine's other cores during both runs, and none on the two cores. Earlier runs of the first cut took 1,102 to 1,950 s on the same two cores, so the machine's speed varies by about a half between sessions.
+`taskset -c 0,1 bash .ci/run` in a fresh clone at commit ff723ca, made at a path where no clone lay before, with an empty HOME, took 1,994 s in all: tables 29 s, mismatch fit 88 s, layout, extraction and benches 4 s, predictions 43 s, tests 537 s (318 passed and 4 listed misses) and the sign-off 1,286 s, of which the specification took 716 s with the offset rows at five corners and the four faults 569 s. Little other work ran on the machine's other cores during the run. At commit 3f90fc2, with the offset rows at three corners and the 25-cycle search, the same run took 1,775 s: specification 636 s, faults 518 s, tests 476 s.
+
+The run at commit 9f74345 took 1,114 s in all: tables 27 s, mismatch fit 83 s, layout, extraction and benches 3 s, predictions 35 s (the latch transient at the offset corners of both kits), tests 346 s (both kits resized by the sizer, 75 and 105 s) and the sign-off 612 s, of which the specification took 280 s and the four faults 331 s. At commit eb75ba9, the same block with its fingers apart in the reduced netlist, the run took 3,131 s: specification 1,292 s, faults 1,375 s, tests 313 s. Other work ran on the machine's other cores during both runs, and none on the two cores. Earlier runs of the first cut took 1,102 to 1,950 s on the same two cores, so the machine's speed varies by about a half between sessions.
 
 
 Budget table
 ------------
 
-The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on the schematic for SG13G2. Lines marked as estimates are budgets for benches that do not exist yet, and each bench is timed against its line before it lands. A clock cycle of the offset bench costs about 0.3 s on the merged R/C netlist of the sized block, and 0.26 s on the SG13G2 schematic.
+The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on the schematic for SG13G2. Lines marked as estimates are budgets for benches that do not exist yet, and each bench is timed against its line before it lands. A clock cycle of the offset bench costs about 0.17 s on the merged R/C netlist of the sized block, and 0.26 s on the SG13G2 schematic.
 
 .. list-table::
    :header-rows: 1
@@ -77,13 +81,13 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
    * - install, tables, mismatch fit, layout, extraction, predictions, benches, tests
      -
      -
-     - 1,000
-     - 988 measured (494 s on two cores at commit 9f74345 less the sign-off), with the sizer's resize of both kits in the tests
+     - 1,450
+     - 1,402 measured (701 s on two cores at commit ff723ca before the sign-off), with the sizer's resize of both kits in the tests
    * - DRC, LVS, extraction
      -
      -
-     - 100
-     - 8 measured
+     - 20
+     - 7 measured
    * - SKY130 decision, 5 corners
      - 5
      - 16
@@ -94,21 +98,26 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      - 10
      - 50
      - 6.1 measured
-   * - SKY130 offset, 40 samples at 3 corners
-     - 120
-     - 10
-     - 1,200
-     - 7.3 to 8.3 measured, 25 cycles: two settling cycles, both range ends and 13 bits, then the supply-step search as 7 bits within ±4 mV of the unstepped result after one settling cycle
+   * - SKY130 offset, 40 samples at 5 corners
+     - 200
+     - 5
+     - 1,000
+     - 4.7 measured, 22 cycles: both range ends, 12 bits, then the supply-step search as 7 bits within ±1.5 mV of the unstepped result after one stepped cycle
    * - SKY130 noise, 5 corners
      - 5
-     - 90
-     - 450
+     - 75
+     - 375
      - 60 to 73 measured alone at one core at tt and ss_hot
    * - SKY130 kickback, 5 corners
      - 5
      - 8
      - 40
      - 5.6 measured at tt
+   * - faults: offset_3sigma 40 runs at tt, supply_step 100 at five corners, decision 5, LVS, guard ring
+     - 145
+     - 5 and 16
+     - 1,200
+     - 1,138 measured at commit ff723ca (569 s on two cores) without the guard ring; the supply_step fault runs its 100 samples in series on one core
    * - error-detection loop at tt
      - 1
      - 550
@@ -125,10 +134,10 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      - 40
      - 5.8 to 6.2 measured on the stand-in
    * - SG13G2 offset, 40 samples at tt with 20 supply-step samples
-     - 60
-     - 8
-     - 480
-     - estimate, 25 cycles
+     - 40
+     - 7
+     - 280
+     - estimate, 22 cycles at 0.26 s
    * - SG13G2 noise, 5 corners
      - 5
      - 190
@@ -139,17 +148,14 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      - 10
      - 50
      - estimate
-   * - faults: offset_3sigma 40 runs, supply_step 60, decision 5, LVS, guard ring
-     - 105
-     - 10 and 16
-     - 1,100
-     - 662 measured at commit 9f74345 (331 s on two cores) without the guard ring; with M5 at half width every offset run takes its 25 cycles
    * - total
      -
      -
-     - 6,180
+     - 6,175
      - 51.5 minutes on two cores
 
-CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The lines of the work that exists were recounted from the run at commit 9f74345, each a little above its measured cost, and the noise bench landed at 90 s a run against its 275 s target, so the table stays 300 core-seconds inside the reserve. The work that existed before the noise bench cost 2,228 core-seconds (1,114 s on two cores at commit 9f74345). The error-detection loop and the SG13G2 benches are still estimates and must come in under their lines when they land. No row and no sample was dropped.
+CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The work that exists cost 3,988 core-seconds (1,994 s on two cores at commit ff723ca), against 4,215 in its lines. The error-detection loop and the SG13G2 benches are estimates, 1,960 core-seconds together, so the closing sum is 5,948 core-seconds from the measured run and these estimates (49.6 minutes on two cores), and 6,175 from the lines. No row, corner or sample was dropped.
+
+With the offset rows at five corners and the 25-cycle search, the recount from measured figures was about 3,350 s on two cores with the SG13G2 benches and the error loop, over the reserve. Two changes and a recount brought it back. The search was cut from 25 to 22 cycles, and the post script loads SciPy only for the noise bench, which saves 0.8 s a run of every other bench. The SG13G2 offset line now counts 40 runs rather than 60, because the supply-step row reads the first 20 samples of the same runs, as it does on SKY130.
 
 The decision, current, offset, noise and kickback benches, the layout checks, the extraction, the four faults, the device tables, the mismatch fit and the sizer exist so far.

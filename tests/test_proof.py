@@ -12,12 +12,16 @@ ROOT = Path(__file__).parents[1]
 CASES = Path(__file__).parent / "cases"
 
 
-@pytest.fixture
-def root(tmp_path):
+def predictions_root(tmp_path, case):
     folder = tmp_path / "build" / "predictions"
     folder.mkdir(parents=True)
-    shutil.copy(CASES / "proof_predictions.json", folder / "sky130.json")
+    shutil.copy(CASES / case, folder / "sky130.json")
     return tmp_path
+
+
+@pytest.fixture
+def root(tmp_path):
+    return predictions_root(tmp_path, "proof_predictions.json")
 
 
 def current_log(value):
@@ -127,10 +131,7 @@ def test_two_offsets_in_one_log_fail(root):
 
 @pytest.fixture
 def noise_root(tmp_path):
-    folder = tmp_path / "build" / "predictions"
-    folder.mkdir(parents=True)
-    shutil.copy(CASES / "noise_predictions.json", folder / "sky130.json")
-    return tmp_path
+    return predictions_root(tmp_path, "noise_predictions.json")
 
 
 # each corner predicts the vn_uv of noise_rc_tt.txt over one of these ratios

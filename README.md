@@ -6,7 +6,7 @@ celregen sizes a clocked comparator, a resistively loaded preamplifier driving t
 
 The SKY130 comparator is the sizer's design (latch at twice the first cut's fingers with 12 fingers in M5 and M6, a 120 uA tail, input pair at L 0.5 um and gm/ID 18, 6 um loads), laid out in Magic from designs/sky130/comparator.json and judged by signoff after R/C extraction, where every row that has a bench is met except noise and model_noise at four corners, and offset_sigma, supply_step and model_offset_sigma at ss_cold (SIGNOFF OPEN, with those and the error-rate rows pending). Its wiring, written back into designs/sky130/wiring.json, made the sizer choose the same design again while the offset rows ran at three corners. With the offset rows at all five corners the sizer refuses it, because the model predicts 13.1 mV of offset sigma at ss_cold. The offset model weighs each latch device by a transient of the latch run from the device tables (Comparator model). The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst).
 
-The figures below are from the CI run at commit 9f74345 (`taskset -c 0,1 bash .ci/run` in a fresh clone), the offset figures from `signoff sim signoff/comparator_sky130.toml offset` at all five corners on the working tree of the change that moved the offset rows to five corners, and the noise figures from `signoff run signoff/comparator_sky130.toml --only spec` on the working tree of the change that adds the noise bench, whose other rows gave the same figures.
+The figures below are from the CI run at commit ff723ca (`taskset -c 0,1 bash .ci/run` in a fresh clone at a path where no clone lay before).
 
 | Row | SKY130 | SG13G2 |
 |---|---|---|
