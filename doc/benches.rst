@@ -29,7 +29,7 @@ The inputs alternate between +10 mV and −10 mV each cycle. After four cycles t
 Decision bench
 --------------
 
-The decision bench measures the regeneration time constant τ from the decision time td against the input ΔV, td = t1 − τ·ln(|ΔV| − m), where m is the memory that the previous decision leaves. The decision time runs from the clock's rising edge at half the supply to the moment when abs(outp − outn) reaches half the supply.
+The decision bench measures the regeneration time constant τ from the decision time td against the input ΔV, td = t1 − τ·ln(abs(ΔV) − m), where m is the memory that the previous decision leaves. The decision time runs from the clock's rising edge at half the supply to the moment when abs(outp − outn) reaches half the supply.
 
 Trip point
 ~~~~~~~~~~
@@ -45,7 +45,7 @@ Steps and memory
 
 Around the trip point the bench runs ±1 mV, ±100 uV and ±10 uV, each after a decision the other way, and then the trip point itself after a low decision (after_low) and after a high decision (after_high). The deck runs at reltol of 1e-5 and vntol of 1 nV, because the default tolerances leave about 1.7 mV on the outputs against a regeneration that starts at tens of microvolts.
 
-The reset leaves a small memory of the previous decision at the sources of M5 and M6. A memory m, counted positive where the latch repeats its last decision, lowers the effective input of every step to |ΔV| − m, because every step follows a decision the other way. The trip point that the bench found may also lie off the middle of the trip points after a low and after a high decision, by an error e, which lowers the effective input of the positive steps and raises that of the negative ones. Both are measured, not fitted. From the fitted line, each run at the trip point gives the signed input that it saw, m is half the difference between the run after a high decision and the run after a low one, and e is minus their mean. The line depends on m and e, and they depend on the line, so the post script solves for the pair at which the two agree, by nested bisection. Only t1 and τ are fitted. A fit with m free would pass exactly through the three step sizes and hide any bend in m, so the stray bound would see nothing. The error e can only tilt the two signs apart, so it cannot hide a bend that both signs share.
+The reset leaves a small memory of the previous decision at the sources of M5 and M6. A memory m, counted positive where the latch repeats its last decision, lowers the effective input of every step to abs(ΔV) − m, because every step follows a decision the other way. The trip point that the bench found may also lie off the middle of the trip points after a low and after a high decision, by an error e, which lowers the effective input of the positive steps and raises that of the negative ones. Both are measured, not fitted. From the fitted line, each run at the trip point gives the signed input that it saw, m is half the difference between the run after a high decision and the run after a low one, and e is minus their mean. The line depends on m and e, and they depend on the line, so the post script solves for the pair at which the two agree, by nested bisection. Only t1 and τ are fitted. A fit with m free would pass exactly through the three step sizes and hide any bend in m, so the stray bound would see nothing. The error e can only tilt the two signs apart, so it cannot hide a bend that both signs share.
 
 The error matters where the latch's trip point depends on its history. The block as sized now, after R/C extraction at ss_hot, has a memory of −21.7 uV, and the running-clock search, whose steps assume no memory, left its trip point 14.2 uV off the middle. The ±10 uV pair then decided 46 ps apart, and a fit that took the trip point as exact strayed by 49.5 % and printed no tau_ps. With e measured the stray is 0.9 % and τ is 48.2 ps, against 49.6 ps from the growth rate (the sign-off run of this change, kept as tests/cases/decision_ss_hot_trip_error.txt).
 
@@ -68,7 +68,7 @@ A negative memory only enlarges the effective inputs. A positive memory of half 
 Memory at 19 um loads
 ~~~~~~~~~~~~~~~~~~~~~
 
-The first cut shortened its loads from 19 to 12 um, at the cost of preamplifier gain (5.7 to 3.9), because a memory of −3.5 uV at ss_hot bent the older fit on ln|ΔV| past its stray bound. The decision bench was run once more with 19 um loads on the extracted netlist (C only) at ss_hot (`signoff sim signoff/comparator_sky130.toml decision --corner ss_hot` in a copy of the project with both loads at 19 um, at commit f752145). The memory was −3.93 uV. The fit on ln|ΔV| alone strays by 10.2 % and prints no tau_ps, while the fit with the measured memory strays by 0.85 % and prints tau_ps = 56.88 ps and td_1mv_ns = 0.357. The log is kept as tests/cases/decision_ss_hot_19um.txt. The load length is therefore left to the sizer.
+The first cut shortened its loads from 19 to 12 um, at the cost of preamplifier gain (5.7 to 3.9), because a memory of −3.5 uV at ss_hot bent the older fit on lnabs(ΔV) past its stray bound. The decision bench was run once more with 19 um loads on the extracted netlist (C only) at ss_hot (`signoff sim signoff/comparator_sky130.toml decision --corner ss_hot` in a copy of the project with both loads at 19 um, at commit f752145). The memory was −3.93 uV. The fit on lnabs(ΔV) alone strays by 10.2 % and prints no tau_ps, while the fit with the measured memory strays by 0.85 % and prints tau_ps = 56.88 ps and td_1mv_ns = 0.357. The log is kept as tests/cases/decision_ss_hot_19um.txt. The load length is therefore left to the sizer.
 
 Tests and known misses
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -119,13 +119,13 @@ At ss_cold the offset misses its 5 mV row, and 13 of the 20 shifts lie past ±1 
 
 The first cut with the 25-cycle search, on its reduced R/C netlist, from `signoff run signoff/comparator_sky130.toml --only spec,faults` on the working tree of the change that added the bench (40 samples for the offset, the first 20 of them for the supply step):
 
-========  ===============  ================  ====================  ==================================
-Corner    sigma of vos_mv  mean ± 3 sigma    vos_ratio sigma       largest abs(vos_shift_mv)
-========  ===============  ================  ====================  ==================================
-tt        4.31 mV          −12.13, +13.73 mV 1.17                  0.84 mV
-ss_hot    4.26 mV                            1.13                  0.84 mV
-ff_cold   4.40 mV                            1.18                  0.66 mV
-========  ===============  ================  ====================  ==================================
+========  ===============  ===================  ====================  ==================================
+Corner    sigma of vos_mv  mean ± 3 sigma       vos_ratio sigma       largest abs(vos_shift_mv)
+========  ===============  ===================  ====================  ==================================
+tt        4.31 mV          −12.13, +13.73 mV    1.17                  0.84 mV
+ss_hot    4.26 mV                               1.13                  0.84 mV
+ff_cold   4.40 mV                               1.18                  0.66 mV
+========  ===============  ===================  ====================  ==================================
 
 At tt the mean of vos_mv is 0.80 mV and the sigma of vos_shift_mv over 40 samples is 0.30 mV.
 

@@ -3,12 +3,12 @@ Extraction
 
 The comparator is signed off after R/C extraction. signoff extracts the layout with every resistor (`parasitics = "rc"`), and the block is simulated on the project's own reduced netlist, which the cell names with `extracted`. signoff checks that this netlist matches the schematic and holds at least half of its own capacitance. `make extract` writes both netlists:
 
-=========================================  ===========================================================  =========  =====
-File                                       Written by                                                   Resistors  Nodes
-=========================================  ===========================================================  =========  =====
+=========================================  =======================================================================  =========  =====
+File                                       Written by                                                               Resistors  Nodes
+=========================================  =======================================================================  =========  =====
 build/extracted/comparator.spice           `signoff extract signoff/comparator_sky130.toml comparator -D reduced=`  6,140      1,620
-build/layout/sky130/comparator_rc.spice    `python3 -m celregen.reduce sky130 FULL REDUCED`             142        59
-=========================================  ===========================================================  =========  =====
+build/layout/sky130/comparator_rc.spice    `python3 -m celregen.reduce sky130 FULL REDUCED`                         142        59
+=========================================  =======================================================================  =========  =====
 
 The configuration's variable `reduced` names the project's netlist, and `-D reduced=` empties it, so that signoff extracts and simulates its own full netlist instead. Both netlists carry 150.78 fF of wiring capacitance on the sized block.
 
@@ -87,14 +87,14 @@ Figures after extraction
 
 On the reduced netlist, from the sign-off of `bash .ci/run` in a fresh clone at commit 247e86d, and on signoff's full netlist, from `signoff run signoff/comparator_sky130.toml --only spec -D reduced=` on the same layout:
 
-========  ===============  ===============  ================  ================  ==============  ==============
-Corner    tau_ps reduced   tau_ps full      td_1mv_ns reduced td_1mv_ns full    idd_ua reduced  idd_ua full
-========  ===============  ===============  ================  ================  ==============  ==============
-tt        37.04            37.18            0.2559            0.2566            142.35          142.30
-ss_hot    58.13            58.29            0.3832            0.3841            136.32          136.30
-ss_cold   56.61            56.77            0.3940            0.3953            120.65          120.65
-ff_cold   25.91            26.01            0.1849            0.1855            149.40          149.35
-ff_hot    34.60            34.75            0.2551            0.2559            171.56          171.49
-========  ===============  ===============  ================  ================  ==============  ==============
+========  ===============  ===============  =================  ================  ==============  ==============
+Corner    tau_ps reduced   tau_ps full      td_1mv_ns reduced  td_1mv_ns full    idd_ua reduced  idd_ua full
+========  ===============  ===============  =================  ================  ==============  ==============
+tt        37.04            37.18            0.2559             0.2566            142.35          142.30
+ss_hot    58.13            58.29            0.3832             0.3841            136.32          136.30
+ss_cold   56.61            56.77            0.3940             0.3953            120.65          120.65
+ff_cold   25.91            26.01            0.1849             0.1855            149.40          149.35
+ff_hot    34.60            34.75            0.2551             0.2559            171.56          171.49
+========  ===============  ===============  =================  ================  ==============  ==============
 
 Every corner meets the 60 ps of the tau row, but ss_hot and ss_cold miss the aim of 54 ps, which would leave 10 % of margin. The C-only netlist of the same layout gives 53.1 ps at ss_hot. What remains is the contact resistance of 1 um fingers and the well network under the latch. The guard rings of the matched layout put taps beside every device group, which shortens the well paths, and the sizer's model must carry the terminal resistance of its fingers. The memory that the decision bench measures moves with the netlist: at ff_cold it is +2.6 uV on the reduced netlist and +4.7 uV on the full one, near the 5 uV at which the bench stops printing τ.
