@@ -1,7 +1,6 @@
 import csv
 import os
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -40,8 +39,10 @@ class CrossingError(Exception):
 
 def limits(kit, root=ROOT):
     """The most each row allows, from the locked limits."""
-    data = tomllib.loads(Path(root, kit.limits).read_text())
-    found = {spec["name"]: spec["max"] for spec in data["spec"] if spec["name"] in ROWS}
+    try:
+        found = {spec["name"]: spec["max"] for spec in kit.specification(root) if spec["name"] in ROWS}
+    except kits.KitError as error:
+        raise CrossingError(str(error)) from None
     if set(found) != set(ROWS):
         raise CrossingError(f"{kit.limits} has no limit of {', '.join(sorted(set(ROWS) - set(found)))}")
     return found

@@ -116,7 +116,8 @@ class Kit:
         self.model(device)
         return "pfet" in device or "pmos" in device
 
-    def corners(self, root=ROOT):
+    def read_limits(self, root=ROOT):
+        """The path of the kit's locked limits and its contents, refused unless they are this kit's."""
         path = Path(root, self.limits)
         try:
             data = tomllib.loads(path.read_text())
@@ -126,6 +127,14 @@ class Kit:
             raise KitError(f"{path}: not TOML ({error})") from None
         if data.get("kit") != self.signoff_name:
             raise KitError(f"{path} is for kit {data.get('kit')!r}, not {self.signoff_name}")
+        return path, data
+
+    def specification(self, root=ROOT):
+        """The rows of the locked limits, each as the file gives it."""
+        return self.read_limits(root)[1].get("spec", [])
+
+    def corners(self, root=ROOT):
+        path, data = self.read_limits(root)
         found = []
         for entry in data.get("corner", []):
             try:

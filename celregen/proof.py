@@ -1,7 +1,6 @@
 import os
 import re
 import sys
-import tomllib
 from pathlib import Path
 
 from . import decision
@@ -31,12 +30,12 @@ def prediction(kit_name, corner, root=ROOT):
 def band(kit_name, row, root=ROOT):
     """The least and greatest value that a row of the kit's limits allows."""
     try:
-        path = Path(root, kit(kit_name).limits)
-        rows = [entry for entry in tomllib.loads(path.read_text()).get("spec", []) if entry.get("name") == row]
-    except (KitError, OSError, tomllib.TOMLDecodeError) as error:
+        found = kit(kit_name)
+        rows = [entry for entry in found.specification(root) if entry.get("name") == row]
+    except KitError as error:
         raise ProofError(f"no limits of the row {row}: {error}") from None
     if len(rows) != 1 or not {"min", "max"} <= rows[0].keys():
-        raise ProofError(f"{path} has no row {row} with both a min and a max")
+        raise ProofError(f"{found.limits} has no row {row} with both a min and a max")
     return rows[0]["min"], rows[0]["max"]
 
 

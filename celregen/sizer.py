@@ -2,9 +2,7 @@ import itertools
 import json
 import math
 import sys
-import tomllib
 from dataclasses import dataclass
-from pathlib import Path
 
 from . import mismatch
 from .design import PORTS, check, design_path
@@ -64,10 +62,9 @@ class Point:
 
 def rows(kit, root=ROOT):
     """Each modelled row of the locked limits: name, model figure, predicted limit, corners, stretch."""
-    data = tomllib.loads(Path(root, kit.limits).read_text())
-    names = [corner["name"] for corner in data["corner"]]
+    names = [corner.name for corner in kit.corners(root)]
     found = []
-    for spec in data["spec"]:
+    for spec in kit.specification(root):
         if spec["name"] not in FIGURES:
             continue
         figure, factor = FIGURES[spec["name"]]

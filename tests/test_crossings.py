@@ -26,7 +26,7 @@ def test_each_limit_just_inside_and_just_past(tau, td, expected):
 
 
 def test_a_limits_file_without_the_rows_fails(tmp_path):
-    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "tau"\nmax = 60\n')
+    (tmp_path / "limits.toml").write_text('kit = "sky130"\n[[spec]]\nname = "tau"\nmax = 60\n')
     sky130 = kit("sky130")
     with pytest.raises(crossings.CrossingError, match="no limit of td_1mv"):
         crossings.limits(type(sky130)(**{**sky130.__dict__, "limits": "limits.toml"}), tmp_path)

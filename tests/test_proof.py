@@ -115,7 +115,7 @@ def test_a_shift_without_its_bound_line_or_with_a_garbled_one_fails(root, case, 
 def test_the_bound_is_read_from_the_locked_limits_and_a_missing_row_fails(tmp_path):
     assert proof.band("sky130", "supply_step") == (-1, 1)
     (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff/comparator_sky130.limits.toml").write_text('[[spec]]\nname = "supply_step"\nmax = 1\n')
+    (tmp_path / "signoff/comparator_sky130.limits.toml").write_text('kit = "sky130"\n[[spec]]\nname = "supply_step"\nmax = 1\n')
     with pytest.raises(proof.ProofError, match="no row supply_step with both a min and a max"):
         proof.band("sky130", "supply_step", tmp_path)
     with pytest.raises(proof.ProofError, match="no limits of the row supply_step"):
