@@ -15,7 +15,7 @@ netlists:
 # each kit's index and fit are written last, once every run of the kit has ended
 tables: $(KITS:%=build/tables/%/index.json)
 
-build/tables/%/index.json: celregen/tables.py celregen/ngspice.py celregen/kits.py signoff/comparator_%.limits.toml
+build/tables/%/index.json: celregen/tables.py celregen/densities.py celregen/ngspice.py celregen/kits.py signoff/comparator_%.limits.toml
 	$(PYTHON) -m celregen tables --kit $*
 
 mismatch: $(KITS:%=build/tables/%/mismatch.json)

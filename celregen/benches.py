@@ -84,7 +84,9 @@ def simulate(folder, body, kit, corner=None):
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=300)
     (folder / "run.log").write_text(done.stdout + done.stderr)
-    errors = [line for line in done.stdout.splitlines() if re.match(r"\s*error", line, re.I) and "measure" not in line]
+    # ngspice writes its errors to stderr
+    errors = [line for line in (done.stdout + done.stderr).splitlines()
+              if re.match(r"\s*error", line, re.I) and "measure" not in line]
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed: {errors[:2]}; see {folder / 'run.log'}")
     return done.stdout

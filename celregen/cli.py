@@ -12,7 +12,8 @@ def main(argv=None):
     write = commands.add_parser("write", help="write the comparator netlist and xschem symbol from designs/KIT/comparator.json")
     write.add_argument("--kit", required=True)
     write.add_argument("--root", default=".")
-    tables = commands.add_parser("tables", help="sweep every device of each kit at every corner into build/tables/KIT/CORNER.csv")
+    tables = commands.add_parser("tables", help="sweep every device of each kit at every corner into build/tables/KIT/CORNER.csv, "
+                                                "and its channel noise into build/tables/KIT/noise_CORNER.csv")
     tables.add_argument("--kit", nargs="+", required=True)
     mismatch = commands.add_parser("mismatch", help="fit Pelgrom's law to 200 pairs a geometry into build/tables/KIT/mismatch.json")
     mismatch.add_argument("--kit", nargs="+", required=True)

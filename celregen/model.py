@@ -6,14 +6,12 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from . import mismatch
-from .latch import Latch, TransientError
+from .densities import NoiseTable
+from .latch import BOLTZMANN, Latch, TransientError
 from .kits import BIAS_CURRENT, CLOCK_PERIOD, LOAD, ROOT, kit as find_kit, read_json
 from .tables import RangeError, Table, TableError, load_resistors
 
-BOLTZMANN = 1.380649e-23
 STEP = 0.1
-# thermal noise factor of a saturated channel, taken as 1 for short channels
-GAMMA = 1.0
 
 
 class ModelError(Exception):
@@ -30,6 +28,11 @@ class Device:
 @lru_cache(maxsize=None)
 def table(kit_name, corner_name):
     return Table.load(kit_name, corner_name)
+
+
+@lru_cache(maxsize=None)
+def noise_table(kit_name, corner_name):
+    return NoiseTable.load(kit_name, corner_name)
 
 
 def devices(design):
@@ -224,11 +227,37 @@ class Corner:
         reset_v = self.vdd - state["M3"]["vth"]
         return self.point("M1", preamplifier_v - lt, max(reset_v - state["M5"]["vth"] - lt, self.lowest_vds), lt)
 
+    def transient(self, pre, step=0.0):
+        """The latch transient, the nominal one kept for the noise once the weights have run it."""
+        if step:
+            return Latch(self, pre, step)
+        if getattr(self, "nominal", None) is None or self.nominal[0] is not pre:
+            self.nominal = (pre, Latch(self, pre))
+        return self.nominal[1]
+
     def latch_weights(self, pre, step=0.0):
         try:
-            return Latch(self, pre, step).weights()
+            return self.transient(pre, step).weights()
         except TransientError as error:
             raise ModelError(str(error)) from None
+
+    def density(self, name, vgs, vds, vsb=0.0):
+        """A device's white channel noise, all fingers, in A^2/Hz."""
+        part = self.parts[name]
+        return noise_table(self.kit.name, self.corner.name).at(part.model, part.l_um, vgs, vds, vsb)["thermal"] * part.fingers
+
+    def noise(self, pre):
+        """Each source's variance at the input, in V^2: the preamplifier's pair and loads, the latch devices
+        along the transient and the reset kT/C."""
+        tail, output = pre["tail_v"], pre["output_v"]
+        thermal = 4 * BOLTZMANN * (self.corner.temp + 273.15)
+        try:
+            preamplifier = self.density("MP1", self.kit.common_mode - tail, output - tail, tail) + thermal / self.load_ohm
+            return self.transient(pre).noise(self.density, preamplifier)
+        except TransientError as error:
+            raise ModelError(str(error)) from None
+        except TableError as error:
+            raise ModelError(f"the noise at {self.corner.name}: {error}") from None
 
     def offset(self, laws, pre, state):
         """The input offset's sigma: the input pair, and each latch device at its weight from the latch
@@ -269,24 +298,17 @@ class Corner:
         swing = self.vdd / 2
         decision = start + tau * math.log(swing / (gain * 1e-3))
 
-        offset = shift = math.nan
-        weights = {}
+        offset = shift = noise = math.nan
+        weights, terms = {}, {}
         if with_offset:
             offset, weights, spreads = self.offset(laws, pre, state)
+            terms = self.noise(pre)
+            noise = math.sqrt(sum(terms.values()))
             if step:
                 shift = self.supply_step(pre, weights, spreads)
 
-        # noise: the preamplifier's over the bandwidth of its own pole, the latch pair's over the latch's,
-        # and the reset kT/C left between the outputs
-        temperature = self.corner.temp + 273.15
-        thermal = 4 * BOLTZMANN * temperature
-        pair = pre["pair"]
-        density = thermal * (2 * GAMMA / pair["gm"] + 2 / (pair["gm"] ** 2 * self.load_ohm))
-        preamplifier_load = m1["cgg"] + pair["cdd"] + self.wiring.get("pp", 0.0)
+        preamplifier_load = m1["cgg"] + pre["pair"]["cdd"] + self.wiring.get("pp", 0.0)
         settling = pre["resistance"] * preamplifier_load
-        latch_density = thermal * 2 * GAMMA / saturated["gm"] / pre["gain"] ** 2
-        reset = math.sqrt(2 * BOLTZMANN * temperature / cout) / gain
-        noise = math.sqrt(density / (4 * self.load_ohm * preamplifier_load) + latch_density / (4 * tau) + reset ** 2)
 
         # supply current: tail, bias, and the charge that each cycle takes from the supply
         lt_capacitance = m8["cdd"] + 2 * m1["cdd"]
@@ -297,7 +319,8 @@ class Corner:
         return {"tau_ps": tau * 1e12, "td_1mv_ns": decision * 1e9, "t0_ps": start * 1e12, "gain": gain,
                 "preamplifier_gain": pre["gain"], "offset_sigma_mv": offset * 1e3,
                 "weights": {name: float(value) for name, value in weights.items()}, "supply_step_sigma_mv": shift * 1e3,
-                "noise_uv": noise * 1e6, "idd_ua": supply * 1e6, "cout_ff": cout * 1e15, "gm_eff_us": gm_eff * 1e6,
+                "noise_uv": noise * 1e6, "noise_terms_uv": {name: math.sqrt(value) * 1e6 for name, value in terms.items()},
+                "idd_ua": supply * 1e6, "cout_ff": cout * 1e15, "gm_eff_us": gm_eff * 1e6,
                 "metastable_v": state["output_v"], "metastable_ua": state["current_a"] * 1e6,
                 "settling_ps": settling * 1e12, "tail_ua": pre["tail_a"] * 1e6, "tail_v": pre["tail_v"], "preamplifier_v": pre["output_v"],
                 "load_ohm": self.load_ohm}

@@ -11,7 +11,7 @@ from scipy.stats import norm
 from .kits import read_printed
 
 LEVELS = 7
-LINE = re.compile(r"\s*(?:const\.)?(bracket|per|centre_uv|spread_uv|density_nv|cdiff_ff|guess_uv|latch_(?:meta|mid|high)_pa"
+LINE = re.compile(r"\s*(?:const\.)?(bracket|per|centre_uv|spread_uv|density_nv|cdiff_ff|cx[np]_ff|guess_uv|latch_(?:meta|mid|high)_pa"
                   r"|level_\d|ones_\d)\s*=\s*(\S+)\s*$")
 
 
@@ -28,6 +28,9 @@ def read(text):
                    if name not in values]
         if missing:
             raise NoiseError(f"the run ends before the S-curve was counted: no {', '.join(missing)}")
+        missing = [name for name in ("cxn_ff", "cxp_ff") if name not in values]
+        if missing:
+            raise NoiseError(f"the run injects no charge at the sources of M5 and M6: no {', '.join(missing)}")
     return values
 
 

@@ -124,11 +124,12 @@ def candidate(kit, point, tt_table, tt_resistors):
     return design_for(kit, point, pair_fingers, load_um)
 
 
-OFFSET_FIGURES = ("offset_sigma_mv", "supply_step_sigma_mv")
+OFFSET_FIGURES = ("offset_sigma_mv", "supply_step_sigma_mv", "noise_uv")
 
 
 def evaluate(kit, design, corners, wiring, laws, specification):
-    """Predictions corner by corner without the latch transient, stopping once a binding row is missed."""
+    """Predictions corner by corner without the latch transient, and so without the offset, noise and
+    supply-step figures, stopping once a binding row is missed."""
     found = {}
     for corner in corners:
         model = Corner(kit, corner, design, wiring)
@@ -144,19 +145,23 @@ def evaluate(kit, design, corners, wiring, laws, specification):
 
 
 def evaluate_offset(kit, entry, corners, wiring, laws, specification):
-    """The offset and supply-step rows from the latch transient, at their corners only, stopping once a
-    binding row is missed. Every offset corner comes before any supply step, which costs a second
-    transient a corner, so a design that misses the offset is dropped at the cost of one."""
+    """The offset, noise and supply-step rows from the latch transient, at their corners only, stopping
+    once a binding row is missed. The offset and the noise share one transient a corner and come before
+    any supply step, which costs a second, so a design that misses either is dropped at the cost of one."""
     offset_corners = {corner for _, figure, _, names, _ in specification if figure == "offset_sigma_mv" for corner in names}
+    noise_corners = {corner for _, figure, _, names, _ in specification if figure == "noise_uv" for corner in names}
     stepped = {corner for _, figure, _, names, _ in specification if figure == "supply_step_sigma_mv" for corner in names}
     found = {name: dict(values) for name, values in entry["predictions"].items()}
     models, kept = {}, {}
-    for corner in (corner for corner in corners if corner.name in offset_corners | stepped):
+    for corner in (corner for corner in corners if corner.name in offset_corners | noise_corners | stepped):
         model = Corner(kit, corner, entry["design"], wiring)
         pre = model.preamplifier()
         offset, weights, spreads = model.offset(laws, pre, model.metastable(pre["output_v"]))
         models[corner.name], kept[corner.name] = model, (pre, weights, spreads)
-        found[corner.name].update(offset_sigma_mv=offset * 1e3, weights=weights)
+        if corner.name in offset_corners | stepped:
+            found[corner.name].update(offset_sigma_mv=offset * 1e3, weights=weights)
+        if corner.name in noise_corners:
+            found[corner.name]["noise_uv"] = math.sqrt(sum(model.noise(pre).values())) * 1e6
         if max(misses(found, specification)[0].values(), default=0.0) > 0:
             return found
     for name in (name for name in models if name in stepped):
@@ -233,8 +238,9 @@ def size(kit, root=ROOT, progress=print, specification=None):
         reason = next(iter(refused.values()), "the grid is empty")
         raise SizerError(f"no grid point of {kit.name} has an operating point inside the tables; the first: {reason}")
 
-    # the offset rows can only add to a design's misses, so its rank without them bounds it from below,
-    # and the search ends at the first design whose bound is no better than the best one found
+    # the transient's rows (offset, noise, supply step) can only add to a design's misses, so its rank
+    # without them bounds it from below, and the search ends at the first design whose bound is no
+    # better than the best one found
     best, transients = None, 0
     for entry in sorted(entries, key=lambda entry: (rank(entry), entry["order"])):
         if best is not None and (rank(entry), entry["order"]) >= (rank(best), best["order"]):

@@ -19,8 +19,9 @@ SWEPT = ("device", "w_um", "l_um", "vsb", "vds", "vgs")
 MEASURED = ("id", "gm", "gds", "gmbs", "cgg", "cgd", "cdd", "vth")
 DERIVED = ("gm_id", "gm_cgg", "id_w", "ro")
 COLUMNS = SWEPT + MEASURED + DERIVED
-# interpolated on a log scale
+# interpolated on a log scale, and as a share of the current
 LOGARITHMIC = ("id", "id_w")
+PER_CURRENT = ("gm", "gds", "gmbs")
 
 
 class TableError(Exception):
@@ -171,11 +172,17 @@ def index_path(kit_name, root=ROOT):
 
 
 def build(kits, root=ROOT):
-    """Every corner of every kit on one pool; a kit's index is written last, once all its tables are."""
+    """Every corner of every kit on one pool, the noise tables with them; a kit's index is written last,
+    once all its tables are."""
+    # imported here, since the noise tables take their instances from this module
+    from . import densities
+
     planned = [(kit, corner) for kit in kits for corner in kit.corners(root)]
     for kit in kits:
         index_path(kit.name, root).unlink(missing_ok=True)
-    done = ngspice.simulate_all([run_for(kit, corner) for kit, corner in planned], root)
+    runs = [run_for(kit, corner) for kit, corner in planned] + [densities.run_for(kit, corner) for kit, corner in planned]
+    done = ngspice.simulate_all(runs, root)
+    done, noise = done[:len(planned)], done[len(planned):]
     written = {}
     resistors = {}
     for (kit, corner), run in zip(planned, done):
@@ -184,6 +191,8 @@ def build(kits, root=ROOT):
                          f"celregen tables from ngspice run {run.folder.name}")
         written.setdefault(kit.name, {})[corner.name] = {"table": path.name, "vdd": corner.vdd, "temp": corner.temp,
                                                     "vds": drain_voltages(corner)}
+    for (kit, corner), run in zip(planned, noise):
+        written[kit.name][corner.name]["noise"] = densities.write(kit, corner, run, root).name
     for kit in kits:
         corners = written[kit.name]
         index = {"kit": kit.name, "width_um": kit.finger_width_um, "vgs_step": VGS_STEP, "vsb": VSB,
@@ -296,8 +305,14 @@ class Table:
             values = curve[quantity]
             if quantity in LOGARITHMIC:
                 found[quantity] = np.exp(sum(weight * np.log(values[index]) for index, weight in weights))
+            elif quantity in PER_CURRENT:
+                found[quantity] = sum(weight * values[index] / curve["id"][index] for index, weight in weights)
             else:
                 found[quantity] = sum(weight * values[index] for index, weight in weights)
+        # the conductances follow the current, which moves by decades between the VSB values; taken
+        # linearly they put the preamplifier's gain 9 % high at tt and 14 % high at ss_cold
+        for quantity in PER_CURRENT:
+            found[quantity] = found[quantity] * found["id"]
         found["gm_id"] = found["gm"] / found["id"]
         found["gm_cgg"] = found["gm"] / found["cgg"]
         found["ro"] = 1 / found["gds"]

@@ -145,29 +145,49 @@ Both agree within 0.1 mV, and the shifts have the same sign. The same bisection 
 Noise bench
 -----------
 
-The noise bench measures the input-referred noise from an S-curve. Before the transient it takes three things from small-signal analyses. The capacitance across the outputs at the reset point comes from an AC analysis with a current across the outputs. The preamplifier's input-referred density at 316 MHz, above the flicker corner and below its pole, comes from .noise at the same point. The noise current of the latch devices across the outputs at 1 GHz comes from .noise with the clock held high, once at the metastable point with the outputs' difference held by a noiseless conductance, and once each with both outputs pinned at 0.75 and 0.9 of the supply.
+The noise bench measures the input-referred noise from an S-curve. Before the transient it takes four things from small-signal analyses. The capacitance across the outputs at the reset point comes from an AC analysis with a current across the outputs, and the capacitance at each source of M5 and M6 (x1.xn and x1.xp) from an AC analysis at 1 GHz with a current into that node at the same point. The preamplifier's input-referred density at 316 MHz, above the flicker corner and below its pole, comes from .noise at the same point. The noise current of the latch devices across the outputs at 1 GHz comes from .noise with the clock held high, once at the metastable point with the outputs' difference held by a noiseless conductance, and once each with both outputs pinned at 0.75 and 0.9 of the supply.
 
 The transient first finds the trip point without noise by a successive approximation of its own, 13 bits over ±100 mV after two settling cycles, with both ends of the range decided first, as the offset bench's 25-cycle search did. Where both ends decide alike it prints ``bracket = 0`` and nothing more. Otherwise it applies seven levels around the trip point with the noise on, 100 decisions each, spread over ±1.5 times the preamplifier's own noise (guess_uv).
 
-The noise sources are trrandom sources, redrawn once a clock cycle 1 ns after each deciding edge. Forty-one of them weight raised-cosine pulses 20 ps apart, from 0.7 ns before the edge to 0.1 ns after it, so that the input carries a white density equal to the preamplifier's. Twenty-three more, 10 ps apart from 20 ps before the edge to 200 ps after it, drive a current across the outputs whose density follows the outputs' common level between the three latch points. One more puts a Gaussian charge of sqrt(kT·C) across the outputs 10 ps after the edge, where the reset switch has opened and a charge moves the trip point most. A single trrandom source of 20 ps sample time would set a breakpoint every 20 ps, after each of which ngspice cuts the step to a tenth, and it took six times as many steps. Two pilot capacitors that the error control sees hold the step near 17 ps while the input samples are on, because without them the step grows to 100 ps and undersamples the noise. The decisions are read after the run, 1.5 ns after each edge, from the outputs interpolated on a 20 ps grid. The parameter known switches the device sources off and adds one source of that sigma at the input, held for each clock period.
+The noise sources are trrandom sources, redrawn once a clock cycle 1 ns after each deciding edge. Forty-one of them weight raised-cosine pulses 20 ps apart, from 0.7 ns before the edge to 0.1 ns after it, so that the input carries a white density equal to the preamplifier's. Twenty-three more, 10 ps apart from 20 ps before the edge to 200 ps after it, drive a current across the outputs whose density follows the outputs' common level between the three latch points. One more puts a Gaussian charge of sqrt(kT·C) across the outputs 10 ps after the edge, where the reset switch has opened and a charge moves the trip point most. Two more put independent Gaussian charges of sqrt(kT·C) from ground into x1.xn and x1.xp at the same instant, each with the capacitance of its own node. A single trrandom source of 20 ps sample time would set a breakpoint every 20 ps, after each of which ngspice cuts the step to a tenth, and it took six times as many steps. Two pilot capacitors that the error control sees hold the step near 17 ps while the input samples are on, because without them the step grows to 100 ps and undersamples the noise. The decisions are read after the run, 1.5 ns after each edge, from the outputs interpolated on a 20 ps grid. The parameter known switches the device sources off and adds one source of that sigma at the input, held for each clock period.
 
-``python3 -m celregen.proof sky130 noise`` fits a probit to the seven counts (celregen/noise.py) and prints vn_uv, its standard error vn_error_uv, the fitted centre and vn_ratio, which is vn_uv over the predicted noise_uv.
+The charges at the sources of M5 and M6 go into the node that the drains of M1 and M2 use. On the schematic the sources of M5 and M6 share that node. In the reduced R/C netlist each node is split in two, with xn on the drains of M1 and xn__1 on the sources of M5, joined by 23 Ω, and likewise for xp. The charge therefore reaches the sources of M5 and M6 through a time constant well below 1 ps. tests/test_noise_bench.py checks both netlists for this. A netlist without either node must not run on without the charges, and in ngspice a missing node would float and stall the transient operating point. The deck therefore holds each node to ground through a noiseless 1 pS, and it stops with an error when either capacitance comes out below 1 fF.
 
-The figures below come from the deck that ``celregen benches --kit sky130`` netlists, run as ``celregen.benches.run`` runs it with the corner's models and supply, with ``.option seed=1`` added, alone under ``taskset -c 5``, on the working tree of the change that adds the bench.
+``python3 -m celregen.proof sky130 noise`` fits a probit to the seven counts (celregen/noise.py) and prints vn_uv, its standard error vn_error_uv, the fitted centre and vn_ratio, which is vn_uv over the predicted noise_uv. A run that brackets its trip point must also print cxn_ff and cxp_ff, the two capacitances, or the post script fails.
 
-===========  ======  ============  =========  ========
-Netlist      Corner  vn_uv         vn_ratio   Run time
-===========  ======  ============  =========  ========
-schematic    tt      642 ± 61 uV   2.78       203 s
-reduced R/C  tt      513 ± 41 uV   2.22       69 s
-reduced R/C  ss_hot  584 ± 46 uV   2.24       73 s
-===========  ======  ============  =========  ========
+The figures below come from ``signoff sim signoff/comparator_sky130.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`` on the reduced R/C netlist, on the working tree of the change that adds the charges at the sources of M5 and M6 (on commit e52087e). The column without the new charges reruns signoff's decks with those two charges switched off, so that every other source draws the same numbers. The column before the change reruns the same decks without the new sources at all, which changes every draw.
 
-Each source alone on the schematic at tt, with 50 decisions a level, gives 334 ± 30 uV for the preamplifier, 496 ± 55 uV for the latch devices and 132 ± 15 uV for the reset charge. The latch devices weigh so much because the latch input pair works in triode while it integrates, at 0.1 to 0.4 V from drain to source and 0.85 to 1.3 V from gate to source, so its channel noise is large against its transconductance. With the metastable point's density throughout, the latch devices alone give 210 ± 19 uV, the low end of what the three points allow.
+=======  =============  ===================  =================  ======  ======  ========  ========
+Corner   vn_uv          Without new charges  Before the change  cxn_ff  cxp_ff  cdiff_ff  vn_ratio
+=======  =============  ===================  =================  ======  ======  ========  ========
+tt       620 ± 58 uV    595 ± 54 uV          513 ± 41 uV        19.86   19.86   31.18     2.15
+ss_hot   663 ± 58 uV    646 ± 55 uV          583 ± 46 uV        21.15   21.15   35.51     1.87
+ss_cold  1053 ± 198 uV  1079 ± 208 uV        948 ± 161 uV       21.72   21.72   31.04     1.42
+ff_cold  454 ± 36 uV    433 ± 34 uV          387 ± 28 uV        18.77   18.76   29.72     2.04
+ff_hot   530 ± 36 uV    526 ± 36 uV          517 ± 35 uV        18.84   18.83   41.20     1.46
+=======  =============  ===================  =================  ======  ======  ========  ========
 
-With the device sources off and a source of 300 uV at the input, the reduced R/C netlist at tt gives 320.6 ± 21.4, 292.8 ± 18.8 and 313.2 ± 20.7 uV for seeds 1 to 3 at 700 decisions, and 296.7 ± 9.2 uV at 3,010 decisions. The schematic gives 285.7 ± 18.2 uV at 700. tests/test_noise_bench.py runs the first of these.
+The new charges alone at tt, with the levels spread over ±75 uV instead, give 57 ± 4 uV on the reduced R/C netlist and 53 ± 4 uV on the schematic, about 1 % of the variance. Most of the rise from the deck before the change is the scatter of a new set of draws, because the two new trrandom sources shift the numbers of every other source. With the same draws the new charges move vn_uv by −26 to +25 uV. At ss_cold the seven levels lie within ±0.4 times the noise, so the counts run only from 45 to 65 of 100 and the error is 19 %. A run takes 85 s at one core at tt on the reduced R/C netlist (ngspice alone, rerun from signoff's run folder), against 83 s for the deck before the change run beside it.
 
-The bench leaves out the kT/C of the sources of M5 and M6 and all flicker noise. The raised-cosine samples pass 96 % of the input noise's power through the preamplifier's pole and about 90 % of the latch current's through a one-pole latch of 31 to 48 ps. The latch densities come from DC points, whose static current the transient reaches only after the clock has risen.
+Each source alone on the schematic at tt, with 50 decisions a level, gives 334 ± 30 uV for the preamplifier, 496 ± 55 uV for the latch devices and 132 ± 15 uV for the reset charge across the outputs. With 100 decisions a level on the working tree of this change, the latch devices alone give 469 ± 35 uV, and together with the three reset charges 464 ± 35 uV. These runs and the runs of the new charges alone use the deck that ``celregen benches --kit sky130`` netlists, run as ``celregen.benches.run`` runs it with ``.option seed=1``, with the alter lines of the other sources removed. The latch devices weigh so much because the latch input pair works in triode while it integrates, at 0.1 to 0.4 V from drain to source and 0.85 to 1.3 V from gate to source, so its channel noise is large against its transconductance. With the metastable point's density throughout, the latch devices alone give 210 ± 19 uV, the low end of what the three points allow.
+
+tests/test_noise_bench.py holds both densities that the bench takes from .noise to .noise of each device alone, at tt on the schematic. The bench's own control block runs up to the transient, the deck then reads every node voltage at the reset point and at the metastable point, and each device's fingers are simulated alone at its own VGS, VDS and VSB. The preamplifier's input density is the drain current noise of MP1 and MP2 and the loads' 4kT/R, times the differential output impedance zdm (half the output difference for a unit current across pn and pp), divided by the gain at 316 MHz. The channel noise of MP1 and MP2 reaches the output as a differential current of its full size, whatever the tail's impedance, and so does each load's, so all four share zdm. The sum gives 8.408 nV/√Hz against the bench's 8.408 nV/√Hz, with MP1 and MP2 carrying 84 % of the power and the loads 16 %.
+
+The latch's density at the metastable point is the root sum of each latch device's drain current noise times its transfer to the current across the outputs. Each transfer is that of an AC current placed across the device, drain to source, relative to a current across the outputs, at 1 GHz with the bench's hold of 100 mS across the outputs. The sum gives 6.514 pA/√Hz against the bench's 6.536 pA/√Hz. The remaining 0.3 % is the preamplifier's noise, which reaches the outputs through M1 and M2 and which the bench's latch density also carries.
+
+======  ================  ========  ===========
+Device  Alone (pA/√Hz)    Transfer  Power share
+======  ================  ========  ===========
+M1, M2  15.32             0.102     5.7 % each
+M3, M4  4.03              0.500     9.6 % each
+M5, M6  9.63              0.398     34.7 % each
+M7      0.015             1.000     0
+M8      16.21             0.000     0
+======  ================  ========  ===========
+
+A current at one output reaches the current across the outputs at half its size, which M3 and M4 show exactly. M5 and M6 lose a further fifth into their sources, and the noise of M1 and M2 in deep triode (22 mV from drain to source) reaches the outputs through M5 and M6 at a fifth of that. M8's noise is common to both sides, and M7 is off.
+
+The bench leaves out all flicker noise. In the bench's own .noise runs at tt on the reduced R/C netlist, the 1overf generators carry 2.0 % of the power of the preamplifier's input density at 316 MHz and 0.13 % of the latch's density at 1 GHz at the metastable point (2.2 % and 0.22 % on the schematic). The raised-cosine samples pass 96 % of the input noise's power through the preamplifier's pole and about 90 % of the latch current's through a one-pole latch of 31 to 48 ps. The latch densities come from DC points, whose static current the transient reaches only after the clock has risen.
 
 The deck is written by benches/sky130/make_noise_sch.py from its control block, benches/sky130/noise_control.spice, because its banks of noise sources are regular.
 

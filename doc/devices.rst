@@ -123,6 +123,15 @@ The capacitances are totals of the model's own operating-point outputs: the intr
 
    fT = gm/(2π·Cgg) against gm/ID on SG13G2, at the same bias as the gm/ID figures. Made by `python3 -m celregen.plots` after `make tables mismatch`.
 
+Noise densities
+---------------
+
+The noise model needs each device's channel noise at the bias it has at each instant of the latch transient, which reaches deep triode. Each kit and corner therefore has a second run, written to build/tables/KIT/noise_CORNER.csv by celregen.densities. Every device type and length is placed once, 1 um wide, with its source through a zero-volt sense source, and the sensed currents are summed through unit current-controlled voltage sources into one output. One `noise` analysis at 1 GHz with a summary at every point keeps each device's own contribution, so one analysis gives every device at one bias. A .control loop steps the grid with `alter`: VGS from 0 to the corner's supply in 50 mV steps, VDS at 0, 25 mV and the device tables' values, and VSB as in the device tables. VDS = 0 is included because the latch input pair starts its integration at a few millivolts.
+
+Each row holds two densities of one finger in A^2/Hz. thermal is the sum of every generator of the device except flicker (the channel, gate, body-resistance and series-resistance generators), and flicker is the 1/f generator at 1 GHz. The deck prints each device's total and flicker vectors, and thermal is the difference of their squares. NoiseTable.at interpolates both on a log scale between the grid's VSB, VDS and VGS values (linearly in a cell with a zero flicker value, as at VDS = 0), and refuses a bias outside the grid with a RangeError rather than clamp it.
+
+tests/test_densities.py holds interpolated densities at biases between grid points to a .noise run of one device at that bias, within 10 %. At VDS = 0 the channel should show 4kT·gds0. For nfet_01v8 at L = 0.15 um and VGS = 0.9 V the table gives 3.34e-24 A^2/Hz against 3.86e-24 from gds extrapolated to VDS = 0 from the device tables, a ratio of 0.865, which is a listed miss of the 10 % check. A .noise run of that device alone at VDS = 1 mV gives 0.87 of 4kT·gds from its own operating point, so the shortfall is the kit's model (tnoimod = 1) and not the interpolation. On SKY130 the flicker noise of nfet_01v8 at L = 0.15 um is not small at 1 GHz: it is 0.40 of the thermal density in saturation (VGS 0.87 V, VDS 1.0 V) and 0.07 in triode at VDS = 0.1 V, and near 0.01 or less for the low-threshold devices. The SKY130 noise runs take about 8 to 10 s a corner at one core, and the SG13G2 ones about 1.8 s.
+
 Lookups
 -------
 

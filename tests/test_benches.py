@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from celregen import benches, decision, kits, weights
+from celregen import benches, decision, kits, model, weights
 from celregen.design import design_path, load
 
 ROOT = Path(__file__).parents[1]
@@ -88,6 +88,13 @@ def test_planted_offset_moves_the_trip_point(runs):
     assert shift == pytest.approx(expected, rel=0.1)
 
 
+def test_the_model_gives_the_preamplifier_gain_of_the_simulation(runs):
+    # the pair's tail sits between the tables' VSB values, where its conductances are interpolated
+    design = load(design_path("sky130", ROOT))
+    corner = model.Corner(KIT, KIT.corner("tt"), design, model.Wiring({}, {"outp": 0.0, "outn": 0.0}))
+    assert corner.preamplifier()["gain"] == pytest.approx(runs["gain"], rel=0.03)
+
+
 def test_decision_time_follows_the_regeneration_model(runs):
     values, found = runs["clean"]
     tau, gain, swing, half_period = found["tau_ps"] * 1e-12, runs["gain"], KIT.supply / 2, kits.CLOCK_PERIOD / 2
@@ -160,9 +167,10 @@ def test_the_offset_bench_sees_m5_as_the_decision_bench_does(planted_m5):
     assert planted_m5["vos_mv"] == pytest.approx(-0.3196, rel=0.1)
 
 
-def schematic_weights(step=0.0):
+def schematic_weights(step=0.0, corner_name="tt"):
     from celregen import model
-    corner = model.Corner(KIT, KIT.corner("tt"), load(design_path("sky130", ROOT)), model.Wiring({}, {"outp": 0.0, "outn": 0.0}))
+    corner = model.Corner(KIT, KIT.corner(corner_name), load(design_path("sky130", ROOT)),
+                          model.Wiring({}, {"outp": 0.0, "outn": 0.0}))
     return corner.latch_weights(corner.preamplifier(), step)
 
 
@@ -176,3 +184,57 @@ def test_the_supply_step_follows_the_model_at_m5(planted_m5):
     predicted = schematic_weights()["M5"] - schematic_weights(0.1)["M5"]
     assert planted_m5["vos_shift_mv"] * predicted > 0
     assert 0.5 < planted_m5["vos_shift_mv"] / predicted < 2
+
+
+PLANTED_COLD_VOLTS = 5e-3
+COLD = KIT.corner("ss_cold")
+
+
+def trip_point(folder, netlist, corner):
+    try:
+        log = benches.run("offset", folder, netlist, KIT, BUILT, corner)
+    except benches.BenchError as error:
+        pytest.fail(str(error))
+    found = re.findall(r"(?m)^\s*vos_mv\s*=\s*(\S+)\s*$", log)
+    assert len(found) == 1, f"the offset bench printed {len(found)} trip points; see {folder / 'run.log'}"
+    return float(found[0]) * 1e-3
+
+
+@pytest.fixture(scope="module")
+def planted_cold(tmp_path_factory):
+    # a source of either sign in series with the gates of one latch device at a time
+    benches.netlist(KIT, ["offset"])
+    transistors = {device["name"]: device for device in load(design_path("sky130", ROOT))["transistors"]}
+    work = tmp_path_factory.mktemp("planted_cold")
+
+    def run(case):
+        name, volts = case
+        folder = work / f"{name}{volts:+g}"
+        folder.mkdir()
+        netlist = folder / "comparator.spice"
+        netlist.write_text("\n".join(weights.plant(NETLIST.read_text().splitlines(), transistors[name], volts)) + "\n")
+        return case, trip_point(folder / "run", netlist, COLD)
+
+    cases = [(name, sign * PLANTED_COLD_VOLTS) for name in ("M1", "M5", "M3") for sign in (1, -1)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        trips = dict(pool.map(run, cases))
+    return {name: (trips[(name, PLANTED_COLD_VOLTS)] - trips[(name, -PLANTED_COLD_VOLTS)]) / (2 * PLANTED_COLD_VOLTS)
+            for name in ("M1", "M5", "M3")}
+
+
+@pytest.fixture(scope="module")
+def cold_weights():
+    return schematic_weights(corner_name="ss_cold")
+
+
+@pytest.mark.parametrize("name", ["M1", "M5"])
+def test_the_model_weighs_the_latch_as_the_offset_bench_does_at_ss_cold(planted_cold, cold_weights, name):
+    # the schematic has no wiring, so neither has the model here
+    assert cold_weights[name] == pytest.approx(-planted_cold[name], rel=0.2)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: M3 at ss_cold, the model weighs it 0.181 where the "
+                                       "offset bench on the schematic moves 0.024 per volt; at the planted weight "
+                                       "the predicted sigma would fall by about 0.1 mV")
+def test_the_model_weighs_m3_as_the_offset_bench_does_at_ss_cold(planted_cold, cold_weights):
+    assert cold_weights["M3"] == pytest.approx(-planted_cold["M3"], rel=0.2)

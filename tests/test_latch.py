@@ -61,15 +61,18 @@ def test_a_supply_step_moves_the_weights_by_a_small_part(corner, transient):
         assert 0 < abs(stepped[name] - nominal[name]) < 0.5 * nominal[name]
 
 
-def test_a_transient_off_the_tables_is_refused(corner, transient, monkeypatch):
-    _, preamplifier, _, _, _ = transient
+def test_a_transient_off_the_tables_is_refused(monkeypatch):
+    # a corner of its own, since a corner keeps the transient that its weights ran
+    design = designs.load(designs.design_path("sky130", ROOT))
+    fresh = model.Corner(KIT, KIT.corner("tt"), design, model.load_wiring("sky130", ROOT))
+    preamplifier = fresh.preamplifier()
 
     def refuse(*args):
         raise RangeError("VSB 1.5 V is outside the table")
 
-    monkeypatch.setattr(corner, "current", refuse)
+    monkeypatch.setattr(fresh, "current", refuse)
     with pytest.raises(model.ModelError, match="latch transient at tt failed: VSB 1.5 V"):
-        corner.latch_weights(preamplifier)
+        fresh.latch_weights(preamplifier)
 
 
 def test_a_latch_with_no_input_gain_is_refused(corner, transient):

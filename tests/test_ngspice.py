@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from celregen import ngspice
+from celregen import benches, kits, ngspice
 from celregen.kits import kit
 from celregen.ngspice import Run, SimulationError
 
@@ -73,3 +73,10 @@ def test_a_file_that_is_not_raw_fails(tmp_path):
     (tmp_path / "op.raw").write_text("Title: nothing\n")
     with pytest.raises(SimulationError, match="not a raw file|no data"):
         ngspice.read_raw(tmp_path / "op.raw")
+
+
+def test_a_bench_whose_deck_reports_an_error_fails(tmp_path):
+    # ngspice reports an undefined vector on stderr and still exits 0
+    body = "v1 a 0 1\nr1 a 0 1k\n.control\nop\nlet found = v(nowhere)\nprint found\n.endc"
+    with pytest.raises(benches.BenchError, match="invalid"):
+        benches.simulate(tmp_path / "run", body, kits.kit("sky130"))

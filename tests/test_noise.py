@@ -15,7 +15,7 @@ def expected(levels, centre, sigma, decisions=100):
 
 
 def log(levels, ones, per=100, bracket=1):
-    lines = [f"bracket = {bracket:e}", f"per = {per:e}"]
+    lines = [f"bracket = {bracket:e}", f"per = {per:e}", "cxn_ff = 2.0e+01", "cxp_ff = 2.0e+01"]
     lines += [f"level_{k} = {level:e}" for k, level in enumerate(levels)]
     lines += [f"ones_{k} = {count:e}" for k, count in enumerate(ones)]
     return "\n".join(lines) + "\n"

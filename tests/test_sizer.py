@@ -62,8 +62,8 @@ def test_an_impossible_specification_is_refused_with_the_row_that_binds(monkeypa
 
 @pytest.mark.parametrize("name", [
     pytest.param("sky130", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: with the offset rows at all five corners the model predicts 13.1 mV of offset sigma and "
-        "2.2 mV of supply-step sigma at ss_cold for the committed block, so the sizer refuses every design that "
+        "listed miss: with the offset rows at all five corners the model predicts 7.8 mV of offset sigma and "
+        "1.4 mV of supply-step sigma at ss_cold for the committed block, so the sizer refuses every design that "
         "meets the other rows; the block is resized for noise and the ss_cold offset in a later step"))),
     "sg13g2"])
 def test_a_resize_reproduces_the_committed_design(name):
@@ -127,3 +127,32 @@ def test_the_offset_is_found_in_order_of_current_until_a_design_meets_it(monkeyp
         return
     best, _, _ = sizer.size(kit("sky130"), progress=lambda line: None, specification=specification)
     assert best["order"] == chosen and len(evaluated) == transients
+
+
+@pytest.mark.parametrize("noises, chosen", [
+    ((333.0, 334.0), 0),
+    ((334.0, 333.0), 1),
+    ((334.0, 334.0), None),
+])
+def test_a_design_just_past_the_noise_limit_is_refused(monkeypatch, noises, chosen):
+    # the noise comes with the latch transient, so it is held back until the transient is asked for
+    limit = 400.0 / sizer.MARGIN
+    specification = [("current", "idd_ua", 250.0, ("tt", "ss_cold"), False), ("noise", "noise_uv", limit, ("tt", "ss_cold"), False)]
+    designs = [ranked(order, current, 3.0) for order, current in enumerate((100, 110))]
+    for design, noise in zip(designs, noises):
+        design["predictions"] = {"tt": {"idd_ua": design["current"], "noise_uv": 300.0},
+                                 "ss_cold": {"idd_ua": design["current"], "noise_uv": noise}}
+    monkeypatch.setattr(sizer, "LATCH_SCALES", (0, 1))
+    for name in ("CROSS_FINGERS", "TAILS_UA", "PAIR_LENGTHS_UM", "PAIR_GM_ID", "DROPS_V"):
+        monkeypatch.setattr(sizer, name, (0,))
+    monkeypatch.setattr(sizer, "candidate", lambda kit, point, table, resistors: designs[point.scale]["design"])
+    held = lambda design: {corner: {"idd_ua": designs[design["order"]]["current"], "noise_uv": float("nan")}
+                           for corner in ("tt", "ss_cold")}
+    monkeypatch.setattr(sizer, "evaluate", lambda kit, design, corners, wiring, laws, spec: (held(design), True))
+    monkeypatch.setattr(sizer, "evaluate_offset", lambda kit, entry, corners, wiring, laws, spec: designs[entry["order"]]["predictions"])
+    if chosen is None:
+        with pytest.raises(sizer.SizerError, match=r"noise binds, 0.2 % over"):
+            sizer.size(kit("sky130"), progress=lambda line: None, specification=specification)
+        return
+    best, _, _ = sizer.size(kit("sky130"), progress=lambda line: None, specification=specification)
+    assert best["order"] == chosen

@@ -128,13 +128,29 @@ source(640, 300, "Vlmid", "0", "lmid")
 source(760, 300, "Vlhigh", "0", "lhigh")
 source(880, 300, "Vcmeta", "0", "cmeta")
 
-# reset noise: one charge across the outputs as the reset switch opens, 10 ps after the edge
+# reset noise: one charge across the outputs as the reset switch opens, 10 ps after the edge,
+# and one at each source of M5 and M6 at the same instant
 behavioural(400, 500, "Bq", "I", "v(charge) * v(q) * hump(v(tick) - 301) / 10p", "outn", "outp")
 source(520, 500, "Vq", "dc 0 trrandom(2 {tclk} {turn} 1 0)", "q")
 source(640, 500, "Vcharge", "0", "charge")
+behavioural(760, 500, "Bqn", "I", "v(chargen) * v(qn) * hump(v(tick) - 301) / 10p", "GND", "x1.xn")
+source(880, 500, "Vqn", "dc 0 trrandom(2 {tclk} {turn} 1 0)", "qn")
+source(1000, 500, "Vchargen", "0", "chargen")
+behavioural(1120, 500, "Bqp", "I", "v(chargep) * v(qp) * hump(v(tick) - 301) / 10p", "GND", "x1.xp")
+source(1240, 500, "Vqp", "dc 0 trrandom(2 {tclk} {turn} 1 0)", "qp")
+source(1360, 500, "Vchargep", "0", "chargep")
+
+# probes for the small-signal analyses, off in the transient
+current(400, 700, "Iacross", "dc 0 ac 0", "outn", "outp")
+current(400, 900, "Ixn", "dc 0 ac 0", "GND", "x1.xn")
+current(520, 900, "Ixp", "dc 0 ac 0", "GND", "x1.xp")
+
+# a node missing from the netlist would float, and its operating point would hang in ngspice's transient op
+# rather than fail, so 1 pS holds each node to ground and the deck's capacitance check ends the run instead
+behavioural(640, 900, "Bfloorn", "I", "1p * v(x1.xn)", "x1.xn")
+behavioural(760, 900, "Bfloorp", "I", "1p * v(x1.xp)", "x1.xp")
 
 # holds for the operating points, off in the transient
-current(400, 700, "Iacross", "dc 0 ac 0", "outn", "outp")
 behavioural(520, 700, "Bhold", "I", "v(hold) * (v(outp) - v(outn))", "outp", "outn")
 source(640, 700, "Vhold", "0", "hold")
 behavioural(760, 700, "Bpinp", "I", "v(pin) * (v(outp) - v(pinlevel))", "outp")

@@ -31,6 +31,8 @@ let edge = 75p + tedge / 2
 let supply = 0
 let temperature = 0
 let cdiff = 0
+let cxn = 0
+let cxp = 0
 let total = 0
 let guess = 0
 let density = 0
@@ -56,7 +58,7 @@ let level_4 = 0
 let level_5 = 0
 let level_6 = 0
 
-* reset point: the capacitance across the outputs and the preamplifier's noise
+* reset point: the capacitance across the outputs and at the sources of M5 and M6, and the preamplifier's noise
 op
 let const.supply = v(vdd)
 let const.temperature = v(kelvin)
@@ -65,6 +67,19 @@ alter iacross ac = 1
 ac lin 1 1g 1g
 let const.cdiff = imag(1 / (v(outp) - v(outn))) / (2 * pi * 1g)
 alter iacross ac = 0
+alter ixn ac = 1
+ac lin 1 1g 1g
+let const.cxn = imag(1 / v(x1.xn)) / (2 * pi * 1g)
+alter ixn ac = 0
+alter ixp ac = 1
+ac lin 1 1g 1g
+let const.cxp = imag(1 / v(x1.xp)) / (2 * pi * 1g)
+alter ixp ac = 0
+* a netlist without the nodes leaves only the floor's 1 pS there, and the run must end rather than go on without the charges
+if (const.cxn lt 1f) or (const.cxp lt 1f)
+  echo Error: no capacitance at x1.xn or x1.xp at the sources of M5 and M6
+  quit 1
+end
 alter vpoint ac = 1
 noise v(x1.pn, x1.pp) vpoint dec 10 1meg 100g
 let const.total = onoise_total
@@ -167,6 +182,8 @@ else
     alter vlhigh dc = const.dhigh / sqrt(20p)
     alter vcmeta dc = const.vmeta
     alter vcharge dc = sqrt(boltz * const.temperature * const.cdiff)
+    alter vchargen dc = sqrt(boltz * const.temperature * const.cxn)
+    alter vchargep dc = sqrt(boltz * const.temperature * const.cxp)
   end
   alter vtrip dc = const.centre
   alter vspread dc = const.expected / 2
@@ -196,12 +213,14 @@ else
   let density_nv = density * 1e9
   let guess_uv = guess * 1e6
   let cdiff_ff = cdiff * 1e15
+  let cxn_ff = cxn * 1e15
+  let cxp_ff = cxp * 1e15
   let latch_meta_pa = dmeta * 1e12
   let latch_mid_pa = dmid * 1e12
   let latch_high_pa = dhigh * 1e12
   let centre_uv = centre * 1e6
   let spread_uv = expected / 2 * 1e6
-  print bracket per density_nv guess_uv cdiff_ff latch_meta_pa latch_mid_pa latch_high_pa centre_uv spread_uv
+  print bracket per density_nv guess_uv cdiff_ff cxn_ff cxp_ff latch_meta_pa latch_mid_pa latch_high_pa centre_uv spread_uv
   print level_0 level_1 level_2 level_3 level_4 level_5 level_6
   * a level with a read missing leaves the ones out, so that the post script fails
   if short eq 0

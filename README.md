@@ -44,7 +44,7 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 | Command | Does |
 |---|---|
 | `make netlists` | writes comparator.spice, the xschem schematic comparator.sch and symbol comparator.sym in designs/KIT from comparator.json (`celregen write --kit KIT`) |
-| `make tables` | sweeps every device of both kits at every corner into build/tables/KIT/CORNER.csv (`celregen tables --kit KIT`) |
+| `make tables` | sweeps every device of both kits at every corner into build/tables/KIT/CORNER.csv, and runs .noise over a grid of biases into build/tables/KIT/noise_CORNER.csv (`celregen tables --kit KIT`) |
 | `make mismatch` | fits Pelgrom's law to 200 pairs at each W and L into build/tables/KIT/mismatch.json (`celregen mismatch --kit KIT`) |
 | `celregen size --kit KIT` | searches the grid for the design of least current that meets the limits and writes designs/KIT/comparator.json |
 | `python3 -m celregen.weights DESIGN WORK` | plants 1 mV at the gates of MP1, M1, M5 and M3 in turn and prints each one's shift of the trip point at tt, the latch weights that the offset model's latch transient is checked against |
