@@ -157,15 +157,17 @@ The charges at the sources of M5 and M6 go into the node that the drains of M1 a
 
 The figures below come from ``signoff sim signoff/comparator_sky130.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`` on the reduced R/C netlist, on the working tree of the change that adds the charges at the sources of M5 and M6 (on commit e52087e). The column without the new charges reruns signoff's decks with those two charges switched off, so that every other source draws the same numbers. The column before the change reruns the same decks without the new sources at all, which changes every draw.
 
-=======  =============  ===================  =================  ======  ======  ========  ========
-Corner   vn_uv          Without new charges  Before the change  cxn_ff  cxp_ff  cdiff_ff  vn_ratio
-=======  =============  ===================  =================  ======  ======  ========  ========
-tt       620 ± 58 uV    595 ± 54 uV          513 ± 41 uV        19.86   19.86   31.18     2.15
-ss_hot   663 ± 58 uV    646 ± 55 uV          583 ± 46 uV        21.15   21.15   35.51     1.87
-ss_cold  1053 ± 198 uV  1079 ± 208 uV        948 ± 161 uV       21.72   21.72   31.04     1.42
-ff_cold  454 ± 36 uV    433 ± 34 uV          387 ± 28 uV        18.77   18.76   29.72     2.04
-ff_hot   530 ± 36 uV    526 ± 36 uV          517 ± 35 uV        18.84   18.83   41.20     1.46
-=======  =============  ===================  =================  ======  ======  ========  ========
+=======  =============  ===================  =================  ======  ======  ========
+Corner   vn_uv          Without new charges  Before the change  cxn_ff  cxp_ff  cdiff_ff
+=======  =============  ===================  =================  ======  ======  ========
+tt       620 ± 58 uV    595 ± 54 uV          513 ± 41 uV        19.86   19.86   31.18
+ss_hot   663 ± 58 uV    646 ± 55 uV          583 ± 46 uV        21.15   21.15   35.51
+ss_cold  1053 ± 198 uV  1079 ± 208 uV        948 ± 161 uV       21.72   21.72   31.04
+ff_cold  454 ± 36 uV    433 ± 34 uV          387 ± 28 uV        18.77   18.76   29.72
+ff_hot   530 ± 36 uV    526 ± 36 uV          517 ± 35 uV        18.84   18.83   41.20
+=======  =============  ===================  =================  ======  ======  ========
+
+The model's noise against these figures is in Comparator model, Against the benches.
 
 The new charges alone at tt, with the levels spread over ±75 uV instead, give 57 ± 4 uV on the reduced R/C netlist and 53 ± 4 uV on the schematic, about 1 % of the variance. Most of the rise from the deck before the change is the scatter of a new set of draws, because the two new trrandom sources shift the numbers of every other source. With the same draws the new charges move vn_uv by −26 to +25 uV. At ss_cold the seven levels lie within ±0.4 times the noise, so the counts run only from 45 to 65 of 100 and the error is 19 %. A run takes 85 s at one core at tt on the reduced R/C netlist (ngspice alone, rerun from signoff's run folder), against 83 s for the deck before the change run beside it.
 
@@ -187,9 +189,82 @@ M8      16.21             0.000     0
 
 A current at one output reaches the current across the outputs at half its size, which M3 and M4 show exactly. M5 and M6 lose a further fifth into their sources, and the noise of M1 and M2 in deep triode (22 mV from drain to source) reaches the outputs through M5 and M6 at a fifth of that. M8's noise is common to both sides, and M7 is off.
 
-The bench leaves out all flicker noise. In the bench's own .noise runs at tt on the reduced R/C netlist, the 1overf generators carry 2.0 % of the power of the preamplifier's input density at 316 MHz and 0.13 % of the latch's density at 1 GHz at the metastable point (2.2 % and 0.22 % on the schematic). The raised-cosine samples pass 96 % of the input noise's power through the preamplifier's pole and about 90 % of the latch current's through a one-pole latch of 31 to 48 ps. The latch densities come from DC points, whose static current the transient reaches only after the clock has risen.
+The bench carries flicker noise only as far as the .noise densities hold it at 316 MHz and 1 GHz, where it is injected as if it were white. In the bench's own .noise runs at tt on the reduced R/C netlist, the 1overf generators carry 2.0 % of the power of the preamplifier's input density at 316 MHz and 0.13 % of the latch's density at 1 GHz at the metastable point (2.2 % and 0.22 % on the schematic). The raised-cosine samples pass 96 % of the input noise's power through the preamplifier's pole and about 90 % of the latch current's through a one-pole latch of 31 to 48 ps. The latch densities come from DC points, whose static current the transient reaches only after the clock has risen.
 
 The deck is written by benches/sky130/make_noise_sch.py from its control block, benches/sky130/noise_control.spice, because its banks of noise sources are regular.
+
+Second method: charge impulses
+------------------------------
+
+The input-referred noise is computed a second time, outside CI and at tt only, without the S-curve and without the densities of the noise bench or of the device tables. A charge impulse is injected at one point of the comparator in every cycle of a running clock, and the shift that it gives the trip point is found by the offset bench's successive approximation. The variance at the input is the sum over sources and instants of the squared shift per unit charge times the charge variance of the source's white noise over the instant's spacing. A one-sided density S over a spacing Δt carries a charge of variance S/2·Δt. ``python3 -m celregen.impulses NETLIST WORK`` (celregen/impulses.py) runs the whole calculation on one netlist, writes every source and instant to WORK/impulses.csv (charge, shifts for q, −q and 2q, biases, density, contribution) and prints the table below, which it also keeps in WORK/impulses.txt.
+
+Searches
+~~~~~~~~
+
+Each run is the offset bench's circuit with the supply step moved out of the run. It decides both ends of the ±100 mV range, then runs one search without impulses and up to 24 searches with impulses, one after the other in the same transient. Every search is the offset bench's: 12 bits of one clock cycle each, whose result is the middle of the last interval, 48.8 uV wide. The impulse of a search recurs in each of its 12 cycles at the same instant from the clock edge, so every decision sees it. Its shift is its trip point less that of the run's search without impulses.
+
+An impulse is a raised cosine of 3 ps in six flat pieces, driven through a 10 aF coupling capacitor by a staircase voltage. A current source is not used, because the charge it delivers depends on where the solver places its time points. A 3 ps pulse from a B source, a PULSE or a PWL source delivered between 0.75 and 1.25 times its charge from cycle to cycle, since ngspice restarts with backward Euler after each breakpoint, and the same search then gave −1.51, −1.07 and −1.12 mV in turn. A step across a capacitor moves exactly its charge whatever the time points. Every run carries the coupling capacitors of all injection points of both sides, about 40 aF on each output, so that they load the two sides alike. In a first trial a 10 aF imbalance between the outputs moved the trip point by one step.
+
+========  =============================  ================================
+Source    Injection                      Instants
+========  =============================  ================================
+M1 to M8  drain to source                from the edge, M7 also before it
+pn, pp    drain of MP1 or MP2 to ground  before and after the edge
+outputs   outn to outp                   before the edge and at it
+xn, xp    source of M5 or M6 to ground   before the edge and at it
+========  =============================  ================================
+
+The instants lie on a grid of 7.5 ps, τ/4 at τ = 30 ps, counted from the clock edge at 100 ps. A first pass every 30 ps is widened until the sensitivity at both ends has fallen below 1 % of its peak, and every grid instant between the ends is then searched. The option --coarsen skips every second instant where the first pass puts the sensitivity below a tenth of its peak, and neither run below used it. Before 60 ps ahead of the edge the 30 ps grid is kept, because the preamplifier outputs change there with their own time constant of about 280 ps. The first charge is 0.4 fC (0.1 fC at pn and pp, 2 fC at M8), and it is rescaled toward a shift of 1.25 mV up to four times, to at most 2 fC. Larger charges are not linear, since 20 fC at pn 60 ps after the edge moved the trip point by 1.17 mV where 3 fC moved it by one step. Where 2 fC moves the trip point by less than 0.5 mV, in the tails below about a tenth of the peak, the charge stays at 2 fC. The sensitivity is the odd part, (shift(q) − shift(−q))/2q. Linearity holds where shift(−q) + shift(q) and shift(2q) − 2·shift(q) each lie within two steps (97.7 uV), the most that the rounding of three searches allows. A source that fails it stays in the sum and is listed below.
+
+The mirror side (M2, M4, M6, pp and xp) is searched at its partner's peak and near 30 % of the peak on each side, with the partner's charges. Where every shift has the size of its partner's within two steps, the mirror side takes its partner's sensitivities and its own densities. Otherwise it is searched at every instant.
+
+Densities and reset
+~~~~~~~~~~~~~~~~~~~
+
+A noiseless run of the same bench finds the trip point by the same search and runs two more cycles there. The first of them gives the terminal voltages of every latch device at each instant. Each device's density comes from .noise in a deck of its own that holds the device's instance lines as the netlist writes them (fingers, model, W and L, with m= in the reduced netlist). Each terminal is held at its voltage at the instant, and the drain current into a 0 V source is read at 1 GHz through a 1 Ω current-controlled source. The density is the total less the flicker generators (1overf), and the flicker is summed apart. The density at pn is that of MP1 and RL1 together into a short at the drain of MP1 and the lower end of RL1, at the operating point of the reset with the clock low.
+
+The reset's charges are placed at the clock edge, each with a variance of kT·C, where C comes from an AC analysis at 1 GHz at the reset point, across the outputs and to ground at the sources of M5 and M6. The latch leaves equilibrium at the edge. M8's gate passes 0.5 V at 89 ps, and M7's density falls by four decades between 7.5 and 22.5 ps after the edge. The charges therefore stand for all the noise before the edge, and every device's own noise counts from the edge on, M7's included. As a check, M7's own noise before the edge, from its density and its impulses, is set beside the charge across the outputs.
+
+Results
+~~~~~~~
+
+Both netlists were run with ``taskset -c 2,3 python3 -m celregen.impulses NETLIST WORK``, on build/layout/sky130/comparator_rc.spice into build/impulses/rc and on designs/sky130/comparator.spice into build/impulses/schematic, on the working tree at commit e52087e with this change. Commit 906af9d leaves both netlists and the offset bench as they were. Every mirror check was symmetric within two steps on both netlists, so the mirror sides are counted by symmetry with their own densities. The runs are the folders under WORK/build/runs. Each row's density run is named for its source, impulses.csv names the search runs of every instant, and the table counts the search runs of each source.
+
+=============  ===========  =========  ===========  ==========  ======================================  ===============================
+Source         R/C share    R/C sigma  Sch. share   Sch. sigma  Method                                  Runs (R/C, schematic)
+=============  ===========  =========  ===========  ==========  ======================================  ===============================
+M1, M2         8.6 % each   104 uV     8.0 % each   102 uV      impulses on M1, own density             density-M1, M2; 27, 25 searches
+M3, M4         0.6 % each   28 uV      0.5 % each   26 uV       impulses on M3, own density             density-M3, M4; 28, 25 searches
+M5, M6         6.5 % each   90 uV      5.3 % each   83 uV       impulses on M5, own density             density-M5, M6; 28, 25 searches
+M7             1.6 %        44 uV      1.0 %        35 uV       impulses from the edge, own density     density-M7; 28, 25 searches
+M8             0.0 %        0 uV       0.0 %        1.7 uV      impulses, own density                   density-M8; 20, 18 searches
+pn, pp         25.9 % each  180 uV     29.9 % each  197 uV      impulses on pn, density of MP1 and RL1  density-pn, pp; 59, 51 searches
+reset outputs  12.2 %       123 uV     9.7 %        112 uV      kT·C at the edge (31.18, 28.16 fF)      noiseless; 4, 4 searches
+reset xn, xp   1.5 % each   43 uV      0.9 % each   34 uV       kT·C at the edge (19.86, 17.57 fF)      noiseless; 3, 3 searches
+total                       353 uV                  360 uV
+=============  ===========  =========  ===========  ==========  ======================================  ===============================
+
+Grouped, the reduced R/C netlist gives 254 uV from the preamplifier, 203 uV from the latch devices and 137 uV from the reset charges, and the schematic gives 279, 193 and 122 uV. M7's own noise before the edge gives 108 uV against the 123 uV of the charge across the outputs on the reduced R/C netlist, and 106 against 112 uV on the schematic. The flicker generators' 1 GHz density over the same instants, which the total leaves out, would add 75 uV (reduced R/C) and 80 uV (schematic) in quadrature. M8 moved the trip point by at most one step at 2 fC at every instant, because its noise is common to both sides, and a full step at every instant would bound its part at 5.2 uV.
+
+The S-curve comes from the noise bench with the reset charges at the sources of M5 and M6, as committed in 906af9d, but run before the 1 pS to ground at those sources was added (deck sha256 fcfc1a3e…). With the 1 pS the noise bench section's own run gives the same 620 ± 58 uV at tt. The reduced R/C figure is from ``signoff sim signoff/comparator_sky130.toml noise --corner tt`` (1 min 47 s). The schematic figure is from the same deck run as ``celregen.benches.run`` runs it, with ``.option seed=1`` added (272 s).
+
+===========  ========  =============  ================  ======
+Netlist      Impulses  S-curve vn_uv  Impulses/S-curve  Result
+===========  ========  =============  ================  ======
+reduced R/C  353 uV    620 ± 58 uV    0.57              miss
+schematic    360 uV    549 ± 46 uV    0.66              miss
+===========  ========  =============  ================  ======
+
+Both netlists miss the 20 % agreement. The S-curve lies 4.6 and 4.1 of its standard errors above the impulse sum, so the gap is not the S-curve's scatter. Neither method has been changed toward the other. The noise bench section gives the bench's sources alone on the schematic. Its charge across the outputs gives 132 ± 15 uV, where the impulse sum gives 112 uV, and its preamplifier source gives 334 ± 30 uV, where the impulse sum gives 279 uV. Its latch source gives 469 ± 35 uV, or 210 ± 19 uV with the metastable point's density throughout, where the impulse sum gives 193 uV. Most of the gap therefore lies in the latch devices, whose density the bench interpolates on the outputs' common level between DC points, while the impulse sum takes each device's density at its own bias along the transient.
+
+Linearity fails at 9 distinct instants on the reduced R/C netlist and at 15 on the schematic, which carry 2.5 % and 6.2 % of the variance. M5 fails on both netlists from the edge to 15 ps, where it is near cut-off and its charge of 0.7 to 1.7 fC moves its source by 40 to 85 mV, and again between 45 and 105 ps. pn fails at 30 ps after the edge on both netlists, at 37.5 and 52.5 ps on the reduced R/C netlist and at 630 ps before the edge on the schematic, each at 2 fC. The schematic also fails at M1 at 0, 30 and 82.5 ps, at the charge at xn, and at M8, which moves by one step alike for +q and −q. The charge at xp fails on both netlists, by less than 0.01 uV and by one step past the bound. The instants held at 2 fC below 0.5 mV carry 0.4 % (reduced R/C) and 0.3 % (schematic) of the variance.
+
+The reduced R/C netlist took 683 searches in 91 runs, 2457 s at one core in all, or 27 s a run and 3.6 s a search, and 24 min on the two cores, of which 11.5 min were a first pass that was stopped and resumed from its kept searches when the grid before the edge was set to 30 ps. The schematic took 602 searches in 80 runs, 5550 s at one core, or 69 s a run and 9.2 s a search, and 52 min on the two cores. A search costs 12 clock cycles, about 0.25 s a cycle on the reduced R/C netlist and 0.63 s on the schematic. Each run adds 4.4 s to load the models, its two range ends and its own search without impulses, which is why the small runs that widen the first pass cost most per search. The noiseless and density runs add under 80 s a netlist.
+
+Tests
+~~~~~
+
+tests/test_impulses.py needs no long simulation. It checks that two sources given in either order give the same sum and that a constant sensitivity gives h²·S/2·T, that linearity holds within two steps and fails just past them on either side, that a failure is reported with its figures, that the window around 1 % of the peak is the same in either order, and that search, density and noiseless logs that are garbled, cut short or missing a figure are refused. One small ngspice case injects impulses through the same staircase into 41 copies of a 10 kΩ by 100 fF network, 1/8 of RC apart, reads each at one instant, and takes the resistor's density from the same .noise deck. The impulse sum gives sqrt(kT/C) within 3 %.
 
 Kickback bench
 --------------

@@ -141,7 +141,7 @@ At the second review the sized block was measured after R/C extraction, and thre
      - The latch input pair integrates in triode, with 0.1 to 0.4 V across it, so its channel noise is large against its transconductance. After R/C extraction the S-curve gives 513, 583, 948, 387 and 517 uV at tt, ss_hot, ss_cold, ff_cold and ff_hot against 400 uV, and a model that takes the pair as saturated predicts 1.6 to 4.9 times less.
      - high
      - The model integrates each device's density at its instantaneous bias against its impulse sensitivity along the latch transient, and adds the reset kT/C of the outputs and of the sources of M5 and M6, which the bench gains too. A second method by charge impulses is held within 20 % of the S-curve.
-     - Not built yet (the noise model of the integrating latch, issue 18, and the resize, issue 19). The noise and model_noise rows stand in signoff/pending with these figures.
+     - The model (Comparator model, Noise) with tests/test_latch_noise.py, which holds the integral to kT/C on a sampled RC and to a one-pole integrator, and the noise tables with tests/test_densities.py, which hold them to .noise of one device at three biases. The bench's new charges and its two density holds are in tests/test_noise_bench.py (Testbenches, Noise bench). model_noise was measured at every corner after R/C extraction with `signoff sim` and misses at 1.41 to 1.93, while the second method gives 353 uV at tt against the model's 321 uV and the S-curve's 620 uV (Testbenches, Second method: charge impulses). The latch share against the S-curve with only the latch on is a listed miss (182 against 464 uV). model_noise and noise stand in signoff/pending with these figures, and the resize is not done.
    * - 21
      - The offset rows ran at tt, ss_hot and ff_cold only. At ss_cold 40 samples after extraction give a sigma of 8.47 mV and mean ± 3 sigma from −26.5 to +24.3 mV, one sample's supply-step search printed no value, and the model predicted 13.1 mV.
      - high
@@ -161,17 +161,17 @@ At the second review the sized block was measured after R/C extraction, and thre
      - model_offset_sigma becomes binding at ss_cold, where the present model gives 0.65, and a sizer acting on 13.1 mV oversizes the dominant latch devices by about 2.4 times in area.
      - high
      - The latch offset weights come from the latch transient at every corner and are held at ss_cold to a 300-sample run before the sizer uses them.
-     - Not built yet (issue 18). model_offset_sigma misses at ss_cold (0.646) and stands in signoff/pending, and the SKY130 resize test is a listed miss, because the sizer now holds the offset at ss_cold.
+     - The transient now starts from a decision and feeds the clock through the reset switch's gate-drain capacitance, and the tables interpolate the conductances as a share of the current. tests/test_benches.py plants sources at ss_cold and holds the weights of M1 and M5 within 20 % (M3 is a listed miss), and holds the model's preamplifier gain within 3 % of the simulated one. The 300-sample run at ss_cold gives 8.09 mV against 9.02 mV predicted (Offset over 300 samples at ss_cold), and model_offset_sigma holds at every corner in CI (0.94 at ss_cold). The SKY130 resize test stays a listed miss, because the sizer holds the offset and the noise at ss_cold.
    * - 25
      - A second noise method summed with the bench's densities shares the quantity in question, and a clause that lets a recorded run explain the difference can never fail.
      - high
      - The second method takes each device's density from its own .noise run at the bias of the noiseless transient, and a disagreement beyond 20 % is a listed miss.
-     - Not built yet (issue 18).
+     - celregen/impulses.py and tests/test_impulses.py, run outside CI at tt on both netlists (Testbenches, Second method: charge impulses). It gives 353 uV on the reduced R/C netlist and 360 uV on the schematic against 620 and 549 uV from the S-curve, a disagreement of 0.57 and 0.66 that stands as a miss with both figures, and against 321 uV from the model. Most of the difference lies in the latch devices (203 uV by impulses against 469 uV from the bench's latch source alone).
    * - 26
      - A dozen instants over 1 to 1.5 ns are 2 to 3 τ apart, so the sampled sensitivity integral lands anywhere from 0.3 to 3 times the true one, and one fixed charge leaves under one search step of shift a few instants later.
      - medium
      - Instants no more than τ/4 apart through regeneration, and each charge scaled for a 0.5 to 2 mV shift and checked for linearity with −q and 2q.
-     - Not built yet (issue 18).
+     - The second method's runs use instants 7.5 ps apart through regeneration (τ/4 at 30 ps), each charge scaled for a shift of 0.5 to 2 mV up to 2 fC, and the linearity check with −q and 2q. The instants that fail it are kept in the sum and listed, 2.5 % of the variance on the reduced R/C netlist and 6.2 % on the schematic. tests/test_impulses.py holds the check just inside and just past its edge.
    * - 27
      - The supply-step search looks only ±4 mV around the unstepped result, and about one corner in four has a sample outside it, so the row has no figure to record.
      - medium

@@ -4,7 +4,7 @@ celregen sizes a clocked comparator, a resistively loaded preamplifier driving t
 
 ## What is proved today
 
-The SKY130 comparator is the sizer's design (latch at twice the first cut's fingers with 12 fingers in M5 and M6, a 120 uA tail, input pair at L 0.5 um and gm/ID 18, 6 um loads), laid out in Magic from designs/sky130/comparator.json and judged by signoff after R/C extraction, where every row that has a bench is met except noise and model_noise at four corners, and offset_sigma, supply_step and model_offset_sigma at ss_cold (SIGNOFF OPEN, with those and the error-rate rows pending). Its wiring, written back into designs/sky130/wiring.json, made the sizer choose the same design again while the offset rows ran at three corners. With the offset rows at all five corners the sizer refuses it, because the model predicts 13.1 mV of offset sigma at ss_cold. The offset model weighs each latch device by a transient of the latch run from the device tables (Comparator model). The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst).
+The SKY130 comparator is the sizer's design (latch at twice the first cut's fingers with 12 fingers in M5 and M6, a 120 uA tail, input pair at L 0.5 um and gm/ID 18, 6 um loads), laid out in Magic from designs/sky130/comparator.json and judged by signoff after R/C extraction, where every row that has a bench is met except noise and model_noise at every corner, and offset_sigma and supply_step at ss_cold (SIGNOFF OPEN, with those and the error-rate rows pending). Its wiring, written back into designs/sky130/wiring.json, made the sizer choose the same design again while the offset rows ran at three corners. With the offset and noise rows at all five corners the sizer refuses it, because the model predicts 9.0 mV of offset sigma and 657 uV of noise at ss_cold. The offset and noise models follow a transient of the latch run from the device tables, the noise as an impulse-sensitivity integral of each device's density at its bias of the moment (Comparator model). The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst).
 
 The figures below are from the CI run at commit ff723ca (`taskset -c 0,1 bash .ci/run` in a fresh clone at a path where no clone lay before).
 
@@ -47,6 +47,7 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 | `make tables` | sweeps every device of both kits at every corner into build/tables/KIT/CORNER.csv, and runs .noise over a grid of biases into build/tables/KIT/noise_CORNER.csv (`celregen tables --kit KIT`) |
 | `make mismatch` | fits Pelgrom's law to 200 pairs at each W and L into build/tables/KIT/mismatch.json (`celregen mismatch --kit KIT`) |
 | `celregen size --kit KIT` | searches the grid for the design of least current that meets the limits and writes designs/KIT/comparator.json |
+| `python3 -m celregen.impulses NETLIST WORK` | the second noise method at tt, outside CI: charge impulses found by the offset bench's search, each device's density from its own .noise run, and the table of each source's share (about 25 minutes on two cores on the reduced R/C netlist) |
 | `python3 -m celregen.weights DESIGN WORK` | plants 1 mV at the gates of MP1, M1, M5 and M3 in turn and prints each one's shift of the trip point at tt, the latch weights that the offset model's latch transient is checked against |
 | `make predictions` | predicts every corner of both designs into build/predictions/KIT.json (`celregen predictions --kit sky130 sg13g2`) |
 | `celregen wiring --kit sky130` | writes designs/sky130/wiring.json, the wiring capacitance of each net, from the reduced R/C netlist |
