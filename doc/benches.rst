@@ -189,7 +189,7 @@ M8      16.21             0.000     0
 
 A current at one output reaches the current across the outputs at half its size, which M3 and M4 show exactly. M5 and M6 lose a further fifth into their sources, and the noise of M1 and M2 in deep triode (22 mV from drain to source) reaches the outputs through M5 and M6 at a fifth of that. M8's noise is common to both sides, and M7 is off.
 
-The bench carries flicker noise only as far as the .noise densities hold it at 316 MHz and 1 GHz, where it is injected as if it were white. In the bench's own .noise runs at tt on the reduced R/C netlist, the 1overf generators carry 2.0 % of the power of the preamplifier's input density at 316 MHz and 0.13 % of the latch's density at 1 GHz at the metastable point (2.2 % and 0.22 % on the schematic). The raised-cosine samples pass 96 % of the input noise's power through the preamplifier's pole and about 90 % of the latch current's through a one-pole latch of 31 to 48 ps. The latch densities come from DC points, whose static current the transient reaches only after the clock has risen.
+The bench carries flicker noise only as far as the .noise densities hold it at 316 MHz and 1 GHz, where it is injected as if it were white. In the bench's own .noise analyses at tt on the reduced R/C netlist, run once with each generator printed on the working tree of the change that added the charges at the sources of M5 and M6 (decks not kept), the 1overf generators carry 2.0 % of the power of the preamplifier's input density at 316 MHz and 0.13 % of the latch's density at 1 GHz at the metastable point (2.2 % and 0.22 % on the schematic). The raised-cosine samples pass 96 % of the input noise's power through the preamplifier's pole and about 90 % of the latch current's through a one-pole latch of 31 to 48 ps. The latch densities come from DC points, whose static current the transient reaches only after the clock has risen.
 
 The deck is written by benches/sky130/make_noise_sch.py from its control block, benches/sky130/noise_control.spice, because its banks of noise sources are regular.
 
