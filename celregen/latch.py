@@ -278,7 +278,7 @@ class Latch:
         and preamplifier_density that of the current into each preamplifier output. The reset switch's own
         noise is the kT/C that it leaves on the outputs as it opens, so the latch devices count from then
         on, together with the kT/C left on the sources of M5 and M6; the preamplifier counts throughout."""
-        steps = list(self.linearised())
+        steps = self.linearised()
         sensitivity = adjoint([(step, mass, conductance) for _, step, mass, conductance, _, _, _ in steps])
         response = sum(float(row @ (step * drive[:, 0])) for row, (_, step, _, _, drive, _, _) in zip(sensitivity, steps))
         if not abs(response) > 0:

@@ -90,6 +90,8 @@ class Corner:
         self.highest_vgs = float(min(curve["vgs"][-1] for curve in self.table.curves.values()))
         self.clock = min(self.vdd, self.highest_vgs)
         self.highest_vds = float(min(curve["vds"][-1] for curve in self.table.curves.values()))
+        # the nominal latch transient and the preamplifier that it ran from
+        self.nominal = None
 
     # one device, all fingers
     def point(self, name, vgs, vds, vsb=0.0):
@@ -231,7 +233,7 @@ class Corner:
         """The latch transient, the nominal one kept for the noise once the weights have run it."""
         if step:
             return Latch(self, pre, step)
-        if getattr(self, "nominal", None) is None or self.nominal[0] is not pre:
+        if self.nominal is None or self.nominal[0] is not pre:
             self.nominal = (pre, Latch(self, pre))
         return self.nominal[1]
 

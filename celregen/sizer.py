@@ -1,14 +1,13 @@
 import itertools
 import json
 import math
-import sys
 from dataclasses import dataclass
 
 from . import mismatch
 from .design import PORTS, check, design_path
 from .kits import ROOT, BIAS_CURRENT, CLOCK_PERIOD
 from .model import Corner, ModelError, load_wiring
-from .tables import RangeError, TableError, load_resistors, table_path, Table
+from .tables import RangeError, TableError, load_resistors, Table
 
 MARGIN = 1.2
 OFFSET_AIM_MV = 3.7
@@ -122,9 +121,6 @@ def candidate(kit, point, tt_table, tt_resistors):
     if load_um < 1.0:
         raise ModelError(f"a drop of {point.drop_v} V at {point.tail_ua} uA needs a load shorter than 1 um")
     return design_for(kit, point, pair_fingers, load_um)
-
-
-OFFSET_FIGURES = ("offset_sigma_mv", "supply_step_sigma_mv", "noise_uv")
 
 
 def evaluate(kit, design, corners, wiring, laws, specification):

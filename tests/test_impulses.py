@@ -114,8 +114,8 @@ def test_a_noiseless_log_without_its_capacitances_is_refused():
         impulses.read_noiseless(text, ["outn", "outp"])
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_impulses_on_a_sampled_rc_give_its_kt_over_c(tmp_path):
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     # R parallel to C, sampled at the end; each copy of the network takes one impulse before that instant
     resistance, capacitance, temperature = 10e3, 100e-15, 27.0
     constant = resistance * capacitance
