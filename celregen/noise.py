@@ -11,8 +11,8 @@ from scipy.stats import norm
 from .kits import read_printed
 
 LEVELS = 7
-LINE = re.compile(r"\s*(?:const\.)?(bracket|per|centre_uv|spread_uv|density_nv|cdiff_ff|cx[np]_ff|guess_uv|latch_(?:meta|mid|high)_pa"
-                  r"|level_\d|ones_\d)\s*=\s*(\S+)\s*$")
+LINE = re.compile(r"\s*(?:const\.)?(bracket|per|centre_uv|spread_uv|density_nv|preamp_pa|cdiff_ff|cx[np]_ff|guess_uv|m[1357]_(?:open|rms)_pa"
+                  r"|open_(?:xn|pp|lt|outn|outp|clk|vdd)|level_\d|ones_\d)\s*=\s*(\S+)\s*$")
 
 
 class NoiseError(Exception):

@@ -145,51 +145,44 @@ Both agree within 0.1 mV, and the shifts have the same sign. The same bisection 
 Noise bench
 -----------
 
-The noise bench measures the input-referred noise from an S-curve. Before the transient it takes four things from small-signal analyses. The capacitance across the outputs at the reset point comes from an AC analysis with a current across the outputs, and the capacitance at each source of M5 and M6 (x1.xn and x1.xp) from an AC analysis at 1 GHz with a current into that node at the same point. The preamplifier's input-referred density at 316 MHz, above the flicker corner and below its pole, comes from .noise at the same point. The noise current of the latch devices across the outputs at 1 GHz comes from .noise with the clock held high, once at the metastable point with the outputs' difference held by a noiseless conductance, and once each with both outputs pinned at 0.75 and 0.9 of the supply.
+The noise bench measures the input-referred noise from an S-curve. Each noise source of the comparator is injected where it arises, as a current, with the density that .noise gives it at its own bias. Before the transient the bench takes three things from small-signal analyses at the reset point. The capacitance across the outputs comes from an AC analysis with a current across the outputs, and the capacitance at each source of M5 and M6 (x1.xn and x1.xp) from an AC analysis at 1 GHz with a current into that node. The preamplifier's output noise at 316 MHz, above the flicker corner and below its pole, comes from .noise, and divided by the impedance that a current across pn and pp sees at the same frequency it gives the current density of the preamplifier's channel and load noise (preamp_pa). The input-referred density at the same point (density_nv) sets the spread of the levels.
 
-The transient first finds the trip point without noise by a successive approximation of its own, 13 bits over ±100 mV after two settling cycles, with both ends of the range decided first, as the offset bench's 25-cycle search did. Where both ends decide alike it prints ``bracket = 0`` and nothing more. Otherwise it applies seven levels around the trip point with the noise on, 100 decisions each, spread over ±1.5 times the preamplifier's own noise (guess_uv).
+The transient first finds the trip point without noise by a successive approximation of its own, 13 bits over ±100 mV after two settling cycles, with both ends of the range decided first, as the offset bench's 25-cycle search did. Where both ends decide alike it prints ``bracket = 0`` and nothing more. The run then stops. Its last cycle, within a bit of the trip point, gives the node voltages of the latch at 20 taps 10 ps apart from tick 301, 10 ps after the edge, where the reset switch has opened. At each tap a twin of M1, M3, M5 and M7, one finger of the device as the design gives it (build/benches/sky130/twins.spice, written by ``celregen benches`` from designs/sky130/comparator.json), is held at the outn side's terminal voltages, and .noise gives its drain current noise at 1 GHz through a 1 Ω current-controlled source. Times the device's fingers this is its density at that tap. The levels of the device sources are parameters, set with alterparam, and a reset of the circuit applies them. A second transient then starts afresh at the trip point and applies seven levels around it with the noise on, 100 decisions each, spread over ±1.5 times the preamplifier's own noise (guess_uv).
 
-The noise sources are trrandom sources, redrawn once a clock cycle 1 ns after each deciding edge. Forty-one of them weight raised-cosine pulses 20 ps apart, from 0.7 ns before the edge to 0.1 ns after it, so that the input carries a white density equal to the preamplifier's. Twenty-three more, 10 ps apart from 20 ps before the edge to 200 ps after it, drive a current across the outputs whose density follows the outputs' common level between the three latch points. One more puts a Gaussian charge of sqrt(kT·C) across the outputs 10 ps after the edge, where the reset switch has opened and a charge moves the trip point most. Two more put independent Gaussian charges of sqrt(kT·C) from ground into x1.xn and x1.xp at the same instant, each with the capacitance of its own node. A single trrandom source of 20 ps sample time would set a breakpoint every 20 ps, after each of which ngspice cuts the step to a tenth, and it took six times as many steps. Two pilot capacitors that the error control sees hold the step near 17 ps while the input samples are on, because without them the step grows to 100 ps and undersamples the noise. The decisions are read after the run, 1.5 ns after each edge, from the outputs interpolated on a 20 ps grid. The parameter known switches the device sources off and adds one source of that sigma at the input, held for each clock period.
+The noise sources are trrandom sources, redrawn once a clock cycle 1 ns after each deciding edge, each weighting a raised-cosine pulse at its tap. Forty-one of them, 20 ps apart from 0.7 ns before the edge to 0.1 ns after it, drive a current across pn and pp with the preamplifier's density. Twenty for each latch pair (M1 and M2, M3 and M4, M5 and M6) drive a current from drain to source with the pair's density at each tap, into the outn side's device and reversed into the outp side's, and twenty more drive M7 between the outputs. A pair's two sides are independent, so only their difference reaches the decision, and that difference is injected with half the power of one side. The common part of the pairs and M8's noise, which is common to both sides, are left out. One more source puts a Gaussian charge of sqrt(kT·C) across the outputs at tick 301, and two more put independent Gaussian charges of sqrt(kT·C) from ground into x1.xn and x1.xp at the same instant, each with the capacitance of its own node. The device sources start at that instant too, so the charges stand for the noise before it. A single trrandom source of 20 ps sample time would set a breakpoint every 20 ps, after each of which ngspice cuts the step to a tenth, and it took six times as many steps. Two pilot capacitors that the error control sees hold the step near 17 ps while the preamplifier's samples are on, because without them the step grows to 100 ps and undersamples the noise. The decisions are read after the run, 1.5 ns after each edge, from the outputs interpolated on a 20 ps grid. The parameter known switches the device sources off and adds one source of that sigma at the input, held for each clock period.
 
 The charges at the sources of M5 and M6 go into the node that the drains of M1 and M2 use. On the schematic the sources of M5 and M6 share that node. In the reduced R/C netlist each node is split in two, with xn on the drains of M1 and xn__1 on the sources of M5, joined by 23 Ω, and likewise for xp. The charge therefore reaches the sources of M5 and M6 through a time constant well below 1 ps. tests/test_noise_bench.py checks both netlists for this. A netlist without either node must not run on without the charges, and in ngspice a missing node would float and stall the transient operating point. The deck therefore holds each node to ground through a noiseless 1 pS, and it stops with an error when either capacitance comes out below 1 fF.
 
-``python3 -m celregen.proof sky130 noise`` fits a probit to the seven counts (celregen/noise.py) and prints vn_uv, its standard error vn_error_uv, the fitted centre and vn_ratio, which is vn_uv over the predicted noise_uv. A run that brackets its trip point must also print cxn_ff and cxp_ff, the two capacitances, or the post script fails.
+``python3 -m celregen.proof sky130 noise`` fits a probit to the seven counts (celregen/noise.py) and prints vn_uv, its standard error vn_error_uv, the fitted centre and vn_ratio, which is vn_uv over the predicted noise_uv. A run that brackets its trip point must also print cxn_ff and cxp_ff, the two capacitances, or the post script fails. The bench also prints each twin's density at the opening tap and its rms over the taps (m1_open_pa, m1_rms_pa and so on, for a whole device) and the node voltages at the opening tap (open_xn and so on).
 
-The figures below come from ``signoff sim signoff/comparator_sky130.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`` on the reduced R/C netlist, on the working tree of the change that adds the charges at the sources of M5 and M6 (on commit e52087e). The column without the new charges reruns signoff's decks with those two charges switched off, so that every other source draws the same numbers. The column before the change reruns the same decks without the new sources at all, which changes every draw.
+The figures below come from ``signoff sim signoff/comparator_sky130.toml noise --corner tt,ss_hot,ss_cold,ff_cold,ff_hot`` on the reduced R/C netlist of the block at commit acd2f85, on the working tree of the change that brought the twins. The bench before it is in the last column.
 
-=======  =============  ===================  =================  ======  ======  ========
-Corner   vn_uv          Without new charges  Before the change  cxn_ff  cxp_ff  cdiff_ff
-=======  =============  ===================  =================  ======  ======  ========
-tt       620 ± 58 uV    595 ± 54 uV          513 ± 41 uV        19.86   19.86   31.18
-ss_hot   663 ± 58 uV    646 ± 55 uV          583 ± 46 uV        21.15   21.15   35.51
-ss_cold  1053 ± 198 uV  1079 ± 208 uV        948 ± 161 uV       21.72   21.72   31.04
-ff_cold  454 ± 36 uV    433 ± 34 uV          387 ± 28 uV        18.77   18.76   29.72
-ff_hot   530 ± 36 uV    526 ± 36 uV          517 ± 35 uV        18.84   18.83   41.20
-=======  =============  ===================  =================  ======  ======  ========
+=======  =============  ========  =========  ==========  =================
+Corner   vn_uv          vn_ratio  preamp_pa  m1_rms_pa   Before the change
+=======  =============  ========  =========  ==========  =================
+tt       336 ± 22 uV    1.05      4.13       13.4        620 ± 58 uV
+ss_hot   403 ± 26 uV    1.06      4.50       11.2        663 ± 58 uV
+ss_cold  597 ± 67 uV    0.91      3.61       11.5        1053 ± 198 uV
+ff_cold  293 ± 19 uV    1.15      3.76       14.9        454 ± 36 uV
+ff_hot   439 ± 28 uV    1.17      4.66       15.3        530 ± 36 uV
+=======  =============  ========  =========  ==========  =================
 
-The model's noise against these figures is in Comparator model, Against the benches.
+The bench before the change made two approximations that each raised vn_uv. It injected the latch's noise as one current across the outputs whose density followed the outputs' common level between .noise points of the whole latch with the clock held high, at the metastable point and with both outputs pinned at 0.75 and 0.9 of the supply. Early in the evaluation, where the sensitivity is greatest, the outputs sit high but the latch carries far less current than with its outputs pinned there, so that density was up to 4.4 times the metastable one in power. It also injected the preamplifier's input-referred density at the input, white up to the 25 GHz of its 20 ps samples. Above 1 GHz the input reaches the preamplifier outputs through the gate-drain capacitance of MP1 and MP2 as well as through their transconductance, and the input-referred density of the real sources falls (8.86 nV/√Hz at 316 MHz, 7.39 at 3.16 GHz and 6.25 at 10 GHz at tt on the reduced R/C netlist), so a white source at the input carries more noise to the decision than the channel and load noise do at the outputs. Each source alone at tt on the reduced R/C netlist, with the alter lines of the others removed and run as ``celregen.benches.run`` runs it with ``.option seed=1``:
 
-The new charges alone at tt, with the levels spread over ±75 uV instead, give 57 ± 4 uV on the reduced R/C netlist and 53 ± 4 uV on the schematic, about 1 % of the variance. Most of the rise from the deck before the change is the scatter of a new set of draws, because the two new trrandom sources shift the numbers of every other source. With the same draws the new charges move vn_uv by −26 to +25 uV. At ss_cold the seven levels lie within ±0.4 times the noise, so the counts run only from 45 to 65 of 100 and the error is 19 %. A run takes 85 s at one core at tt on the reduced R/C netlist (ngspice alone, rerun from signoff's run folder), against 83 s for the deck before the change run beside it.
+================================================  ==============  ================  ============
+Sources on                                        tt              ff_hot            Second method, tt
+================================================  ==============  ================  ============
+preamplifier, a current across pn and pp          244 ± 15 uV     338 ± 21 uV       254 uV
+preamplifier, its input density at the input      305 ± 19 uV     419 ± 26 uV
+latch devices (twins)                             215 ± 14 uV                       203 uV
+latch devices and the three reset charges         234 ± 14 uV                       245 uV
+================================================  ==============  ================  ============
 
-Each source alone on the schematic at tt, with 50 decisions a level, gives 334 ± 30 uV for the preamplifier, 496 ± 55 uV for the latch devices and 132 ± 15 uV for the reset charge across the outputs. With 100 decisions a level on the working tree of this change, the latch devices alone give 469 ± 35 uV, and together with the three reset charges 464 ± 35 uV. These runs and the runs of the new charges alone use the deck that ``celregen benches --kit sky130`` netlists, run as ``celregen.benches.run`` runs it with ``.option seed=1``, with the alter lines of the other sources removed. The latch devices weigh so much because the latch input pair works in triode while it integrates, at 0.1 to 0.4 V from drain to source and 0.85 to 1.3 V from gate to source, so its channel noise is large against its transconductance. With the metastable point's density throughout, the latch devices alone give 210 ± 19 uV, the low end of what the three points allow.
+The model's terms at tt are 249 uV for the preamplifier and 156 uV for M1, M5 and M3 (Comparator model, Noise). The model leaves out M7, to which the second method gives 44 uV, and its M1 term is 97 uV against 147 uV from the second method.
 
-tests/test_noise_bench.py holds both densities that the bench takes from .noise to .noise of each device alone, at tt on the schematic. The bench's own control block runs up to the transient, the deck then reads every node voltage at the reset point and at the metastable point, and each device's fingers are simulated alone at its own VGS, VDS and VSB. The preamplifier's input density is the drain current noise of MP1 and MP2 and the loads' 4kT/R, times the differential output impedance zdm (half the output difference for a unit current across pn and pp), divided by the gain at 316 MHz. The channel noise of MP1 and MP2 reaches the output as a differential current of its full size, whatever the tail's impedance, and so does each load's, so all four share zdm. The sum gives 8.408 nV/√Hz against the bench's 8.408 nV/√Hz, with MP1 and MP2 carrying 84 % of the power and the loads 16 %.
+The bench carries flicker noise only as far as the .noise densities hold it at 316 MHz and 1 GHz, where it is injected as if it were white. In the bench's own .noise analyses at tt on the reduced R/C netlist, run once with each generator printed on the working tree of the change that added the charges at the sources of M5 and M6 (decks not kept), the 1overf generators carry 2.0 % of the power of the preamplifier's input density at 316 MHz. The raised-cosine samples pass 96 % of the preamplifier's noise power through its pole and about 90 % of a latch current's through a one-pole latch of 31 to 48 ps.
 
-The latch's density at the metastable point is the root sum of each latch device's drain current noise times its transfer to the current across the outputs. Each transfer is that of an AC current placed across the device, drain to source, relative to a current across the outputs, at 1 GHz with the bench's hold of 100 mS across the outputs. The sum gives 6.514 pA/√Hz against the bench's 6.536 pA/√Hz. The remaining 0.3 % is the preamplifier's noise, which reaches the outputs through M1 and M2 and which the bench's latch density also carries.
-
-======  ================  ========  ===========
-Device  Alone (pA/√Hz)    Transfer  Power share
-======  ================  ========  ===========
-M1, M2  15.32             0.102     5.7 % each
-M3, M4  4.03              0.500     9.6 % each
-M5, M6  9.63              0.398     34.7 % each
-M7      0.015             1.000     0
-M8      16.21             0.000     0
-======  ================  ========  ===========
-
-A current at one output reaches the current across the outputs at half its size, which M3 and M4 show exactly. M5 and M6 lose a further fifth into their sources, and the noise of M1 and M2 in deep triode (22 mV from drain to source) reaches the outputs through M5 and M6 at a fifth of that. M8's noise is common to both sides, and M7 is off.
-
-The bench carries flicker noise only as far as the .noise densities hold it at 316 MHz and 1 GHz, where it is injected as if it were white. In the bench's own .noise analyses at tt on the reduced R/C netlist, run once with each generator printed on the working tree of the change that added the charges at the sources of M5 and M6 (decks not kept), the 1overf generators carry 2.0 % of the power of the preamplifier's input density at 316 MHz and 0.13 % of the latch's density at 1 GHz at the metastable point (2.2 % and 0.22 % on the schematic). The raised-cosine samples pass 96 % of the input noise's power through the preamplifier's pole and about 90 % of the latch current's through a one-pole latch of 31 to 48 ps. The latch densities come from DC points, whose static current the transient reaches only after the clock has risen.
+tests/test_noise_bench.py holds the bench's densities to .noise of each device alone at tt on the schematic. The bench's own control block runs up to the transient, the deck reads every node voltage at the reset point, and each device's fingers are simulated alone at its own VGS, VDS and VSB. The preamplifier's input density is the drain current noise of MP1 and MP2 and the loads' 4kT/R, times the differential output impedance zdm (half the output difference for a unit current across pn and pp), divided by the gain at 316 MHz, within 10 %, and the current density across pn and pp is half the root sum of the same four, within 10 %. The channel noise of MP1 and MP2 reaches the output as a differential current of its full size, whatever the tail's impedance, and so does each load's. For the twins, the deck holds the clock at 0.7 of the supply and the outputs 0.2 V apart, so that every latch device conducts and the two sides differ, and runs the bench's own twin block at that point. Each twin times the square root of its device's fingers must give the device alone with all its fingers at the schematic's own nodes, within 2 %. With the gate of M5's twin taken from outn instead of outp, the twin gave 3.77 pA/√Hz against 10.19 for M5 alone.
 
 The deck is written by benches/sky130/make_noise_sch.py from its control block, benches/sky130/noise_control.spice, because its banks of noise sources are regular.
 
@@ -246,16 +239,16 @@ total                       353 uV                  360 uV
 
 Grouped, the reduced R/C netlist gives 254 uV from the preamplifier, 203 uV from the latch devices and 137 uV from the reset charges, and the schematic gives 279, 193 and 122 uV. M7's own noise before the edge gives 108 uV against the 123 uV of the charge across the outputs on the reduced R/C netlist, and 106 against 112 uV on the schematic. The flicker generators' 1 GHz density over the same instants, which the total leaves out, would add 75 uV (reduced R/C) and 80 uV (schematic) in quadrature. M8 moved the trip point by at most one step at 2 fC at every instant, because its noise is common to both sides, and a full step at every instant would bound its part at 5.2 uV.
 
-The S-curve comes from the noise bench with the reset charges at the sources of M5 and M6, as committed in 906af9d, but run before the 1 pS to ground at those sources was added (deck sha256 fcfc1a3e…). With the 1 pS the noise bench section's own run gives the same 620 ± 58 uV at tt. The reduced R/C figure is from ``signoff sim signoff/comparator_sky130.toml noise --corner tt`` (1 min 47 s). The schematic figure is from the same deck run as ``celregen.benches.run`` runs it, with ``.option seed=1`` added (272 s).
+The S-curve comes from the noise bench with twins (Noise bench). The reduced R/C figure is from ``signoff sim signoff/comparator_sky130.toml noise --corner tt`` on the working tree of the change that brought the twins. The schematic figure is from the same deck run as ``celregen.benches.run`` runs it, with ``.option seed=1`` added. Both are of the block at commit acd2f85, on which the impulse sums were run.
 
-===========  ========  =============  ================  ======
-Netlist      Impulses  S-curve vn_uv  Impulses/S-curve  Result
-===========  ========  =============  ================  ======
-reduced R/C  353 uV    620 ± 58 uV    0.57              miss
-schematic    360 uV    549 ± 46 uV    0.66              miss
-===========  ========  =============  ================  ======
+===========  ========  =============  ================  ======  ====================
+Netlist      Impulses  S-curve vn_uv  Impulses/S-curve  Result  Before the twins
+===========  ========  =============  ================  ======  ====================
+reduced R/C  353 uV    336 ± 22 uV    1.05              met     620 ± 58 uV, 0.57
+schematic    360 uV    376 ± 25 uV    0.96              met     549 ± 46 uV, 0.66
+===========  ========  =============  ================  ======  ====================
 
-Both netlists miss the 20 % agreement. The S-curve lies 4.6 and 4.1 of its standard errors above the impulse sum, so the gap is not the S-curve's scatter. Neither method has been changed toward the other. The noise bench section gives the bench's sources alone on the schematic. Its charge across the outputs gives 132 ± 15 uV, where the impulse sum gives 112 uV, and its preamplifier source gives 334 ± 30 uV, where the impulse sum gives 279 uV. Its latch source gives 469 ± 35 uV, or 210 ± 19 uV with the metastable point's density throughout, where the impulse sum gives 193 uV. Most of the gap therefore lies in the latch devices, whose density the bench interpolates on the outputs' common level between DC points, while the impulse sum takes each device's density at its own bias along the transient.
+Both netlists hold the 20 % agreement. Neither method was changed toward the other. The bench before the twins missed it, with its latch source alone at 469 ± 35 uV on the schematic where the impulse sum gives 193 uV for the latch devices. With the twins, the latch devices and the three reset charges give 258 ± 16 uV on the schematic and 234 ± 14 uV on the reduced R/C netlist, where the impulse sums give 228 and 245 uV.
 
 Linearity fails at 9 distinct instants on the reduced R/C netlist and at 15 on the schematic, which carry 2.5 % and 6.2 % of the variance. M5 fails on both netlists from the edge to 15 ps, where it is near cut-off and its charge of 0.7 to 1.7 fC moves its source by 40 to 85 mV, and again between 45 and 105 ps. pn fails at 30 ps after the edge on both netlists, at 37.5 and 52.5 ps on the reduced R/C netlist and at 630 ps before the edge on the schematic, each at 2 fC. The schematic also fails at M1 at 0, 30 and 82.5 ps, at the charge at xn, and at M8, which moves by one step alike for +q and −q. The charge at xp fails on both netlists, by less than 0.01 uV and by one step past the bound. The instants held at 2 fC below 0.5 mV carry 0.4 % (reduced R/C) and 0.3 % (schematic) of the variance.
 

@@ -141,7 +141,7 @@ At the second review the sized block was measured after R/C extraction, and thre
      - The latch input pair integrates in triode, with 0.1 to 0.4 V across it, so its channel noise is large against its transconductance. After R/C extraction the S-curve gives 513, 583, 948, 387 and 517 uV at tt, ss_hot, ss_cold, ff_cold and ff_hot against 400 uV, and a model that takes the pair as saturated predicts 1.6 to 4.9 times less.
      - high
      - The model integrates each device's density at its instantaneous bias against its impulse sensitivity along the latch transient, and adds the reset kT/C of the outputs and of the sources of M5 and M6, which the bench gains too. A second method by charge impulses is held within 20 % of the S-curve.
-     - The model (Comparator model, Noise) with tests/test_latch_noise.py, which holds the integral to kT/C on a sampled RC and to a one-pole integrator, and the noise tables with tests/test_densities.py, which hold them to .noise of one device at three biases. The bench's new charges and its two density holds are in tests/test_noise_bench.py (Testbenches, Noise bench). model_noise was measured at every corner after R/C extraction with `signoff sim` and misses at 1.41 to 1.93, while the second method gives 353 uV at tt against the model's 321 uV and the S-curve's 620 uV (Testbenches, Second method: charge impulses). The latch share against the S-curve with only the latch on is a listed miss (182 against 464 uV). model_noise and noise stand in signoff/pending with these figures, and the resize is not done.
+     - The model (Comparator model, Noise) with tests/test_latch_noise.py, which holds the integral to kT/C on a sampled RC and to a one-pole integrator, and the noise tables with tests/test_densities.py, which hold them to .noise of one device at three biases. The bench injects every source where it arises, the latch devices with densities from twins at the transient's own biases, and tests/test_noise_bench.py holds its densities to .noise of each device alone (Testbenches, Noise bench). On the block of commit acd2f85 model_noise measures 1.05, 1.06, 0.91, 1.15 and 1.17 at tt, ss_hot, ss_cold, ff_cold and ff_hot after R/C extraction (`signoff sim`), and the second method agrees with the S-curve within 5 % at tt on both netlists (Testbenches, Second method: charge impulses). The model's latch share on the schematic against the S-curve with only the latch on is a listed miss (182 against 258 uV). The noise row misses at ss_hot, ss_cold and ff_hot, and stands in signoff/pending until the resize.
    * - 21
      - The offset rows ran at tt, ss_hot and ff_cold only. At ss_cold 40 samples after extraction give a sigma of 8.47 mV and mean ± 3 sigma from −26.5 to +24.3 mV, one sample's supply-step search printed no value, and the model predicted 13.1 mV.
      - high
@@ -166,7 +166,7 @@ At the second review the sized block was measured after R/C extraction, and thre
      - A second noise method summed with the bench's densities shares the quantity in question, and a clause that lets a recorded run explain the difference can never fail.
      - high
      - The second method takes each device's density from its own .noise run at the bias of the noiseless transient, and a disagreement beyond 20 % is a listed miss.
-     - celregen/impulses.py and tests/test_impulses.py, run outside CI at tt on both netlists (Testbenches, Second method: charge impulses). It gives 353 uV on the reduced R/C netlist and 360 uV on the schematic against 620 and 549 uV from the S-curve, a disagreement of 0.57 and 0.66 that stands as a miss with both figures, and against 321 uV from the model. Most of the difference lies in the latch devices (203 uV by impulses against 469 uV from the bench's latch source alone).
+     - celregen/impulses.py and tests/test_impulses.py, run outside CI at tt on both netlists (Testbenches, Second method: charge impulses). It gives 353 uV on the reduced R/C netlist and 360 uV on the schematic, against 336 and 376 uV from the S-curve with twins (1.05 and 0.96) and 321 uV from the model. Against the bench before the twins (620 and 549 uV) it stood at 0.57 and 0.66, and most of that difference lay in the latch devices.
    * - 26
      - A dozen instants over 1 to 1.5 ns are 2 to 3 τ apart, so the sampled sensitivity integral lands anywhere from 0.3 to 3 times the true one, and one fixed charge leaves under one search step of shift a few instants later.
      - medium

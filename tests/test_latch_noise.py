@@ -98,16 +98,15 @@ def test_a_missing_noise_table_is_refused(corner, monkeypatch, tmp_path):
         corner.noise(pre)
 
 
-# the noise bench on the schematic at tt with only the latch's sources on (its current across the outputs
-# and the three reset charges), seven levels of 100 decisions, from the bench with the charges at the
-# sources of M5 and M6
-LATCH_S_CURVE_UV = 464.0
+# the noise bench on the schematic at tt with only the latch's sources on (the twins' device currents and the
+# three reset charges), seven levels of 100 decisions, from the bench with twins
+LATCH_S_CURVE_UV = 258.0
 
 
 @pytest.mark.xfail(strict=True, reason=(
-    "listed miss: the model's latch share on the schematic at tt is 182 uV against 464 uV from the S-curve; the "
-    "bench's density across the outputs follows .noise points with the outputs pinned at 0.75 and 0.9 of the supply, "
-    "which overstate the latch's noise early in the evaluation (Comparator model, Against the benches)"))
+    "listed miss: the model's latch share on the schematic at tt is 182 uV against 258 +- 16 uV from the S-curve "
+    "with twins; the model leaves out M7 after the edge and gives M1 less than the second method does "
+    "(Comparator model, Against the benches)"))
 def test_the_latch_share_against_the_s_curve_with_only_the_latch_on():
     design = designs.load(designs.design_path("sky130", ROOT))
     schematic = model.Corner(KIT, KIT.corner("tt"), design, model.Wiring({}, {"outp": 0.0, "outn": 0.0}))

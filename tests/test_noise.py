@@ -120,7 +120,7 @@ def test_a_count_of_decisions_that_is_not_one_fails(per):
 @pytest.mark.parametrize("case, message", [
     ("noise_short.txt", "no ones_0, ones_1"),
     ("noise_garbled.txt", "ones_2 is '4.2000O0e\\+01', not a number"),
-    ("noise_twice.txt", "latch_mid_pa is printed twice"),
+    ("noise_twice.txt", "m5_open_pa is printed twice"),
 ])
 def test_a_bench_log_cut_short_garbled_or_doubled_fails(case, message):
     with pytest.raises(noise.NoiseError, match=message):

@@ -1,3 +1,4 @@
+import json
 import math
 import re
 from pathlib import Path
@@ -20,7 +21,7 @@ LATCH_HZ = 1e9
 
 PREAMPLIFIER = ("MP1", "MP2")
 LOADS = ("RL1", "RL2")
-LATCH = tuple(f"M{k}" for k in range(1, 9))
+TWINS = benches.TWINS
 PORTS = {"vdd": "vdd", "vss": "0", "clk": "clk", "inp": "inp", "inn": "inn", "ibias": "ibias",
          "outp": "outp", "outn": "outn"}
 PRINTED = re.compile(r"\s*(?:const\.)?(\w+)\s*=\s*(\S+)\s*$")
@@ -127,6 +128,28 @@ def test_an_unbracketed_run_needs_no_source_capacitances():
     assert noise.figures(noise.read("bracket = 0.000000e+00\n")) == {}
 
 
+# twins
+
+def test_the_twins_are_one_finger_of_each_latch_device():
+    design = json.loads((ROOT / "designs/sky130/comparator.json").read_text())
+    devices = {device["name"]: device for device in design["transistors"]}
+    lines = benches.twins_lines(KIT, design, "test")
+    fingers = dict(word.split("=") for line in lines if line.startswith(".param ") for word in line.split()[1:])
+    for name in TWINS:
+        twin = [line for line in lines if line.startswith(f"Xtwin_{name.lower()} ")]
+        assert len(twin) == 1, twin
+        assert f"sky130_fd_pr__{devices[name]['model']} " in twin[0]
+        assert f"L={devices[name]['l_um']:g} W=1 " in twin[0]
+        assert int(fingers[f"fingers_{name.lower()}"]) == devices[name]["fingers"]
+
+
+def test_a_design_without_a_twin_device_is_refused():
+    design = json.loads((ROOT / "designs/sky130/comparator.json").read_text())
+    design["transistors"] = [device for device in design["transistors"] if device["name"] != "M7"]
+    with pytest.raises(benches.BenchError, match="the design has no M7"):
+        benches.twins_lines(KIT, design, "test")
+
+
 # charge nodes
 
 @pytest.mark.parametrize("path", [SCHEMATIC, NETLIST], ids=["schematic", "reduced"])
@@ -155,6 +178,7 @@ def test_the_deck_refuses_a_netlist_without_the_charge_node(deck, tmp_path):
     built = tmp_path / "built"
     built.mkdir()
     (built / "noise.spice").write_text(deck)
+    (built / "twins.spice").write_text((ROOT / "build/benches/sky130/twins.spice").read_text())
     with pytest.raises(benches.BenchError, match="no capacitance at x1.xn or x1.xp"):
         benches.run("noise", tmp_path / "run", netlist, KIT, built)
 
@@ -169,6 +193,7 @@ def test_a_known_input_source_gives_its_sigma(deck, tmp_path):
     built = tmp_path / "built"
     built.mkdir()
     (built / "noise.spice").write_text(".option seed=1\n" + deck)
+    (built / "twins.spice").write_text((ROOT / "build/benches/sky130/twins.spice").read_text())
     try:
         log = benches.run("noise", tmp_path / "run", NETLIST, KIT, built)
     except benches.BenchError as error:
@@ -186,17 +211,13 @@ def test_a_known_input_source_gives_its_sigma(deck, tmp_path):
 
 def hold_deck(deck, devices):
     head, control = deck.split(".control", 1)
-    marker = "* .noise refuses the KLU solver"
+    marker = "* a stop after every decision of the successive approximation"
     assert marker in control, "the noise bench's control block has changed; the hold no longer knows where its densities end"
     control = control.split(marker)[0]
 
-    nodes = sorted({node for name in (*PREAMPLIFIER, *LOADS, *LATCH) for node in devices[name][0][0]} - set(PORTS))
-    probes = [f"Iprobe{name} {bench_node(devices[name][0][0][0])} {bench_node(devices[name][0][0][2])} dc 0 ac 0"
-              for name in LATCH]
-    probes.append("Iprobepre x1.pp x1.pn dc 0 ac 0")
-    saved = ["gain", "zdm", "zacross", *(f"h_{name.lower()}" for name in LATCH)]
-    saved += [f"reset_{node}" for node in (*nodes, "vdd", "inp", "inn")]
-    saved += [f"meta_{node}" for node in (*nodes, "vdd", "clk", "outp", "outn")]
+    nodes = sorted({node for name in (*PREAMPLIFIER, *LOADS) for node in devices[name][0][0]} - set(PORTS))
+    probes = ["Iprobepre x1.pp x1.pn dc 0 ac 0"]
+    saved = ["gain", "zdm", *(f"reset_{node}" for node in (*nodes, "vdd", "inp", "inn"))]
 
     # a vector of the const plot must exist before an analysis's plot can assign it
     lines = [
@@ -214,34 +235,40 @@ def hold_deck(deck, devices):
         f"ac lin 1 {PREAMPLIFIER_HZ:.9e} {PREAMPLIFIER_HZ:.9e}",
         "let const.zdm = mag(v(x1.pn) - v(x1.pp)) / 2",
         "alter iprobepre ac = 0",
-        "",
-        "* metastable point as the bench holds it: each device's transfer to the current across the outputs",
-        "alter vhigh dc = const.supply",
-        "alter vhold dc = 100m",
-        "op",
-        *(f"let const.meta_{node} = v({bench_node(node)})" for node in (*nodes, "vdd", "clk", "outp", "outn")),
-        "alter iacross ac = 1",
-        f"ac lin 1 {LATCH_HZ:g} {LATCH_HZ:g}",
-        "let const.zacross = mag(v(outp) - v(outn))",
-        "alter iacross ac = 0",
     ]
-    for name in LATCH:
-        lines += [f"alter iprobe{name.lower()} ac = 1", f"ac lin 1 {LATCH_HZ:g} {LATCH_HZ:g}",
-                  f"let const.h_{name.lower()} = mag(v(outp) - v(outn)) / const.zacross",
-                  f"alter iprobe{name.lower()} ac = 0"]
-    saved += ["density", "dmeta", "supply", "temperature"]
+    saved += ["density", "preamp", "temperature"]
     lines += ["setplot const", *(f"print {name}" for name in saved), ".endc", ".end"]
     return head + "\n".join(probes) + "\n.control" + control + "\n".join(lines) + "\n"
 
 
-def single_deck(devices, reset, meta):
-    """Each device alone at its bias, with its drain current read through a unit transresistance."""
-    names = [f"s_{name.lower()}" for name in (*PREAMPLIFIER, *LATCH)] + [f"r_{name.lower()}" for name in LOADS]
+def twin_deck(deck):
+    """The bench with the clock held at 0.7 of the supply and the outputs held 0.2 V apart, so that every
+    latch device conducts and the two sides differ, and the bench's own twin block run at that point."""
+    head, control = deck.split(".control", 1)
+    head, found = re.subn(r"(?m)^Vclk clk GND .*$", "Vclk clk GND {0.7 * vdd}", head)
+    assert found == 1, "the noise bench has no clock source Vclk"
+    head += "Bapart outp outn I = 10m * (v(outp) - v(outn) - 0.2)\n"
+    body = control.split("    while k lt taps\n", 1)[1].split("      destroy all\n", 1)[0]
+    assert "noise v(twin_m1_sense)" in body, "the noise bench's twin block has changed"
+    nodes = {"xn": "x1.xn", "pp": "x1.pp", "lt": "x1.lt", "outn": "outn", "outp": "outp", "clk": "clk", "vdd": "vdd"}
+    lines = ["setplot const", *(f"let on_{name} = vector(2)" for name in nodes),
+             *(f"let dens_{name.lower()} = vector(2)" for name in TWINS), "op",
+             *(f"let const.on_{name}[0] = v({node})" for name, node in nodes.items()),
+             body.replace("[k]", "[0]"), "setplot const",
+             *(f"let twin_{name.lower()} = dens_{name.lower()}[0]" for name in TWINS),
+             *(f"let meta_{name} = on_{name}[0]" for name in nodes),
+             *(f"print twin_{name.lower()}" for name in TWINS), *(f"print meta_{name}" for name in nodes)]
+    return head + ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+
+
+def single_deck(devices, voltages):
+    """Each device alone at its bias, all its fingers, with its drain current read through a unit transresistance."""
+    names = [f"s_{name.lower()}" for name in (*PREAMPLIFIER, *TWINS)] + [f"r_{name.lower()}" for name in LOADS]
     body, control = [], [".control", "setplot const", *(f"let {name} = 0" for name in names)]
-    for name, voltages, hertz in [*((name, reset, PREAMPLIFIER_HZ) for name in PREAMPLIFIER),
-                                  *((name, meta, LATCH_HZ) for name in LATCH)]:
+    for name, bias_at, hertz in [*((name, voltages["reset"], PREAMPLIFIER_HZ) for name in PREAMPLIFIER),
+                                 *((name, voltages["twin"], LATCH_HZ) for name in TWINS)]:
         tag = name.lower()
-        gate_source, drain_source, source_bulk = bias(devices[name][0][0], voltages)
+        gate_source, drain_source, source_bulk = bias(devices[name][0][0], bias_at)
         for finger, (_, model, parameters) in enumerate(devices[name]):
             body.append(f"X{tag}_{finger} d{tag} g{tag} 0 b{tag} {model} {' '.join(parameters)}")
         body += [f"Vfeed{tag} feed{tag} 0 dc {drain_source:.9g}", f"Vmeter{tag} feed{tag} d{tag} 0",
@@ -250,6 +277,7 @@ def single_deck(devices, reset, meta):
         # a noise run at one frequency leaves only its spectrum, as the current plot
         control += [f"noise v(sense{tag}) vg{tag} lin 1 {hertz:.9e} {hertz:.9e}",
                     f"let const.s_{tag} = onoise_spectrum", "setplot const", f"print s_{tag}"]
+    reset = voltages["reset"]
     for name in LOADS:
         tag = name.lower()
         (top, bottom, bulk), model, parameters = devices[name][0]
@@ -265,34 +293,37 @@ def single_deck(devices, reset, meta):
 def holds(deck, tmp_path_factory):
     assert SCHEMATIC.is_file(), f"{SCHEMATIC} is missing"
     devices = groups(SCHEMATIC)
-    missing = [name for name in (*PREAMPLIFIER, *LOADS, *LATCH) if name not in devices]
+    missing = [name for name in (*PREAMPLIFIER, *LOADS, *TWINS) if name not in devices]
     assert not missing, f"the schematic has no {', '.join(missing)}"
 
     folder = tmp_path_factory.mktemp("holds")
     built = folder / "built"
     built.mkdir()
+    (built / "twins.spice").write_text((ROOT / "build/benches/sky130/twins.spice").read_text())
     (built / "noise.spice").write_text(hold_deck(deck, devices))
     try:
         bench = printed(benches.run("noise", folder / "bench", SCHEMATIC, KIT, built))
+        (built / "noise.spice").write_text(twin_deck(deck))
+        bench |= printed(benches.run("noise", folder / "twins", SCHEMATIC, KIT, built))
     except benches.BenchError as error:
         pytest.fail(str(error))
     reset = {key[6:]: value for key, value in bench.items() if key.startswith("reset_")}
-    meta = {key[5:]: value for key, value in bench.items() if key.startswith("meta_")}
-    reset["vss"] = meta["vss"] = 0.0
+    twin = {key[5:]: value for key, value in bench.items() if key.startswith("meta_")}
+    reset["vss"] = twin["vss"] = 0.0
 
     try:
-        alone = printed(benches.simulate(folder / "alone", single_deck(devices, reset, meta), KIT))
+        alone = printed(benches.simulate(folder / "alone", single_deck(devices, {"reset": reset, "twin": twin}), KIT))
     except benches.BenchError as error:
         pytest.fail(str(error))
-    expected = [f"s_{name.lower()}" for name in (*PREAMPLIFIER, *LATCH)] + [f"r_{name.lower()}" for name in LOADS]
+    expected = [f"s_{name.lower()}" for name in (*PREAMPLIFIER, *TWINS)] + [f"r_{name.lower()}" for name in LOADS]
     missing = [name for name in expected if not alone.get(name)]
     assert not missing, f"the single-device run printed no {', '.join(missing)}; see {folder / 'alone' / 'run.log'}"
-    return bench, alone
+    return bench, alone, devices
 
 
 @pytest.mark.bench
 def test_the_preamplifier_density_is_the_sum_of_its_devices(holds):
-    bench, alone = holds
+    bench, alone, _ = holds
 
     # a current across pn and pp, the channel noise of MP1 or MP2 and the loads' current noise
     # all reach the output as a differential current, so they share its impedance zdm
@@ -302,12 +333,17 @@ def test_the_preamplifier_density_is_the_sum_of_its_devices(holds):
     hand = math.sqrt(current) * bench["zdm"] / bench["gain"]
     assert hand == pytest.approx(bench["density"], rel=0.10), (hand, bench["density"])
 
+    # the bench injects the difference of the two sides across pn and pp, each side half the sum's power
+    assert math.sqrt(current) / 2 == pytest.approx(bench["preamp"], rel=0.10), (math.sqrt(current) / 2, bench["preamp"])
+
 
 @pytest.mark.bench
-def test_the_latch_density_is_the_sum_of_its_devices(holds):
-    bench, alone = holds
+@pytest.mark.parametrize("name", TWINS)
+def test_each_twin_gives_its_device_alone(holds, name):
+    bench, alone, devices = holds
 
-    # each device's drain current noise reaches the current across the outputs by the transfer of an
-    # ac current placed across that device, taken relative to a current across the outputs
-    hand = math.sqrt(sum((alone[f"s_{name.lower()}"] * bench[f"h_{name.lower()}"]) ** 2 for name in LATCH))
-    assert hand == pytest.approx(bench["dmeta"], rel=0.10), (hand, bench["dmeta"])
+    # one finger of the twin at the bias the bench sets, against every finger of the device at the
+    # schematic's own nodes; the outputs held apart make a swapped terminal show
+    fingers = len(devices[name])
+    assert bench["meta_outp"] - bench["meta_outn"] > 0.1
+    assert math.sqrt(fingers) * bench[f"twin_{name.lower()}"] == pytest.approx(alone[f"s_{name.lower()}"], rel=0.02)

@@ -152,7 +152,7 @@ def test_a_noise_run_with_no_value_prints_no_ratio(noise_root, case):
 
 @pytest.mark.parametrize("case, message", [
     ("noise_garbled.txt", "not a number"),
-    ("noise_twice.txt", "latch_mid_pa is printed twice"),
+    ("noise_twice.txt", "m5_open_pa is printed twice"),
     ("noise_short.txt", "no ones_0"),
     ("proof_current.txt", "no noise run"),
 ])

@@ -3,11 +3,16 @@ from pathlib import Path
 HERE = Path(__file__).parent
 
 INPUT_TAPS = list(range(230, 311, 2))
-LATCH_TAPS = list(range(298, 321))
+DEVICE_TAPS = list(range(301, 321))
+# the latch devices by mirrored pair: the nodes that the outn side's channel noise flows between, and those
+# of the outp side, which carries the same current reversed, so that a pair injects only a difference
+PAIRS = {"m1": (("x1.xn", "x1.lt"), ("x1.xp", "x1.lt")), "m3": (("vdd", "outn"), ("vdd", "outp")),
+         "m5": (("outn", "x1.xn"), ("outp", "x1.xp")), "m7": (("outn", "outp"), None)}
 
 
-def bank(prefix, node, taps, width):
-    lines = [f"V{prefix}{k} {prefix}{k} 0 dc 0 trrandom(2 {{tclk}} {{turn}} 1 0)" for k in range(len(taps))]
+def bank(prefix, node, taps, width, level=None):
+    sigmas = ["1" if level is None else f"{{{level}_{k}}}" for k in range(len(taps))]
+    lines = [f"V{prefix}{k} {prefix}{k} 0 dc 0 trrandom(2 {{tclk}} {{turn}} {sigma} 0)" for k, sigma in enumerate(sigmas)]
     scale = "" if width == 1 else f" / {width}"
     terms = [f"v({prefix}{k}) * hump((v(tick) - {tick}){scale})" for k, tick in enumerate(taps)]
     rows = [" + ".join(terms[i:i + 4]) for i in range(0, len(terms), 4)]
@@ -21,11 +26,13 @@ SAMPLES = "\n".join([
     "Btick tick 0 V = (time - turn - tclk * floor((time - turn) / tclk)) / 10p",
     "Bkelvin kelvin 0 V = temper + 273.15",
     "",
-    "* input samples 20 ps apart from 0.7 ns before the edge",
+    "* preamplifier current samples 20 ps apart from 0.7 ns before the edge",
     *bank("a", "noise", INPUT_TAPS, 2),
     "",
-    "* latch current samples 10 ps apart from 20 ps before the edge",
-    *bank("b", "latchnoise", LATCH_TAPS, 1),
+    "* latch device current samples 10 ps apart from the opening of the reset switch, 10 ps after the edge,",
+    "* their levels set from the twins once the trip point is found",
+    *(".param " + " ".join(f"level_{pair}_{k}=0" for k in range(len(DEVICE_TAPS))) for pair in PAIRS),
+    *(line for pair in PAIRS for line in bank(f"r{pair}_", f"noise{pair}", DEVICE_TAPS, 1, f"level_{pair}")),
     "",
     "* the error control sees these two capacitors and holds the step near 17 ps while the input samples are on.",
     "* without them the step grows to 100 ps and undersamples the input noise. their amplitude suits reltol 1e-4",
@@ -99,13 +106,12 @@ capacitor(280, 70, "C2", "{cload}", "outn")
 # supply, bias and clock; the clock rides on vhigh, which holds it high for the latch's operating points
 source(-600, -300, "Vvdd", "{vdd}", "vdd")
 current(-480, -300, "Ibias", "{ibias}", "vdd", "ibias")
-source(-360, -300, "Vclk", "pulse(0 {vdd} 75p {tedge} {tedge} {tclk / 2 - tedge} {tclk})", "clk", "high")
-source(-240, -300, "Vhigh", "0", "high")
+source(-360, -300, "Vclk", "pulse(0 {vdd} 75p {tedge} {tedge} {tclk / 2 - tedge} {tclk})", "clk")
 
-# input: trip point, levels, device noise and the known source, all around the common mode
+# input: trip point, levels and the known source, all around the common mode
 source(-600, 300, "Vcm", "{vcm}", "cm")
 source(-600, 500, "Vpoint", "dc 0 ac 1", "point")
-behavioural(-480, 500, "Bvd", "V", "v(trip) + v(spread) * v(level) + v(sigma) * v(noise) + v(ksigma) * v(draw)", "vd", "point")
+behavioural(-480, 500, "Bvd", "V", "v(trip) + v(spread) * v(level) + v(ksigma) * v(draw)", "vd", "point")
 gain(-240, 300, "Einp", 0.5, "inp", "cm", "vd")
 gain(-120, 300, "Einn", -0.5, "inn", "cm", "vd")
 source(-600, 700, "Vtrip", "0", "trip")
@@ -118,15 +124,15 @@ source(-240, 700, "Vsigma", "0", "sigma")
 source(-120, 700, "Vksigma", "0", "ksigma")
 source(0, 700, "Vdraw", "dc 0 trrandom(2 {tclk} {turn} 1 0)", "draw")
 
-# latch noise across the outputs, its density interpolated on the outputs' common level
-behavioural(400, 300, "Blatch", "I",
-            "v(latchnoise) * lim(v(clk) / v(vdd)) * (v(lmeta) "
-            "+ (v(lmid) - v(lmeta)) * lim((v(outp) + v(outn) - 2 * v(cmeta)) / max(1.5 * v(vdd) - 2 * v(cmeta), 10m)) "
-            "+ (v(lhigh) - v(lmid)) * lim((v(outp) + v(outn) - 1.5 * v(vdd)) / (0.3 * v(vdd))))", "outn", "outp")
-source(520, 300, "Vlmeta", "0", "lmeta")
-source(640, 300, "Vlmid", "0", "lmid")
-source(760, 300, "Vlhigh", "0", "lhigh")
-source(880, 300, "Vcmeta", "0", "cmeta")
+# each latch pair's channel noise between drain and source, as a difference of the two sides
+for column, (pair, sides) in enumerate(PAIRS.items()):
+    for side, nodes in enumerate(sides):
+        if nodes:
+            sign = "-" if side else ""
+            behavioural(400 + 120 * (2 * column + side), 300, f"B{pair}{'np'[side]}", "I", f"{sign}v(noise{pair})", *nodes)
+
+# the preamplifier's channel and load noise as a current across its outputs, where it arises
+behavioural(400, 100, "Bpre", "I", "v(sigma) * v(noise)", "x1.pp", "x1.pn")
 
 # reset noise: one charge across the outputs as the reset switch opens, 10 ps after the edge,
 # and one at each source of M5 and M6 at the same instant
@@ -142,6 +148,7 @@ source(1360, 500, "Vchargep", "0", "chargep")
 
 # probes for the small-signal analyses, off in the transient
 current(400, 700, "Iacross", "dc 0 ac 0", "outn", "outp")
+current(520, 1100, "Ipre", "dc 0 ac 0", "x1.pp", "x1.pn")
 current(400, 900, "Ixn", "dc 0 ac 0", "GND", "x1.xn")
 current(520, 900, "Ixp", "dc 0 ac 0", "GND", "x1.xp")
 
@@ -149,14 +156,6 @@ current(520, 900, "Ixp", "dc 0 ac 0", "GND", "x1.xp")
 # rather than fail, so 1 pS holds each node to ground and the deck's capacitance check ends the run instead
 behavioural(640, 900, "Bfloorn", "I", "1p * v(x1.xn)", "x1.xn")
 behavioural(760, 900, "Bfloorp", "I", "1p * v(x1.xp)", "x1.xp")
-
-# holds for the operating points, off in the transient
-behavioural(520, 700, "Bhold", "I", "v(hold) * (v(outp) - v(outn))", "outp", "outn")
-source(640, 700, "Vhold", "0", "hold")
-behavioural(760, 700, "Bpinp", "I", "v(pin) * (v(outp) - v(pinlevel))", "outp")
-behavioural(880, 700, "Bpinn", "I", "v(pin) * (v(outn) - v(pinlevel))", "outn")
-source(1000, 700, "Vpin", "0", "pin")
-source(1120, 700, "Vpinlevel", "0", "pinlevel")
 
 rows.append(f'C {{devices/code_shown.sym}} 1300 -300 0 0 {{name=samples only_toplevel=false value="{escape(SAMPLES)}"}}')
 rows.append(f'C {{devices/code_shown.sym}} 2600 -300 0 0 {{name=analysis only_toplevel=false value="{escape(ANALYSIS)}"}}')
