@@ -8,6 +8,7 @@ from .design import DesignError, load as load_design
 from .kits import NOMINAL, ROOT, number
 
 SOURCES = ROOT / "benches" / "sky130"
+TIMEOUT_S = 1200
 XSCHEMRC = "libs.tech/xschem/xschemrc"
 
 
@@ -113,8 +114,12 @@ def simulate(folder, body, kit, corner=None):
     (folder / ".spiceinit").write_text("\n".join(init) + "\n")
     models = "\n".join([*kit.model_lines(corner), *kit.passives(corner)])
     (folder / "run.sp").write_text(f"* {folder.name} at {corner.name}\n{models}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=300)
+    # the noise bench takes about 300 s on the schematic at one core, and longer on a loaded machine
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                              env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice did not end within {TIMEOUT_S} s; see {folder / 'run.sp'}") from None
     (folder / "run.log").write_text(done.stdout + done.stderr)
     # ngspice writes its errors to stderr
     errors = [line for line in (done.stdout + done.stderr).splitlines()
@@ -124,8 +129,9 @@ def simulate(folder, body, kit, corner=None):
     return done.stdout
 
 
-def run(bench, folder, netlist, kit, built=ROOT / "build/benches/sky130", corner=None):
-    """One netlisted bench on one netlist, at tt unless a corner is given, with that corner's supply: its log."""
+def run(bench, folder, netlist, kit, built=ROOT / "build/benches/sky130", corner=None, seed=None):
+    """One netlisted bench on one netlist, at tt unless a corner is given, with that corner's supply, and with
+    ngspice's random sources seeded where a seed is given: its log."""
     corner = corner or kit.corner(NOMINAL)
     folder.mkdir(parents=True, exist_ok=True)
     values = kit.conditions() | {"vdd": corner.vdd}
@@ -141,6 +147,8 @@ def run(bench, folder, netlist, kit, built=ROOT / "build/benches/sky130", corner
     deck, found = re.subn(r"(?m)^\.include\s+twins\.spice\s*$", f'.include "{twins}"', deck)
     if found and not twins.is_file():
         raise BenchError(f"the {bench} bench includes {twins}, which does not exist")
+    if seed is not None:
+        deck = f".option seed={int(seed)}\n" + deck
     return simulate(folder, deck, kit, corner)
 
 

@@ -188,6 +188,19 @@ def misses(predictions, specification):
     return binding, stretch
 
 
+def worst_corner(predictions, specification, row):
+    """' at CORNER' for the corner of a row's largest figure, or nothing for a row of the circuit's own;
+    equal figures keep the specification's corner order."""
+    for name, figure, _, corners, _ in specification:
+        if name != row:
+            continue
+        values = [(predictions[corner][figure], -order, corner) for order, corner in enumerate(corners)
+                  if corner in predictions and not math.isnan(predictions[corner].get(figure, math.nan))]
+        if values:
+            return f" at {max(values)[2]}"
+    return ""
+
+
 def current(predictions):
     return max(values["idd_ua"] for values in predictions.values())
 
@@ -260,7 +273,8 @@ def size(kit, root=ROOT, progress=print, specification=None):
                          f"the first: {next(iter(refused.values()))}")
     if max(best["binding"].values(), default=0.0) > 0:
         row = max(best["binding"], key=best["binding"].get)
-        raise SizerError(f"no grid point of {kit.name} meets the specification; {row} binds, "
+        where = worst_corner(best["predictions"], specification, row)
+        raise SizerError(f"no grid point of {kit.name} meets the specification; {row} binds{where}, "
                          f"{best['binding'][row] * 100:.2g} % over its limit in the nearest design")
     return best, len(entries), refused
 

@@ -147,7 +147,7 @@ Noise bench
 
 The noise bench measures the input-referred noise from an S-curve. Each noise source of the comparator is injected where it arises, as a current, with the density that .noise gives it at its own bias. Before the transient the bench takes three things from small-signal analyses at the reset point. The capacitance across the outputs comes from an AC analysis with a current across the outputs, and the capacitance at each source of M5 and M6 (x1.xn and x1.xp) from an AC analysis at 1 GHz with a current into that node. The preamplifier's output noise at 316 MHz, above the flicker corner and below its pole, comes from .noise, and divided by the impedance that a current across pn and pp sees at the same frequency it gives the current density of the preamplifier's channel and load noise (preamp_pa). The input-referred density at the same point (density_nv) sets the spread of the levels.
 
-The transient first finds the trip point without noise by a successive approximation of its own, 13 bits over ±100 mV after two settling cycles, with both ends of the range decided first, as the offset bench's 25-cycle search did. Where both ends decide alike it prints ``bracket = 0`` and nothing more. The run then stops. Its last cycle, within a bit of the trip point, gives the node voltages of the latch at 20 taps 10 ps apart from tick 301, 10 ps after the edge, where the reset switch has opened. At each tap a twin of M1, M3, M5 and M7, one finger of the device as the design gives it (build/benches/sky130/twins.spice, written by ``celregen benches`` from designs/sky130/comparator.json), is held at the outn side's terminal voltages, and .noise gives its drain current noise at 1 GHz through a 1 Ω current-controlled source. Times the device's fingers this is its density at that tap. The levels of the device sources are parameters, set with alterparam, and a reset of the circuit applies them. A second transient then starts afresh at the trip point and applies seven levels around it with the noise on, 100 decisions each, spread over ±1.5 times the preamplifier's own noise (guess_uv).
+The transient first finds the trip point without noise by a successive approximation of its own, 13 bits over ±100 mV after two settling cycles, with both ends of the range decided first, as the offset bench's 25-cycle search did. Where both ends decide alike it prints ``bracket = 0`` and nothing more. The run then stops. Its last cycle, within a bit of the trip point, gives the node voltages of the latch at 20 taps 10 ps apart from tick 301, 10 ps after the edge, where the reset switch has opened. At each tap a twin of M1, M3, M5 and M7, one finger of the device as the design gives it (build/benches/sky130/twins.spice, written by ``celregen benches`` from designs/sky130/comparator.json), is held at the outn side's terminal voltages, and .noise gives its drain current noise at 1 GHz through a 1 Ω current-controlled source. Times the device's fingers this is its density at that tap. signoff notes the four twins as kit devices that are in no layout. They are joined to nothing of the comparator and only give densities. The levels of the device sources are parameters, set with alterparam, and a reset of the circuit applies them. A second transient then starts afresh at the trip point and applies seven levels around it with the noise on, 100 decisions each, spread over ±1.5 times the preamplifier's own noise (guess_uv).
 
 The noise sources are trrandom sources, redrawn once a clock cycle 1 ns after each deciding edge, each weighting a raised-cosine pulse at its tap. Forty-one of them, 20 ps apart from 0.7 ns before the edge to 0.1 ns after it, drive a current across pn and pp with the preamplifier's density. Twenty for each latch pair (M1 and M2, M3 and M4, M5 and M6) drive a current from drain to source with the pair's density at each tap, into the outn side's device and reversed into the outp side's, and twenty more drive M7 between the outputs. A pair's two sides are independent, so only their difference reaches the decision, and that difference is injected with half the power of one side. The common part of the pairs and M8's noise, which is common to both sides, are left out. One more source puts a Gaussian charge of sqrt(kT·C) across the outputs at tick 301, and two more put independent Gaussian charges of sqrt(kT·C) from ground into x1.xn and x1.xp at the same instant, each with the capacitance of its own node. The device sources start at that instant too, so the charges stand for the noise before it. A single trrandom source of 20 ps sample time would set a breakpoint every 20 ps, after each of which ngspice cuts the step to a tenth, and it took six times as many steps. Two pilot capacitors that the error control sees hold the step near 17 ps while the preamplifier's samples are on, because without them the step grows to 100 ps and undersamples the noise. The decisions are read after the run, 1.5 ns after each edge, from the outputs interpolated on a 20 ps grid. The parameter known switches the device sources off and adds one source of that sigma at the input, held for each clock period.
 
@@ -271,15 +271,15 @@ The kick is held to a hand calculation at tt in tests/test_kickback.py. When the
 Crossings
 ---------
 
-The corners of the limits file are the ones that CI runs. The crossings beyond them are run once outside CI with the decision bench, on the reduced R/C netlist, by `python3 -m celregen.crossings`. It runs the bench at each crossing with that crossing's models, passives, temperature and supply (the clock's high level follows the supply, and the input common mode stays at 0.9 V), judges tau and td_1mv against the locked limits, and writes doc/crossings.csv with the key of the reduced netlist it ran on (Extraction, Held to the full netlist). A crossing where either 1 mV step decides the wrong way prints no td_1mv_ns and no tau_ps, and is a miss. tests/test_crossings.py holds the record to the present layout, so a layout change needs a new run.
+The corners of the limits file are the ones that CI runs. The crossings beyond them are run once outside CI with the decision bench, on the reduced R/C netlist, by `python3 -m celregen.crossings`. It runs the bench at each crossing with that crossing's models, passives, temperature and supply (the clock's high level follows the supply, and the input common mode stays at 0.9 V), judges tau and td_1mv against the locked limits, and writes doc/crossings.csv with the key of the reduced netlist it ran on (Extraction, Held to the full netlist). A crossing where either 1 mV step decides the wrong way prints no td_1mv_ns and no tau_ps, and is a miss. The same run builds the device tables of the crossings in build/tables/sky130, predicts the preamplifier's gain at each, and runs the noise bench with seed 1 at the two of lowest gain, judged against the noise row's 400 uV. tests/test_crossings.py holds the record to the present layout and tau and td_1mv met at every crossing, so a layout change needs a new run. The noise at the two crossings is a listed miss while it exceeds its row.
 
-=========================  =======  ======  =======  ========  =========  ==========  ========
-Crossing                   Process  Supply  Temp.    Passives  τ (ps)     td_1mv      trip_uv
-=========================  =======  ======  =======  ========  =========  ==========  ========
+=========================  =======  ======  =======  ========  =========  ==========  ========  ============
+Crossing                   Process  Supply  Temp.    Passives  τ (ps)     td_1mv      trip_uv   vn_uv
+=========================  =======  ======  =======  ========  =========  ==========  ========  ============
 slow, cold, high supply    ss       1.98 V  −40 C    high      27.9       0.224 ns    229
-fast, hot, low supply      ff       1.62 V  125 C    low       35.6       0.262 ns    −127
+fast, hot, low supply      ff       1.62 V  125 C    low       35.6       0.262 ns    −127      439 ± 28
 slow, cold, low passives   ss       1.62 V  −40 C    low       47.2       0.370 ns    672
-slow, hot, low passives    ss       1.62 V  125 C    low       47.5       0.349 ns    −7
+slow, hot, low passives    ss       1.62 V  125 C    low       47.5       0.349 ns    −7        520 ± 35
 fast, cold, high passives  ff       1.98 V  −40 C    high      21.4       0.156 ns    −21
 fast, hot, high passives   ff       1.98 V  125 C    high      28.5       0.212 ns    3
 sf                         sf       1.8 V   27 C     typical   31.0       0.238 ns    111
@@ -288,6 +288,8 @@ sf, cold, low supply       sf       1.62 V  −40 C    typical   37.7       0.29
 fs, cold, low supply       fs       1.62 V  −40 C    typical   34.9       0.245 ns    −28
 sf, hot, high supply       sf       1.98 V  125 C    typical   30.6       0.232 ns    15
 fs, hot, high supply       fs       1.98 V  125 C    typical   32.1       0.248 ns    −22
-=========================  =======  ======  =======  ========  =========  ==========  ========
+=========================  =======  ======  =======  ========  =========  ==========  ========  ============
 
-Every crossing decides both signs and meets both rows (`python3 -m celregen.crossings` on the working tree of the change that keyed the records to the reduced netlist, key c20355a516a439e7, which gave the same figures to every digit as the run on the unmerged netlist of the change that made the sized design the block). The slowest is ss at 1.62 V and 125 C with low passives, at 47.5 ps against 60 ps. The trip point without mismatch leaves the ±500 uV that the project holds at one crossing, 672 uV at ss, 1.62 V, −40 C with low passives. At the sign-off corners the same layout gives −8 uV at tt and 382 uV at ss_cold. The systematic offset belongs to the matched layout, which is not built yet. The first cut's layout gave 2,158 uV at the worst crossing and 57.0 ps at the slowest.
+The model puts the preamplifier's gain at 2.33 at slow, hot, low passives and 2.53 at fast, hot, low supply, against 3.08 at tt, and the next lowest is 2.69 at slow, cold, low passives. The noise bench gives 439 ± 28 uV and 520 ± 35 uV at those two (`python3 -m celregen.crossings` on the working tree of the change that added them, on the block of commit acd2f85), over the 400 uV of the noise row, as at ss_hot and ff_hot.
+
+Every crossing decides both signs and meets both rows (`python3 -m celregen.crossings` on the working tree of the change that keyed the records to the reduced netlist, key c20355a516a439e7, which gave the same figures to every digit as the run on the unmerged netlist of the change that made the sized design the block, and again with the noise bench added). The slowest is ss at 1.62 V and 125 C with low passives, at 47.5 ps against 60 ps. The trip point without mismatch leaves the ±500 uV that the project holds at one crossing, 672 uV at ss, 1.62 V, −40 C with low passives. At the sign-off corners the same layout gives −8 uV at tt and 382 uV at ss_cold. The systematic offset belongs to the matched layout, which is not built yet. The first cut's layout gave 2,158 uV at the worst crossing and 57.0 ps at the slowest.

@@ -107,9 +107,9 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
      - 4.7 measured, 22 cycles: both range ends, 12 bits, then the supply-step search as 7 bits within ±1.5 mV of the unstepped result after one stepped cycle
    * - SKY130 noise, 5 corners
      - 5
-     - 85
-     - 425
-     - 84.7 measured at one core at tt with the charges at the sources of M5 and M6, and 83.5 for the deck before them in the same conditions; 60 to 73 measured alone at tt and ss_hot at an earlier commit
+     - 92
+     - 460
+     - 91.9 measured at one core at tt under `signoff sim` with the latch devices' twins (84.7 for the bench before them), while other work ran on the machine's other cores
    * - SKY130 kickback, 5 corners
      - 5
      - 8
@@ -153,10 +153,10 @@ The seconds a run are at one core, on the reduced R/C netlist for SKY130 and on 
    * - total
      -
      -
-     - 6,535
-     - 54.5 minutes on two cores
+     - 6,570
+     - 54.8 minutes on two cores
 
-CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The work that exists cost 4,314 core-seconds (2,157 s on two cores at commit 906af9d), against 4,575 in its lines. The error-detection loop and the SG13G2 benches are estimates, 1,960 core-seconds together, so the closing sum is 6,274 core-seconds from the measured run and these estimates (52.3 minutes on two cores), inside the reserve, and 6,535 from the lines, 55 over it. The lines are budgets with room in them, and the closing sum is the figure that is held. No row, corner or sample was dropped.
+CI must end within 60 minutes on two cores, which is 7,200 core-seconds, and the budget keeps a reserve of 10 %, so the total must stay under 6,480 core-seconds (54 minutes). The work that exists cost 4,314 core-seconds (2,157 s on two cores at commit 906af9d), against 4,575 in its lines. The error-detection loop and the SG13G2 benches are estimates, 1,960 core-seconds together, so the closing sum is 6,274 core-seconds from the measured run and these estimates (52.3 minutes on two cores), inside the reserve, and 6,535 from the lines, 55 over it. The noise bench with the latch devices' twins takes 7 s more a corner than the run at commit 906af9d measured, which brings the closing sum to 6,309 core-seconds (52.6 minutes) and the lines to 6,570. The lines are budgets with room in them, and the closing sum is the figure that is held. No row, corner or sample was dropped.
 
 With the offset rows at five corners and the 25-cycle search, the recount from measured figures was about 3,350 s on two cores with the SG13G2 benches and the error loop, over the reserve. Two changes and a recount brought it back. The search was cut from 25 to 22 cycles, and the post script loads SciPy only for the noise bench, which saves 0.8 s a run of every other bench. The SG13G2 offset line now counts 40 runs rather than 60, because the supply-step row reads the first 20 samples of the same runs, as it does on SKY130.
 

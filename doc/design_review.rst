@@ -141,12 +141,12 @@ At the second review the sized block was measured after R/C extraction, and thre
      - The latch input pair integrates in triode, with 0.1 to 0.4 V across it, so its channel noise is large against its transconductance. After R/C extraction the S-curve gives 513, 583, 948, 387 and 517 uV at tt, ss_hot, ss_cold, ff_cold and ff_hot against 400 uV, and a model that takes the pair as saturated predicts 1.6 to 4.9 times less.
      - high
      - The model integrates each device's density at its instantaneous bias against its impulse sensitivity along the latch transient, and adds the reset kT/C of the outputs and of the sources of M5 and M6, which the bench gains too. A second method by charge impulses is held within 20 % of the S-curve.
-     - The model (Comparator model, Noise) with tests/test_latch_noise.py, which holds the integral to kT/C on a sampled RC and to a one-pole integrator, and the noise tables with tests/test_densities.py, which hold them to .noise of one device at three biases. The bench injects every source where it arises, the latch devices with densities from twins at the transient's own biases, and tests/test_noise_bench.py holds its densities to .noise of each device alone (Testbenches, Noise bench). On the block of commit acd2f85 model_noise measures 1.05, 1.06, 0.91, 1.15 and 1.17 at tt, ss_hot, ss_cold, ff_cold and ff_hot after R/C extraction (`signoff sim`), and the second method agrees with the S-curve within 5 % at tt on both netlists (Testbenches, Second method: charge impulses). The model's latch share on the schematic against the S-curve with only the latch on is a listed miss (182 against 258 uV). The noise row misses at ss_hot, ss_cold and ff_hot, and stands in signoff/pending until the resize.
+     - The model (Comparator model, Noise) with tests/test_latch_noise.py, which holds the integral to kT/C on a sampled RC and to a one-pole integrator, and the noise tables with tests/test_densities.py, which hold them to .noise of one device at three biases. The bench injects every source where it arises, the latch devices with densities from twins at the transient's own biases, and tests/test_noise_bench.py holds its densities to .noise of each device alone (Testbenches, Noise bench). On the block of commit acd2f85 model_noise measures 1.05, 1.06, 0.91, 1.15 and 1.17 at tt, ss_hot, ss_cold, ff_cold and ff_hot after R/C extraction (`signoff sim`), and the second method agrees with the S-curve within 5 % at tt on both netlists (Testbenches, Second method: charge impulses). The model's latch share on the schematic against the S-curve with only the latch on is a listed miss (182 against 258 uV). The noise row misses at ss_hot, ss_cold and ff_hot. Three resize attempts found no design that meets every row (Comparator model, Resize for noise), so these runs are of the block as it was, and the noise row stands in signoff/pending with the attempts.
    * - 21
      - The offset rows ran at tt, ss_hot and ff_cold only. At ss_cold 40 samples after extraction give a sigma of 8.47 mV and mean ± 3 sigma from −26.5 to +24.3 mV, one sample's supply-step search printed no value, and the model predicted 13.1 mV.
      - high
      - offset_sigma, supply_step and model_offset_sigma run at all five corners. offset_3sigma stays at tt (finding 23).
-     - The locked limits, and the sign-off of the change that moved the rows (Testbenches, Offset bench): 3.72, 3.49, 8.47, 3.78 and 3.88 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot. offset_sigma, supply_step and model_offset_sigma miss at ss_cold and stand in signoff/pending with their figures. The design is not changed here.
+     - The locked limits, and the sign-off of the change that moved the rows (Testbenches, Offset bench): 3.72, 3.49, 8.47, 3.78 and 3.88 mV at tt, ss_hot, ss_cold, ff_cold and ff_hot. model_offset_sigma now holds at every corner, and offset_sigma and supply_step miss at ss_cold and stand in signoff/pending with their figures and the three resize attempts (Comparator model, Resize for noise). The design is not changed.
    * - 22
      - Two clean clones of one commit at two paths give two full extractions, because Magic numbers the nodes by the checkout's path, so records keyed to the full netlist fail their tests in every clone but the one where they were written.
      - high

@@ -80,3 +80,10 @@ def test_a_bench_whose_deck_reports_an_error_fails(tmp_path):
     body = "v1 a 0 1\nr1 a 0 1k\n.control\nop\nlet found = v(nowhere)\nprint found\n.endc"
     with pytest.raises(benches.BenchError, match="invalid"):
         benches.simulate(tmp_path / "run", body, kits.kit("sky130"))
+
+
+def test_a_bench_that_outlasts_its_time_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(benches, "TIMEOUT_S", 1)
+    body = "V1 a 0 sin(0 1 1g)\nR1 a b 1k\nC1 b 0 1p\n.tran 1f 10u\n"
+    with pytest.raises(benches.BenchError, match="did not end within 1 s"):
+        benches.simulate(tmp_path / "run", body, kit("sky130"))

@@ -62,9 +62,9 @@ def test_an_impossible_specification_is_refused_with_the_row_that_binds(monkeypa
 
 @pytest.mark.parametrize("name", [
     pytest.param("sky130", marks=pytest.mark.xfail(strict=True, reason=(
-        "listed miss: with the offset rows at all five corners the model predicts 7.8 mV of offset sigma and "
-        "1.4 mV of supply-step sigma at ss_cold for the committed block, so the sizer refuses every design that "
-        "meets the other rows; the block is resized for noise and the ss_cold offset in a later step"))),
+        "listed miss: the sizer refuses every point of its grid, the nearest 0.0073 % past the settling limit, "
+        "and the committed block predicts 657 uV of noise and 9.0 mV of offset sigma at ss_cold "
+        "(Comparator model, Resize for noise)"))),
     "sg13g2"])
 def test_a_resize_reproduces_the_committed_design(name):
     best, _, _ = sizer.size(kit(name), progress=lambda line: None)
@@ -121,7 +121,7 @@ def test_the_offset_is_found_in_order_of_current_until_a_design_meets_it(monkeyp
 
     monkeypatch.setattr(sizer, "evaluate_offset", offset)
     if min(offsets) > 3.7:
-        with pytest.raises(sizer.SizerError, match="offset_sigma binds, 2.7 % over"):
+        with pytest.raises(sizer.SizerError, match="offset_sigma binds at tt, 2.7 % over"):
             sizer.size(kit("sky130"), progress=lambda line: None, specification=specification)
         assert len(evaluated) == transients
         return
@@ -151,8 +151,36 @@ def test_a_design_just_past_the_noise_limit_is_refused(monkeypatch, noises, chos
     monkeypatch.setattr(sizer, "evaluate", lambda kit, design, corners, wiring, laws, spec: (held(design), True))
     monkeypatch.setattr(sizer, "evaluate_offset", lambda kit, entry, corners, wiring, laws, spec: designs[entry["order"]]["predictions"])
     if chosen is None:
-        with pytest.raises(sizer.SizerError, match=r"noise binds, 0.2 % over"):
+        with pytest.raises(sizer.SizerError, match=r"noise binds at ss_cold, 0.2 % over"):
             sizer.size(kit("sky130"), progress=lambda line: None, specification=specification)
         return
     best, _, _ = sizer.size(kit("sky130"), progress=lambda line: None, specification=specification)
     assert best["order"] == chosen
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold"])
+def test_a_design_that_misses_only_the_noise_at_one_corner_is_refused_with_that_corner(monkeypatch, corner):
+    limit = 400.0 / sizer.MARGIN
+    corners = ("tt", "ss_hot", "ss_cold")
+    specification = [("current", "idd_ua", 250.0, corners, False), ("tau", "tau_ps", 50.0, corners, False),
+                     ("noise", "noise_uv", limit, corners, False)]
+    design = ranked(0, 100, 3.0)
+    design["predictions"] = {name: {"idd_ua": 100.0, "tau_ps": 30.0, "noise_uv": 300.0} for name in corners}
+    design["predictions"][corner]["noise_uv"] = 340.0
+    monkeypatch.setattr(sizer, "LATCH_SCALES", (0,))
+    for name in ("CROSS_FINGERS", "TAILS_UA", "PAIR_LENGTHS_UM", "PAIR_GM_ID", "DROPS_V"):
+        monkeypatch.setattr(sizer, name, (0,))
+    monkeypatch.setattr(sizer, "candidate", lambda kit, point, table, resistors: design["design"])
+    held = {name: {"idd_ua": 100.0, "tau_ps": 30.0, "noise_uv": float("nan")} for name in corners}
+    monkeypatch.setattr(sizer, "evaluate", lambda kit, candidate, corner_list, wiring, laws, spec: (held, True))
+    monkeypatch.setattr(sizer, "evaluate_offset", lambda kit, entry, corner_list, wiring, laws, spec: design["predictions"])
+    with pytest.raises(sizer.SizerError, match=rf"noise binds at {corner}, 2 % over"):
+        sizer.size(kit("sky130"), progress=lambda line: None, specification=specification)
+
+
+@pytest.mark.parametrize("order", [("tt", "ss_cold"), ("ss_cold", "tt")])
+def test_the_worst_corner_of_two_unequal_figures_in_either_order(order):
+    predictions = {"tt": {"noise_uv": 320.0}, "ss_cold": {"noise_uv": 350.0}}
+    specification = [("noise", "noise_uv", 333.0, order, False)]
+    assert sizer.worst_corner(predictions, specification, "noise") == " at ss_cold"
+    assert sizer.worst_corner(predictions, specification, "settling") == ""

@@ -56,7 +56,7 @@ The project is signed off with `signoff`, which is a tool the project needs and 
 | `make check-guard-ring` | runs layout/sky130/check_guard_ring.py in KLayout on the GDS, which fails unless every transistor lies inside a closed ring of tap of its own well type; the present layout has no rings, so it fails and is not in CI yet |
 | `make extract` | extracts the layout with every resistor (`signoff extract`) and reduces it to the netlist that is signed off, build/layout/sky130/comparator_rc.spice (`python3 -m celregen.reduce`) |
 | `python3 -m celregen.rc_compare` | holds the reduced netlist to signoff's full one at tt and ss_hot and writes doc/rc_comparison.csv; run it after every layout change |
-| `python3 -m celregen.crossings` | runs the decision bench at the twelve crossings that CI does not run and writes doc/crossings.csv; run it after every layout change |
+| `python3 -m celregen.crossings` | runs the decision bench at the twelve crossings that CI does not run, and the noise bench at the two of lowest predicted preamplifier gain (building those crossings' device tables first), and writes doc/crossings.csv; run it after every layout change |
 | `python3 -m celregen.noise [LOG]` | fits a probit to the S-curve that a noise run prints and gives vn_uv with its standard error |
 | `python3 benches/sky130/make_noise_sch.py` | writes the noise testbench benches/sky130/noise.sch from its control block benches/sky130/noise_control.spice |
 | `make benches` | netlists the xschem testbenches with the SKY130 conditions into build/benches/sky130/ (`celregen benches --kit sky130`) |
