@@ -4,20 +4,20 @@ celregen sizes a clocked comparator, a resistively loaded preamplifier driving t
 
 ## What is proved today
 
-The SKY130 comparator is the sizer's design (latch at twice the first cut's fingers with 12 fingers in M5 and M6, a 120 uA tail, input pair at L 0.5 um and gm/ID 18, 6 um loads), laid out in Magic from designs/sky130/comparator.json and judged by signoff after R/C extraction, where every row that has a bench is met except noise and model_noise at every corner, and offset_sigma and supply_step at ss_cold (SIGNOFF OPEN, with those and the error-rate rows pending). Its wiring, written back into designs/sky130/wiring.json, made the sizer choose the same design again while the offset rows ran at three corners. With the offset and noise rows at all five corners the sizer refuses it, because the model predicts 9.0 mV of offset sigma and 657 uV of noise at ss_cold. The offset and noise models follow a transient of the latch run from the device tables, the noise as an impulse-sensitivity integral of each device's density at its bias of the moment (Comparator model). The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (doc/devices.rst).
+The SKY130 comparator is the sizer's design (latch at twice the first cut's fingers with 12 fingers in M5 and M6, a 120 uA tail, input pair at L 0.5 um and gm/ID 18, 6 um loads), laid out in Magic from designs/sky130/comparator.json and judged by signoff after R/C extraction, where every row that has a bench is met except noise at ss_hot, ss_cold and ff_hot, and offset_sigma and supply_step at ss_cold (SIGNOFF OPEN, with those and the error-rate rows pending). Its wiring, written back into designs/sky130/wiring.json, made the sizer choose the same design again while the offset rows ran at three corners. With the offset and noise rows at all five corners the sizer refuses it, because the model predicts 9.0 mV of offset sigma and 657 uV of noise at ss_cold. The offset and noise models follow a transient of the latch run from the device tables, the noise as an impulse-sensitivity integral of each device's density at its bias of the moment (Comparator model). The SG13G2 comparator is sized by the sizer, before layout. The device tables and the mismatch fit are built for both kits (Device tables and mismatch fit).
 
-The figures below are from the CI run at commit ff723ca (`taskset -c 0,1 bash .ci/run` in a fresh clone at a path where no clone lay before).
+Each row names the run that its figures come from. A CI run is `taskset -c 0,1 bash .ci/run` in a fresh clone at a path where no clone lay before.
 
 | Row | SKY130 | SG13G2 |
 |---|---|---|
-| tau, td_1mv, current | met at every corner after R/C extraction: τ 21.3 to 48.2 ps, td_1mv 0.162 to 0.349 ns, 164 to 244 uA | sized and predicted (designs/sg13g2); the decision and current benches ran once outside CI on the schematic (Comparator model) |
-| model_tau, model_current | met at every corner after R/C extraction: 0.955 to 1.009 for τ and 0.979 to 1.048 for the current | no sign-off configuration yet |
-| offset_sigma, offset_3sigma, supply_step | met at tt, ss_hot, ff_cold and ff_hot: sigma 3.49 to 3.88 mV over 40 samples, mean ± 3 sigma at tt within −12.1 and +10.3 mV, shift at most 0.97 mV; missed at ss_cold, with a sigma of 8.47 mV and 13 of 20 shifts past ±1 mV (Testbenches, Offset bench) | no bench run yet |
-| model_offset_sigma | met at tt, ss_hot, ff_cold and ff_hot, 1.08 to 1.20 (1.13 over 300 samples at tt, doc/offset.rst); missed at ss_cold, 0.646, where the model predicts 13.1 mV against 8.47 mV measured | no bench run yet |
-| kickback (stretch) | met, 0.82 to 2.07 mV over the corners | no bench run yet |
-| noise, model_noise | missed: 387 to 948 uV after R/C extraction against 400 uV, met only at ff_cold; measured over predicted 1.63 to 4.91, because the model leaves out the latch input pair's noise in triode (Testbenches, Noise bench) | no bench run yet |
+| tau, td_1mv, current | met at every corner after R/C extraction: τ 21.3 to 48.2 ps, td_1mv 0.162 to 0.349 ns, 164 to 244 uA (the CI run at commit ff723ca) | sized and predicted (designs/sg13g2); the decision and current benches ran once outside CI on the schematic (Comparator model) |
+| model_tau, model_current | met at every corner after R/C extraction: 0.955 to 1.004 for τ and 0.979 to 1.048 for the current (the CI run at commit e52087e against the present predictions, Comparator model, Against the benches) | no sign-off configuration yet |
+| offset_sigma, offset_3sigma, supply_step | met at tt, ss_hot, ff_cold and ff_hot: sigma 3.49 to 3.88 mV over 40 samples, mean ± 3 sigma at tt within −12.1 and +10.3 mV, shift at most 0.97 mV; missed at ss_cold, with a sigma of 8.47 mV and 13 of 20 shifts past ±1 mV (the CI run at commit ff723ca, Testbenches, Offset bench) | no bench run yet |
+| model_offset_sigma | met at every corner: 1.021 to 1.076 at tt, ss_hot, ff_cold and ff_hot, and 0.939 at ss_cold, where the model predicts 9.02 mV against 8.47 mV measured (the CI run at commit e52087e against the present predictions, Comparator model, Against the benches) | no bench run yet |
+| kickback (stretch) | met, 0.82 to 2.07 mV over the corners (the CI run at commit ff723ca) | no bench run yet |
+| noise, model_noise | noise missed at ss_hot, ss_cold and ff_hot: 336, 403, 597, 293 and 439 uV after R/C extraction at tt, ss_hot, ss_cold, ff_cold and ff_hot against 400 uV; model_noise met at every corner, 0.91 to 1.17 (`signoff sim signoff/comparator_sky130.toml noise` at the five corners on the block of commit acd2f85, Testbenches, Noise bench) | no bench run yet |
 | error_rate | no error-detection loop yet | not a row |
-| area (stretch) | met, 1,485 um2 | no layout yet |
+| area (stretch) | met, 1,485 um2 (the CI run at commit ff723ca) | no layout yet |
 
 signoff/pending lists every row that is open, with its reason, and this table follows it as rows are met.
 
